@@ -1,0 +1,58 @@
+# ---------------------------------------------------------------------------
+# build.py: writes each cell's GDS, SPICE and guard list
+# ---------------------------------------------------------------------------
+import argparse
+import json
+import sys
+from pathlib import Path
+
+from . import description, netlist
+from .kits import UnknownKit, load
+
+
+def build(description_path, kit_name, out, only=None):
+    kit = load(kit_name)
+    cells, _ = description.read(description_path)
+    if only:
+        unknown = sorted(set(only) - set(cells))
+        if unknown:
+            raise description.DescriptionError(f"the description has no cell {', '.join(unknown)}")
+        cells = {name: cells[name] for name in only}
+    out = Path(out)
+    for folder in ("gds", "spice", "guards"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    for name, cell in cells.items():
+        netlist.write(cell.subckt(kit), out / "spice" / f"{name}.spice", f"{name} for {kit.NAME}")
+        drawing, guards = cell.draw(kit)
+        drawing.cell.flatten(True)
+        drawing.write(out / "gds" / f"{name}.gds")
+        wanted = {(what, kind, net) for what, kind, net in cell.guards()}
+        placed = {(guard.what, guard.kind, guard.net): guard.area for guard in guards}
+        missing = wanted - set(placed)
+        if missing:
+            raise RuntimeError(f"{name}: the drawing places no area for the guards {sorted(missing)}")
+        entries = [{"what": what, "kind": kind, "net": net,
+                    "area": [placed[(what, kind, net)].left, placed[(what, kind, net)].bottom,
+                             placed[(what, kind, net)].right, placed[(what, kind, net)].top]}
+                   for what, kind, net in cell.guards()]
+        (out / "guards" / f"{name}.json").write_text(json.dumps({"cell": name, "kit": kit.NAME, "guards": entries}, indent=1) + "\n")
+        print(f"built {name} for {kit.NAME}")
+
+
+def main(argv=None):
+    parser = argparse.ArgumentParser(prog="python3 -m cluster_clamp.build", description="Write GDS, SPICE and guard lists.")
+    parser.add_argument("--kit", required=True)
+    parser.add_argument("--description", default="designs/clamp.toml")
+    parser.add_argument("--out", required=True)
+    parser.add_argument("cells", nargs="*")
+    args = parser.parse_args(argv)
+    try:
+        build(args.description, args.kit, args.out, args.cells)
+    except (UnknownKit, description.DescriptionError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 2
+    return 0
+
+
+if __name__ == "__main__":
+    sys.exit(main())

@@ -1,0 +1,56 @@
+# ---------------------------------------------------------------------------
+# description.py: reads the one description of the design
+# ---------------------------------------------------------------------------
+import dataclasses
+import tomllib
+
+from .primitives.guard_ring import GuardedDevice
+from .primitives.pseudo_resistor import PseudoResistor
+
+PRIMITIVES = {
+    "guarded_device": GuardedDevice,
+    "pseudo_resistor": PseudoResistor,
+}
+
+
+class DescriptionError(ValueError):
+    pass
+
+
+def cell_from(name, entry):
+    if not isinstance(entry, dict) or "primitive" not in entry:
+        raise DescriptionError(f"cell {name}: needs a primitive, one of {', '.join(PRIMITIVES)}")
+    values = dict(entry)
+    kind = values.pop("primitive")
+    if kind not in PRIMITIVES:
+        raise DescriptionError(f"cell {name}: unknown primitive '{kind}'; the primitives are {', '.join(PRIMITIVES)}")
+    cls = PRIMITIVES[kind]
+    fields = {field.name: field for field in dataclasses.fields(cls)}
+    for key, value in values.items():
+        if key not in fields or key == "name":
+            raise DescriptionError(f"cell {name}: {kind} has no parameter '{key}'")
+        wanted = type(fields[key].default)
+        if wanted is float and isinstance(value, int) and not isinstance(value, bool):
+            value = float(value)
+        if not isinstance(value, wanted) or isinstance(value, bool):
+            raise DescriptionError(f"cell {name}: {key} must be a {wanted.__name__}, not {value!r}")
+        values[key] = value
+    return cls(name=name, **values)
+
+
+def read(path):
+    """{cell name: cell}, in the order written, and the kits named."""
+    try:
+        with open(path, "rb") as handle:
+            data = tomllib.load(handle)
+    except OSError as error:
+        raise DescriptionError(f"cannot read the description {path}: {error.strerror}") from None
+    except tomllib.TOMLDecodeError as error:
+        raise DescriptionError(f"{path} is not valid TOML: {error}") from None
+    cells = data.get("cell")
+    if not isinstance(cells, dict) or not cells:
+        raise DescriptionError(f"{path} describes no [cell.NAME]")
+    kits = data.get("kits")
+    if not isinstance(kits, list) or not kits or not all(isinstance(kit, str) for kit in kits):
+        raise DescriptionError(f"{path} must list its kits, as kits = [\"sky130\"]")
+    return {name: cell_from(name, entry) for name, entry in cells.items()}, kits

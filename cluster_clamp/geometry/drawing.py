@@ -1,0 +1,96 @@
+# ---------------------------------------------------------------------------
+# geometry/drawing.py: one cell, shapes in microns on the kit grid
+# ---------------------------------------------------------------------------
+import dataclasses
+import math
+
+import klayout.db as db
+
+
+def snap(value, grid=0.005):
+    return round(round(value / grid) * grid, 6)
+
+
+def snap_out(low, high, grid=0.005):
+    return (round(math.floor(round(low / grid, 6)) * grid, 6),
+            round(math.ceil(round(high / grid, 6)) * grid, 6))
+
+
+@dataclasses.dataclass(frozen=True)
+class Box:
+    left: float
+    bottom: float
+    right: float
+    top: float
+
+    @property
+    def width(self):
+        return round(self.right - self.left, 6)
+
+    @property
+    def height(self):
+        return round(self.top - self.bottom, 6)
+
+    @property
+    def center(self):
+        return ((self.left + self.right) / 2, (self.bottom + self.top) / 2)
+
+    def grown(self, dx, dy=None):
+        dy = dx if dy is None else dy
+        return Box(round(self.left - dx, 6), round(self.bottom - dy, 6), round(self.right + dx, 6), round(self.top + dy, 6))
+
+    def moved(self, dx, dy):
+        return Box(round(self.left + dx, 6), round(self.bottom + dy, 6), round(self.right + dx, 6), round(self.top + dy, 6))
+
+    def union(self, other):
+        return Box(min(self.left, other.left), min(self.bottom, other.bottom), max(self.right, other.right), max(self.top, other.top))
+
+
+class Drawing:
+    """A top cell drawn in microns; every coordinate lands on the kit grid."""
+
+    def __init__(self, kit, name, parent=None):
+        self.kit, self.name = kit, name
+        if parent is None:
+            self.layout = db.Layout()
+            self.layout.dbu = kit.DBU
+        else:
+            self.layout = parent.layout
+        self.cell = self.layout.create_cell(name)
+
+    def child(self, name):
+        """A cell of its own in the same layout, drawn at its own origin."""
+        return Drawing(self.kit, f"{self.name}_{name}", self)
+
+    def place(self, child, dx, dy):
+        self.cell.insert(db.DCellInstArray(child.cell.cell_index(), db.DTrans(snap(dx), snap(dy))))
+
+    def layer(self, name):
+        number, datatype = self.kit.LAYERS[name]
+        return self.layout.layer(number, datatype)
+
+    def rect(self, name, box):
+        left, right = snap(box.left), snap(box.right)
+        bottom, top = snap(box.bottom), snap(box.top)
+        if right <= left or top <= bottom:
+            raise ValueError(f"empty {name} rectangle {box}")
+        self.cell.shapes(self.layer(name)).insert(db.DBox(left, bottom, right, top))
+        return Box(left, bottom, right, top)
+
+    def label(self, name, text, x, y):
+        self.cell.shapes(self.layer(f"{name}.label")).insert(db.DText(text, snap(x), snap(y)))
+
+    def region(self, name):
+        return db.Region(self.cell.begin_shapes_rec(self.layer(name))).merged()
+
+    def extent(self, *names):
+        box = db.Box()
+        for name in names:
+            box += self.region(name).bbox()
+        return Box(box.left * self.kit.DBU, box.bottom * self.kit.DBU, box.right * self.kit.DBU, box.top * self.kit.DBU)
+
+    def write(self, path):
+        options = db.SaveLayoutOptions()
+        options.format, options.write_context_info = "GDS2", False
+        self.layout.write(str(path), options)
+        return path

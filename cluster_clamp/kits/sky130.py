@@ -1,0 +1,104 @@
+# ---------------------------------------------------------------------------
+# kits/sky130.py: SKY130 layers, rules and devices
+# ---------------------------------------------------------------------------
+
+NAME = "sky130"
+DBU = 0.001
+GRID = 0.005
+
+# ---- GDS layers (number, datatype) ----------------------------------------
+LAYERS = {
+    "dnwell":  (64, 18),
+    "nwell":   (64, 20),
+    "diff":    (65, 20),
+    "tap":     (65, 44),
+    "poly":    (66, 20),
+    "licon":   (66, 44),
+    "li1":     (67, 20),
+    "li1.label": (67, 5),
+    "mcon":    (67, 44),
+    "met1":    (68, 20),
+    "met1.label": (68, 5),
+    "via":     (68, 44),
+    "met2":    (69, 20),
+    "met2.label": (69, 5),
+    "nsdm":    (93, 44),
+    "psdm":    (94, 20),
+    "npc":     (95, 20),
+    "hvi":     (75, 20),
+    "hvntm":   (125, 20),
+    "boundary": (235, 4),
+}
+
+# ---- design rules used by the generators (um) -----------------------------
+# Names follow the SKY130 periphery rules. The high-voltage values apply
+# because every device here is a g5v0d10v5 device under hvi.
+RULES = {
+    "difftap.14":   0.29,   # HV diffusion width
+    "difftap.3":    0.27,   # diffusion to tap spacing
+    "difftap.15b":  0.37,   # HV n+ diffusion to p+ tap spacing
+    "difftap.17":   0.33,   # n-well enclosure of HV p+ diffusion
+    "difftap.19":   0.33,   # n-well enclosure of HV n+ tap
+    "difftap.9":    0.34,   # n+ diffusion to n-well spacing
+    "difftap.11":   0.13,   # p+ tap to n-well spacing
+    "difftap.20":   0.76,   # HV diffusion in n-well to p+ tap spacing
+    "poly.1b":      0.50,   # HV gate length
+    "poly.2":       0.21,   # poly spacing
+    "poly.7":       0.25,   # diffusion extension beyond gate
+    "poly.8":       0.13,   # poly endcap beyond diffusion
+    "licon.1":      0.17,   # licon size
+    "licon.2":      0.17,   # licon spacing
+    "licon.5c":     0.06,   # diffusion enclosure of licon, one direction
+    "licon.7":      0.12,   # tap enclosure of licon along the tap
+    "licon.8a":     0.08,   # poly enclosure of licon, one direction
+    "licon.9":      0.235,  # poly licon to p+ diffusion (with psdm.5a)
+    "licon.11":     0.055,  # diffusion licon to gate
+    "licon.15":     0.10,   # npc enclosure of poly licon
+    "li.1":         0.17,   # li1 width
+    "li.3":         0.17,   # li1 spacing
+    "li.5":         0.08,   # li1 enclosure of licon, two adjacent edges
+    "ct.1":         0.17,   # mcon size
+    "ct.2":         0.19,   # mcon spacing
+    "m1.1":         0.14,   # met1 width
+    "m1.2":         0.14,   # met1 spacing
+    "m1.4":         0.03,   # met1 enclosure of mcon
+    "m1.5":         0.06,   # met1 enclosure of mcon, two adjacent edges
+    "m1.6":         0.083,  # met1 area
+    "via.1a":       0.15,   # via size
+    "via.2":        0.17,   # via spacing
+    "via.4a":       0.055,  # met1 enclosure of via
+    "via.5a":       0.085,  # met1 enclosure of via, two adjacent edges
+    "m2.1":         0.14,   # met2 width
+    "m2.2":         0.14,   # met2 spacing
+    "m2.4":         0.055,  # met2 enclosure of via
+    "m2.5":         0.085,  # met2 enclosure of via, two adjacent edges
+    "nsd.5a":       0.125,  # implant enclosure of diffusion and tap
+    "nsd.2":        0.38,   # implant spacing
+    "nwell.1":      0.84,   # n-well width
+    "nwell.2a":     1.27,   # n-well spacing
+    "nwell.8":      2.00,   # HV n-well spacing, Magic full rules
+    "nwell.5a":     0.40,   # n-well enclosure of deep n-well, outside
+    "nwell.6":      1.03,   # deep n-well enclosure of the n-well hole
+    "nwell.7":      4.50,   # deep n-well to unrelated n-well spacing
+    "dnwell.2":     3.00,   # deep n-well width
+    "hvi.1":        0.60,   # hvi width
+    "hvntm.1":      0.70,   # hvntm width
+    "hvntm.3":      0.185,  # hvntm enclosure of HV n+ diffusion
+}
+
+# Spacing from a device's diffusion and poly to the inside of its ring tap.
+RING_CLEARANCE = 0.38
+
+# ---- devices -------------------------------------------------------------
+MODELS = {
+    "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
+    "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
+}
+MIN_LENGTH = RULES["poly.1b"]
+
+# ---- guard rings -----------------------------------------------------------
+# The one conductor that both the ring generator and the ring check use.
+RING_CONDUCTOR = "li1"
+RING_CONTACT = "licon"
+# Longest stretch of ring that may go without a contact.
+RING_CONTACT_GAP = 0.50

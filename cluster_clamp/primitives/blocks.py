@@ -1,0 +1,178 @@
+# ---------------------------------------------------------------------------
+# primitives/blocks.py: guarded device blocks and the row they sit in
+# ---------------------------------------------------------------------------
+import dataclasses
+
+from ..geometry.drawing import Box
+from ..geometry.mos import draw_mos
+from ..geometry.route import channel
+from ..geometry.tap import draw_ring, ring_tie
+from .guard_ring import GuardRing
+
+
+@dataclasses.dataclass(frozen=True)
+class Mos:
+    """One transistor of a description: terminals d, g, s, b."""
+
+    name: str
+    kind: str
+    w: float
+    l: float
+    fingers: int
+    d: str
+    g: str
+    s: str
+    b: str
+
+    def line(self, cell, kit):
+        cell.device(self.name, kit.MODELS[self.kind], [self.d, self.g, self.s, self.b],
+                    W=float(self.w), L=float(self.l), nf=int(self.fingers))
+
+
+@dataclasses.dataclass
+class Guard:
+    """A device area that a closed ring on a named net must enclose."""
+
+    what: str
+    kind: str
+    net: str
+    area: Box = None
+
+
+@dataclasses.dataclass
+class Block:
+    drawing: object
+    pins: list                  # (net, met1 pad)
+    shapes: dict                # category: [Box] for spacing between blocks
+    guards: list
+    x: float = 0.0
+    y: float = 0.0
+
+    def moved(self, box):
+        return box.moved(self.x, self.y)
+
+    def placed_pins(self):
+        return [(net, self.moved(pad)) for net, pad in self.pins]
+
+    def placed(self, category):
+        return [self.moved(box) for box in self.shapes.get(category, [])]
+
+    def outline(self):
+        boxes = [box for values in self.shapes.values() for box in values]
+        found = boxes[0]
+        for box in boxes[1:]:
+            found = found.union(box)
+        return self.moved(found)
+
+
+# Spacing between categories of two blocks, by rule name.
+SPACINGS = [
+    ("nwell", "nwell", "nwell.8"),
+    ("nwell", "dnwell", "nwell.7"),
+    ("dnwell", "dnwell", "dnwell.3"),
+    ("ntap", "ptap", "difftap.20"),
+    ("nwell", "ptap", "difftap.11"),
+    ("ptap", "ptap", "difftap.3"),
+]
+EXTRA_RULES = {"dnwell.3": 6.3}
+
+
+
+def spacing(kit, name):
+    return kit.RULES.get(name, EXTRA_RULES.get(name))
+
+
+def device_pins(mos, drawn):
+    pins = [(mos.g, drawn.gate)]
+    for index, column in enumerate(drawn.columns):
+        pins.append((mos.s if index % 2 == 0 else mos.d, column))
+    return pins
+
+
+def device_block(parent, mos, ring_net):
+    """A transistor in its own ring: ptap on the substrate for an nfet, ntap in its n-well for a pfet."""
+    kit = parent.kit
+    rules = kit.RULES
+    drawing = parent.child(mos.name)
+    drawn = draw_mos(drawing, mos.kind, mos.w, mos.l, mos.fingers, 0, 0)
+    kind = "ntap" if mos.kind == "pfet" else "ptap"
+    ring = GuardRing(kind, ring_net).draw(drawing, drawn.extent)
+    pins = device_pins(mos, drawn) + [(ring_net, ring_tie(drawing, ring))]
+    if kind == "ntap":
+        nwell = drawing.rect("nwell", ring.outer.grown(rules["difftap.19"]))
+        shapes = {"nwell": [nwell], "ntap": [ring.outer]}
+    else:
+        shapes = {"ptap": [ring.outer]}
+    return Block(drawing, pins, shapes, [Guard(mos.name, kind, ring_net, drawn.extent)])
+
+
+def isolated_block(parent, mos, well_net):
+    """An nfet in an isolated p-well: ptap ring on its body, deep n-well, n-well ring tied to well_net."""
+    kit = parent.kit
+    rules = kit.RULES
+    drawing = parent.child(mos.name)
+    drawn = draw_mos(drawing, mos.kind, mos.w, mos.l, mos.fingers, 0, 0)
+    inner = GuardRing("ptap", mos.b).draw(drawing, drawn.extent)
+    hole = inner.outer.grown(rules["difftap.11"])
+    tap_inside = rules["difftap.20"] - rules["difftap.11"]
+    outer = GuardRing("ntap", well_net).draw(drawing, hole.grown(tap_inside), clearance=0)
+    width = max(rules["nwell.5a"] + rules["nwell.6"], tap_inside + (outer.outer.right - outer.inner.right) + rules["difftap.19"])
+    nwell = hole.grown(width)
+    for side in (Box(nwell.left, nwell.bottom, nwell.right, hole.bottom), Box(nwell.left, hole.top, nwell.right, nwell.top),
+                 Box(nwell.left, hole.bottom, hole.left, hole.top), Box(hole.right, hole.bottom, nwell.right, hole.top)):
+        drawing.rect("nwell", side)
+    dnwell = drawing.rect("dnwell", hole.grown(rules["nwell.6"]))
+    pins = device_pins(mos, drawn)
+    pins += [(mos.b, ring_tie(drawing, inner)), (well_net, ring_tie(drawing, outer))]
+    shapes = {"nwell": [nwell], "dnwell": [dnwell], "ntap": [outer.outer]}
+    guards = [Guard(mos.name, "ptap", mos.b, drawn.extent), Guard(f"{mos.name} well", "ntap", well_net, inner.outer)]
+    return Block(drawing, pins, shapes, guards)
+
+
+def gap(kit, left, right):
+    """The smallest x offset from left's origin to right's origin that keeps every spacing."""
+    need = None
+    for first, second, rule in SPACINGS:
+        for a_name, b_name in ((first, second), (second, first)):
+            for a in left.placed(a_name):
+                for b in right.shapes.get(b_name, []):
+                    offset = a.right + spacing(kit, rule) - b.left
+                    need = offset if need is None else max(need, offset)
+    return need
+
+
+def row_cell(top, blocks, order, ring_net, ports):
+    """Blocks side by side, a routing channel below, one ptap ring round all, hvi over all."""
+    kit = top.kit
+    rules = kit.RULES
+    for index, block in enumerate(blocks):
+        if index:
+            block.x = gap(kit, blocks[index - 1], block)
+        top.place(block.drawing, block.x, block.y)
+
+    pins = [pin for block in blocks for pin in block.placed_pins()]
+    lowest = min(pad.bottom for _, pad in pins)
+    outline = blocks[0].outline()
+    for block in blocks[1:]:
+        outline = outline.union(block.outline())
+    # Implants of the block's ring and the outer ring keep their spacing.
+    outline = outline.grown(rules["nsd.2"] + 2 * rules["nsd.5a"])
+    tracks_top = lowest - 0.5
+    count = len({net for net, _ in pins} | {ring_net})
+    floor = tracks_top - count * 0.52 - 0.3
+    inside = Box(outline.left, floor, outline.right, outline.top)
+    for block in blocks:
+        for box in block.placed("ntap"):
+            inside = inside.union(box.grown(rules["difftap.20"]))
+        for box in block.placed("nwell"):
+            inside = inside.union(box.grown(rules["difftap.11"]))
+    outer = draw_ring(top, inside, "ptap")
+    pins.append((ring_net, ring_tie(top, outer, "bottom left")))
+    tracks = channel(top, pins, order, tracks_top)
+    top.rect("hvi", outer.outer.grown(rules["hvntm.3"]))
+    for port in ports:
+        track = tracks[port]
+        top.label("met2", port, track.left + 0.16, (track.bottom + track.top) / 2)
+    guards = [Guard(guard.what, guard.kind, guard.net, block.moved(guard.area)) for block in blocks for guard in block.guards]
+    guards.append(Guard("cell", "ptap", ring_net, outline))
+    return guards, tracks

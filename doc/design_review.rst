@@ -1,0 +1,143 @@
+=============
+Design review
+=============
+
+1 Scope
+=======
+
+The tables below record each finding of the design review of the plan and each case of a second review, with the failing case, its severity, the fix taken and the test or run that covers it.
+The findings keep the numbers R1 to R17 of the design review of the plan, and each fix is described in the plan at the section given with it.
+Only the SKY130 foundation is built so far, so most rows name the bench or test that will cover them once their block exists.
+
+2 Findings of the plan review
+=============================
+
+The findings of the design review of the plan are listed below, each with the section of the plan that now holds its fix.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 30 8 30 22
+
+   * - Finding
+     - Failing case
+     - Severity
+     - Fix
+     - Covered by
+   * - R1 (Section 2.1)
+     - Sensing FB at OUT behind Rph removes the phantom zero, and pm_2m fell from 41.3° to 36.5°.
+     - serious
+     - The feedback is taken at DRV ahead of Rph, and the Tian probe sits between DRV and FB.
+     - Not built yet. The pm rows of the loop bench, with the probe at DRV and FB, will cover it.
+   * - R2 (Section 2.3)
+     - At 2 MV/A the chain needs Vc of up to 1.26 V, so at VCLAMP 1.0 V its gates would sit at or below ground.
+     - serious
+     - A separate one-cell low chain serves 2 MV/A, the divider keeps the main chain near VCLAMP, and the replica is held at VCLAMP.
+     - Not built yet. The Vc floor of the chain bench and the ac bench transimpedance at VCLAMP 1.0, 1.65 and 2.3 V will cover it.
+   * - R3 (Section 2.3)
+     - With N = 8 a 1 nA step at 1 GV/A read 19.7 % to 24.4 % high.
+     - serious
+     - At 1 GV/A the main chain is fed from a k = 8 poly divider and biased at 125 MΩ, so each cell sees 16 mV.
+     - Not built yet. The chain bench R(V) behind the divider and array_gain in both directions will cover it.
+   * - R4 (Section 4)
+     - The array bench drew current out of IN, while a step into IN at VCLAMP 1.65 V took OUT to 0.28 V at tt.
+     - serious
+     - Steps go into IN as specified and are repeated out of IN, at VCLAMP 1.65 V.
+     - Not built yet. array_gain and array_crosstalk will cover it.
+   * - R5 (Section 2.4)
+     - A one-cell replica of 0.42/0.5 um devices has σR/R = 32 %, and the array bench in CI has no mismatch.
+     - serious
+     - The replica is a whole N-cell chain of cells with W·L ≥ 4 um², and the chain study draws 30 samples of the 1 GV/A gain for σ ≤ 3 %.
+     - In part. tests/test_pseudo_resistor.py checks the default chain device size of W·L ≥ 4 um². The replica chain and the 30-sample draw are not built yet.
+   * - R6 (Sections 2.2 and 2.5)
+     - At ss and 85 °C M1 left saturation at 2.27 V, for 44.9 mV of clamp error at VCLAMP 2.30 V.
+     - serious
+     - M2 and M3 are 30/5 um, the balance condition is a tested sizing rule, M6 runs in weak inversion, and headroom is worked at 85 °C and −40 °C.
+     - Not built yet. The clamp_error rows at slow_hot and a sizing test of the balance condition will cover it.
+   * - R7 (Sections 2.2 and 9.3)
+     - Without Cf the 2 MV/A margin was 13° to 51°, and with Rps at 200 kΩ the Cps/4 fault still left 50° or more.
+     - serious
+     - Cf stays in circuit at 2 MV/A, Rps is near 100 kΩ with Cps of 3 pF to 4.5 pF, and the sizing code prints the margin at Cps/4.
+     - Not built yet. The pm rows and the Cps fault entry will cover it.
+   * - R8 (Section 9.1)
+     - 45 minutes on 8 cores fits 60 minutes on 2 cores only if at most 40 CPU-minutes run in parallel.
+     - serious
+     - The budget is about 90 CPU-minutes, with "c" extraction where resistance is not needed and each fault rebuilding only what its patch touches.
+     - In part. CI prints the wall and CPU time of each stage through .ci/run. The 60-minute budget for the full design is not exercised yet, because most blocks are not built.
+   * - R9 (Section 7)
+     - The SG13G2 coefficients were never compared with Magic, and a height slip gives Metal1 area capacitance 2 times high or 25 % low.
+     - serious
+     - The same code computes the coefficients of both kits from their layer stacks, and the same structures are compared with Magic within 10 % on both kits.
+     - Not built yet. The extractor tests on both kits will cover it.
+   * - R10 (Section 9.3)
+     - The doubled tail was judged at 200 MV/A, where it drew only 16.0 uA to 16.5 uA.
+     - minor
+     - The fault must fail the idd row at the gain with the largest chain current (expected idd_2m), and the sizing code prints the catch margin.
+     - Not built yet. The tail fault entry will cover it.
+   * - R11 (Section 2.5)
+     - Rs adds 0.25 mV from 1 Hz to 10 kHz, more than the 0.18 mV of Rf, and the budget left it out.
+     - minor
+     - The budget counts 0.34 mV at 85 °C before the op-amp, whose share is at most 0.45 mV.
+     - Not built yet. The noise_200m row will cover it.
+   * - R12 (Section 4)
+     - A correct crosstalk figure is near 1e-9 % and of either sign, so signoff can fail it.
+     - minor
+     - The bench prints the absolute value and lists crosstalk_pct in as_printed.
+     - Not built yet. array_crosstalk will cover it.
+   * - R13 (Section 6)
+     - The datasheet read the signoff report folder, which every run empties at its start.
+     - minor
+     - The datasheet is generated from the committed copy of spec/values.csv and compared by [[rebuilt]].
+     - Not built yet. The rebuilt check will cover it.
+   * - R14 (Section 5)
+     - Re = 1500 GΩ blocks the DC current of the emulator, and G·Rs = 0.1 takes 9 % of the 10 % limit.
+     - minor
+     - The emulator connects straight to IN in place of the electrode model.
+     - Not built yet. The emulator_g row will cover it.
+   * - R15 (Section 3)
+     - The ring check looked for metal1 while the SKY130 ring is drawn in li1.
+     - minor
+     - One kit-table entry names the ring conductor for both the generator and the check.
+     - On SKY130, tests/test_ring.py and the removed-guard-ring fault. The SG13G2 half is not built yet.
+   * - R16 (Section 7)
+     - signoff runs netgen after Magic on both kits, not KLayout for SG13G2 LVS.
+     - minor
+     - A pending row whose reason starts with 'tool:' stays open, and the KLayout LVS deck of the kit runs on every SG13G2 cell in CI.
+     - Not built yet. The SG13G2 KLayout LVS step in CI will cover it.
+   * - R17 (Section 9.3)
+     - A gap cut to zero merges the two n-wells of a cell, which DRC accepts.
+     - minor
+     - The patch leaves a gap above zero and below the rule (1.27 um on SKY130, 1.8 um in NW.b1 on SG13G2).
+     - The SKY130 cut n-well gap fault, caught by drc. The SG13G2 fault is not built yet.
+
+The SKY130 foundation holds the kit table, the guard_ring and pseudo_resistor cells, the ring check and the sign-off configuration signoff/clamp_sky130.toml.
+The kit table names li1 as the ring conductor, and both the guard-ring generator and the ring check read that entry.
+The ring tests expect a closed ring to pass, and a gap of one contact pitch, a wrong net and a missing or garbled GDS to fail.
+The configuration plants three faults.
+A removed guard ring is caught by the ring check, a shorted pseudo-resistor cell by lvs, and a cut n-well gap of more than zero and less than 1.27 um by drc.
+
+3 Cases from the second review
+==============================
+
+These cases were found by reading the plan, none of them has been simulated in this project yet, and each stays on the open list until its block is built.
+The cases are listed below with the section of the plan they concern and the rule that the block must carry.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 10 34 18 38
+
+   * - Case
+     - Failing case
+     - State
+     - Action
+   * - 1 (Sections 2.3 and 2.4)
+     - At 2 MV/A one open-loop pseudo-resistor cell sets the gain, and it could read 6 MV/A while every printed row passes. OUT at 0.5 V or 3.0 V puts more than 1 V across a cell that saturates beyond about 0.1 V.
+     - Not built yet. The low chain and the 2 MV/A setting are built with the feedback network.
+     - The 2 MV/A feedback must hold its value within 10 % over the output swing and over process and temperature. A fixed open-loop bias on one cell cannot, because the cell saturates beyond about 0.1 V while the swing rows need 2 MV/A within 10 % at OUT 0.5 V and 3.0 V. A 2 MΩ poly resistor in its place is to be judged in the chain study.
+   * - 2 (Section 9.2)
+     - Phase margin is checked only with 5 pF on OUT, but a deselected pixel drives only an open switch. At 2 MV/A with Rps of 100 kΩ, the estimate puts crossover near 50 MHz and the margin at about 15° to 25°.
+     - Not built yet.
+     - The loop bench must run every gain with OUT unloaded as well as with 5 pF, and report the worst margin.
+   * - 3 (Section 2.4)
+     - The mismatch draw for the 1 GV/A limit leaves out the servo amplifier offset. A 3 mV offset shifts every gain by 6 % at a ΔV of 50 mV, while σ = 3 % and 2 % nonlinearity already reach 11 % at 3σ.
+     - Not built yet.
+     - The 1 GV/A gain spread must be judged with the complete gain bias generator, including amplifier offset, ΔV and reference ratio, as systematic error plus 3σ within 10 %.
