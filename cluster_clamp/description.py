@@ -33,7 +33,8 @@ def cell_from(name, entry):
         if wanted is float and isinstance(value, int) and not isinstance(value, bool):
             value = float(value)
         if not isinstance(value, wanted) or isinstance(value, bool):
-            raise DescriptionError(f"cell {name}: {key} must be a {wanted.__name__}, not {value!r}")
+            kind_name = {float: "a number", int: "a whole number", str: "a string"}.get(wanted, wanted.__name__)
+            raise DescriptionError(f"cell {name}: {key} must be {kind_name}, not {value!r}")
         values[key] = value
     return cls(name=name, **values)
 

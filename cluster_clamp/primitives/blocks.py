@@ -170,9 +170,12 @@ def row_cell(top, blocks, order, ring_net, ports):
     pins.append((ring_net, ring_tie(top, outer, "bottom left")))
     tracks = channel(top, pins, order, tracks_top)
     top.rect("hvi", outer.outer.grown(rules["hvntm.3"]))
-    for port in ports:
-        track = tracks[port]
-        top.label("met2", port, track.left + 0.16, (track.bottom + track.top) / 2)
+    # Inner nets are labelled too, so that benches can probe them and the ring check can name them.
+    missing = set(ports) - set(tracks)
+    if missing:
+        raise ValueError(f"{top.name}: no track carries the ports {sorted(missing)}")
+    for net, track in tracks.items():
+        top.label("met2", net, track.left + 0.16, (track.bottom + track.top) / 2)
     guards = [Guard(guard.what, guard.kind, guard.net, block.moved(guard.area)) for block in blocks for guard in block.guards]
     guards.append(Guard("cell", "ptap", ring_net, outline))
     return guards, tracks

@@ -1,0 +1,75 @@
+# ---------------------------------------------------------------------------
+# test_description.py: description reading, kit lookup and build errors
+# ---------------------------------------------------------------------------
+import os
+import subprocess
+import sys
+from pathlib import Path
+
+import pytest
+
+from cluster_clamp import kits
+from cluster_clamp.build import build
+from cluster_clamp.description import DescriptionError, read
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "designs" / "clamp.toml"
+
+HEAD = 'kits = ["sky130"]\n'
+
+
+def test_committed_description():
+    cells, named = read(DESIGN)
+    assert named == ["sky130"]
+    assert list(cells) == ["guard_ring", "pseudo_resistor"]
+
+
+# ---- unknown kit -------------------------------------------------------------
+def test_unknown_kit_message():
+    with pytest.raises(kits.UnknownKit) as caught:
+        kits.load("nokit")
+    assert "nokit" in str(caught.value)
+    for known in kits.KNOWN:
+        assert known in str(caught.value)
+
+
+def test_build_unknown_kit_writes_nothing(tmp_path):
+    out = tmp_path / "out"
+    out.mkdir()
+    with pytest.raises(kits.UnknownKit):
+        build(DESIGN, "nokit", out)
+    assert list(out.iterdir()) == []
+
+
+def test_cli_unknown_kit(tmp_path):
+    result = subprocess.run([sys.executable, "-m", "cluster_clamp.build", "--kit", "nokit", "--out", str(tmp_path / "out")],
+                            cwd=ROOT, env={**os.environ, "PYTHONPATH": str(ROOT)}, capture_output=True, text=True)
+    assert result.returncode != 0
+    assert "error:" in result.stderr and "nokit" in result.stderr
+    assert not (tmp_path / "out").exists()
+
+
+# ---- description errors --------------------------------------------------------
+CASES = {
+    "garbled":    (HEAD + "[cell.guard_ring\nprimitive = 1\n", "not valid TOML"),
+    "no cell":    (HEAD, r"no \[cell.NAME\]"),
+    "primitive":  (HEAD + '[cell.x]\nprimitive = "capacitor"\n', "unknown primitive 'capacitor'"),
+    "parameter":  (HEAD + '[cell.x]\nprimitive = "guarded_device"\nwidth = 2.0\n', "no parameter 'width'"),
+    "string":     (HEAD + '[cell.x]\nprimitive = "guarded_device"\nw = "2.0"\n', "w must be a float"),
+    "bool float": (HEAD + '[cell.x]\nprimitive = "guarded_device"\nw = true\n', "w must be a float"),
+    "bool int":   (HEAD + '[cell.x]\nprimitive = "guarded_device"\nfingers = true\n', r"fingers must be an? int"),
+}
+
+
+@pytest.mark.parametrize("case", CASES)
+def test_description_error(tmp_path, case):
+    text, message = CASES[case]
+    path = tmp_path / "clamp.toml"
+    path.write_text(text)
+    with pytest.raises(DescriptionError, match=message):
+        read(path)
+
+
+def test_missing_description(tmp_path):
+    with pytest.raises(DescriptionError, match="cannot read the description"):
+        read(tmp_path / "absent.toml")

@@ -1,0 +1,303 @@
+# ---------------------------------------------------------------------------
+# tests/test_ring.py: the guard ring check on built and damaged cells
+# ---------------------------------------------------------------------------
+import json
+import random
+from pathlib import Path
+
+import klayout.db as db
+import pytest
+
+from cluster_clamp.build import build
+from cluster_clamp.checks.ring import check, main
+from cluster_clamp.geometry import Box, Drawing
+from cluster_clamp.geometry.tap import TAP_WIDTH, draw_ring, sides
+from cluster_clamp.kits import load
+
+DESCRIPTION = Path(__file__).resolve().parent.parent / "designs" / "clamp.toml"
+KIT = load("sky130")
+PITCH = KIT.RULES["licon.1"] + KIT.RULES["licon.2"]
+
+
+# ---- helpers ----------------------------------------------------------------
+
+def built(tmp_path, cell):
+    out = tmp_path / "build"
+    build(DESCRIPTION, "sky130", out, [cell])
+    return out / "gds" / f"{cell}.gds", out / "guards" / f"{cell}.json"
+
+
+def guards_of(json_path):
+    return json.loads(json_path.read_text())["guards"]
+
+
+def area_of(guards, what):
+    return next(guard["area"] for guard in guards if guard["what"] == what)
+
+
+def results(gds, guards):
+    return {what: (ok, message) for what, ok, message in check(KIT, gds, guards)}
+
+
+def open_layout(gds):
+    layout = db.Layout()
+    layout.read(str(gds))
+    return layout, layout.top_cell()
+
+
+def ring_round(gds, area):
+    """Outer and inner box of the innermost tap ring round an area, in um."""
+    layout, cell = open_layout(gds)
+    tap = db.Region(cell.begin_shapes_rec(layout.layer(*KIT.LAYERS["tap"]))).merged()
+    wanted = db.DBox(*area)
+    found = []
+    for polygon in tap.each():
+        for index in range(polygon.holes()):
+            hole = db.Polygon(list(polygon.each_point_hole(index))).bbox().to_dtype(layout.dbu)
+            if (hole & wanted) == wanted:
+                found.append((hole.area(), polygon.bbox().to_dtype(layout.dbu), hole))
+    _, outer, inner = min(found, key=lambda item: item[0])
+    as_box = lambda box: Box(round(box.left, 6), round(box.bottom, 6), round(box.right, 6), round(box.top, 6))
+    return as_box(outer), as_box(inner)
+
+
+def cut(gds, boxes, layers, out):
+    """A copy of a GDS with boxes (um) taken out of some layers."""
+    layout, cell = open_layout(gds)
+    removed = db.Region()
+    for box in boxes:
+        removed.insert(db.DBox(box.left, box.bottom, box.right, box.top).to_itype(layout.dbu))
+    for name in layers:
+        index = layout.layer(*KIT.LAYERS[name])
+        kept = db.Region(cell.begin_shapes_rec(index)) - removed
+        cell.shapes(index).clear()
+        cell.shapes(index).insert(kept)
+    layout.write(str(out))
+    return out
+
+
+def unlabel(gds, text, out):
+    """A copy of a GDS without the labels of one net."""
+    layout, cell = open_layout(gds)
+    for name in ("li1.label", "met1.label", "met2.label"):
+        shapes = cell.shapes(layout.layer(*KIT.LAYERS[name]))
+        for shape in [shape for shape in shapes.each() if shape.is_text() and shape.text_string == text]:
+            shapes.erase(shape)
+    layout.write(str(out))
+    return out
+
+
+def label_ring(drawing, ring, text):
+    """A li1 label on the left side of a ring's conductor."""
+    drawing.label(KIT.RING_CONDUCTOR, text, ring.inner.left - TAP_WIDTH / 2, (ring.inner.bottom + ring.inner.top) / 2)
+
+
+def write_guards(path, guards, cell="pseudo_resistor", kit="sky130"):
+    path.write_text(json.dumps({"cell": cell, "kit": kit, "guards": guards}))
+    return path
+
+
+# ---- built cells ------------------------------------------------------------
+
+@pytest.mark.parametrize("cell", ["guard_ring", "pseudo_resistor"])
+def test_built_cells_pass(tmp_path, cell):
+    gds, guards = built(tmp_path, cell)
+    found = check(KIT, gds, guards_of(guards), cell)
+    assert [what for what, _, _ in found] == [guard["what"] for guard in guards_of(guards)]
+    assert all(ok for _, ok, _ in found), found
+
+
+def test_command_line_on_built_cell(tmp_path, capsys):
+    gds, guards = built(tmp_path, "pseudo_resistor")
+    capsys.readouterr()
+    assert main(["--kit", "sky130", str(gds), str(guards)]) == 0
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "pass PA: ntap ring on A"
+    assert "pass MBI well: ntap ring on VDD" in lines
+    assert lines[-1] == "ring check: 6 of 6 guarded areas enclosed"
+
+
+# ---- broken rings -----------------------------------------------------------
+
+def test_cut_ring_is_not_closed(tmp_path):
+    gds, guards = built(tmp_path, "guard_ring")
+    outer, inner = ring_round(gds, area_of(guards_of(guards), "cell"))
+    middle = (inner.bottom + inner.top) / 2
+    gap = Box(inner.right - 0.05, middle - PITCH / 2, outer.right + 0.05, middle + PITCH / 2)
+    broken = cut(gds, [gap], ["tap", "licon", KIT.RING_CONDUCTOR], tmp_path / "cut.gds")
+
+    found = results(broken, guards_of(guards))
+    assert found["M1"][0]
+    assert not found["cell"][0]
+    assert found["cell"][1].startswith("no closed ring of tap round")
+
+
+def test_cut_conductor(tmp_path):
+    gds, guards = built(tmp_path, "guard_ring")
+    outer, inner = ring_round(gds, area_of(guards_of(guards), "M1"))
+    middle = (inner.bottom + inner.top) / 2
+    gap = Box(inner.right - 0.1, middle - PITCH / 2, outer.right + 0.05, middle + PITCH / 2)
+    broken = cut(gds, [gap], [KIT.RING_CONDUCTOR], tmp_path / "cut.gds")
+
+    assert results(broken, guards_of(guards))["M1"] == (False, "no closed li1 ring on the tap round M1")
+
+
+def test_removed_ring_is_caught(tmp_path):
+    gds, guards = built(tmp_path, "pseudo_resistor")
+    outer, inner = ring_round(gds, area_of(guards_of(guards), "MCS"))
+    removed = cut(gds, sides(inner, outer), ["tap", "licon", KIT.RING_CONDUCTOR], tmp_path / "removed.gds")
+
+    found = results(removed, guards_of(guards))
+    assert found["MCS"] == (False, "the ring round MCS also encloses PA: no ring of its own")
+    assert found["cell"] == (True, "ptap ring on VSS")
+    assert all(found[what][0] for what in ("PA", "PB", "MBI", "MBI well"))
+
+
+def test_wrong_kind(tmp_path):
+    gds, guards = built(tmp_path, "pseudo_resistor")
+    entries = guards_of(guards)
+    next(guard for guard in entries if guard["what"] == "MCS")["kind"] = "ntap"
+    assert results(gds, entries)["MCS"] == (False, "the ring round MCS is ptap, not ntap")
+
+
+# ---- nets -------------------------------------------------------------------
+
+def test_wrong_net(tmp_path):
+    gds, guards = built(tmp_path, "pseudo_resistor")
+    entries = guards_of(guards)
+    next(guard for guard in entries if guard["what"] == "PA")["net"] = "B"
+
+    found = results(gds, entries)
+    assert found["PA"] == (False, "the ring round PA is on net A, not B")
+    assert found["PB"][0]
+
+
+def test_net_name_ignores_case(tmp_path):
+    gds, guards = built(tmp_path, "pseudo_resistor")
+    entries = guards_of(guards)
+    next(guard for guard in entries if guard["what"] == "MBI well")["net"] = "vdd"
+    assert results(gds, entries)["MBI well"][0]
+
+
+def test_unnamed_net(tmp_path):
+    gds, guards = built(tmp_path, "pseudo_resistor")
+    bare = unlabel(gds, "A", tmp_path / "bare.gds")
+
+    found = results(bare, guards_of(guards))
+    assert found["PA"] == (False, "the ring round PA is on an unnamed net")
+    assert found["PB"][0]
+
+
+@pytest.mark.parametrize("inner_first", [True, False])
+@pytest.mark.parametrize("swapped", [False, True])
+def test_innermost_ring_decides(tmp_path, inner_first, swapped):
+    drawing = Drawing(KIT, "nested")
+    area = Box(0, 0, 2, 1.5)
+    boxes = [area.grown(KIT.RING_CLEARANCE), area.grown(2.5)]
+    drawn = [draw_ring(drawing, box, "ptap") for box in (boxes if inner_first else boxes[::-1])]
+    inner, outer = drawn if inner_first else drawn[::-1]
+    label_ring(drawing, inner, "OUT" if swapped else "IN")
+    label_ring(drawing, outer, "IN" if swapped else "OUT")
+    gds = drawing.write(tmp_path / "nested.gds")
+
+    guard = {"what": "M", "kind": "ptap", "net": "IN", "area": [area.left, area.bottom, area.right, area.top]}
+    expected = (False, "the ring round M is on net OUT, not IN") if swapped else (True, "ptap ring on IN")
+    assert results(gds, [guard])["M"] == expected
+
+
+# ---- contacts ---------------------------------------------------------------
+
+def test_side_without_contacts(tmp_path):
+    gds, guards = built(tmp_path, "guard_ring")
+    outer, inner = ring_round(gds, area_of(guards_of(guards), "M1"))
+    side = Box(inner.right, outer.bottom, outer.right, outer.top)
+    bare = cut(gds, [side], ["licon"], tmp_path / "bare.gds")
+
+    found = results(bare, guards_of(guards))
+    assert found["M1"] == (False, "a stretch of ring has no contact within 0.5 um")
+    assert found["cell"][0]
+
+
+def test_ring_without_contacts(tmp_path):
+    drawing = Drawing(KIT, "bare")
+    area = Box(0, 0, 2, 1.5)
+    ring = draw_ring(drawing, area.grown(KIT.RING_CLEARANCE), "ntap", skip_contacts=(0, 1, 2, 3))
+    label_ring(drawing, ring, "VDD")
+    gds = drawing.write(tmp_path / "bare.gds")
+
+    guard = {"what": "M", "kind": "ntap", "net": "VDD", "area": [0, 0, 2, 1.5]}
+    assert results(gds, [guard])["M"] == (False, "the ring has no contacts")
+
+
+# ---- bad inputs -------------------------------------------------------------
+
+def test_failing_ring_exits_one(tmp_path, capsys):
+    gds, guards = built(tmp_path, "pseudo_resistor")
+    entries = guards_of(guards)
+    entries[0]["net"] = "B"
+    changed = write_guards(tmp_path / "changed.json", entries)
+    capsys.readouterr()
+
+    assert main(["--kit", "sky130", str(gds), str(changed)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[0] == "FAIL PA: the ring round PA is on net A, not B"
+    assert lines[-1] == "ring check: 5 of 6 guarded areas enclosed"
+
+
+def garble(tmp_path, name, size=4096):
+    path = tmp_path / name
+    path.write_bytes(random.Random(7).randbytes(size))
+    return path
+
+
+@pytest.mark.parametrize("damage", ["missing gds", "garbled gds", "truncated gds", "missing json", "garbled json",
+                                    "json list", "other kit", "other cell", "missing key", "bad kind",
+                                    "text area", "short area", "empty cell"])
+def test_bad_input_exits_two(tmp_path, capsys, damage):
+    gds, guards = built(tmp_path, "pseudo_resistor")
+    entries = guards_of(guards)
+    if damage == "missing gds":
+        gds = tmp_path / "none.gds"
+    elif damage == "garbled gds":
+        gds = garble(tmp_path, "garbled.gds")
+    elif damage == "truncated gds":
+        data = gds.read_bytes()
+        gds = tmp_path / "truncated.gds"
+        gds.write_bytes(data[:len(data) // 2])
+    elif damage == "missing json":
+        guards = tmp_path / "none.json"
+    elif damage == "garbled json":
+        guards = garble(tmp_path, "garbled.json", 300)
+    elif damage == "json list":
+        guards.write_text("[1, 2]")
+    elif damage == "other kit":
+        guards = write_guards(tmp_path / "other.json", entries, kit="gf180")
+    elif damage == "other cell":
+        guards = write_guards(tmp_path / "other.json", entries, cell="guard_ring")
+    elif damage == "missing key":
+        del entries[2]["area"]
+        guards = write_guards(tmp_path / "other.json", entries)
+    elif damage == "bad kind":
+        entries[2]["kind"] = "nwell"
+        guards = write_guards(tmp_path / "other.json", entries)
+    elif damage == "text area":
+        entries[2]["area"][1] = "low"
+        guards = write_guards(tmp_path / "other.json", entries)
+    elif damage == "short area":
+        entries[2]["area"] = entries[2]["area"][:3]
+        guards = write_guards(tmp_path / "other.json", entries)
+    elif damage == "empty cell":
+        drawing = Drawing(KIT, "pseudo_resistor")
+        gds = drawing.write(tmp_path / "empty.gds")
+    capsys.readouterr()
+
+    assert main(["--kit", "sky130", str(gds), str(guards)]) == 2
+    captured = capsys.readouterr()
+    assert captured.out == ""
+    assert captured.err.startswith("error: ")
+
+
+def test_unknown_kit(tmp_path, capsys):
+    gds, guards = built(tmp_path, "guard_ring")
+    assert main(["--kit", "nokit", str(gds), str(guards)]) == 2
+    assert "unknown kit 'nokit'" in capsys.readouterr().err

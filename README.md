@@ -1,0 +1,43 @@
+# cluster-clamp
+
+cluster-clamp compiles one Python description of a voltage-clamp pixel into SPICE, GDS and LEF for SKY130 and IHP SG13G2 at 3.3 V. The pixel is a two-stage op-amp with switched pseudo-resistor feedback for intracellular neural recording. Every cell writes its schematic netlist and its layout from the same parameters in `designs/clamp.toml`, and the layout is drawn by the project's own generators on klayout.db.
+
+## Set-up
+
+Two commands are needed on a fresh machine.
+
+| command | what it does |
+| --- | --- |
+| `make` | builds the SKY130 cells, runs the project's ring check and signs off SKY130 |
+| `make test` | runs pytest, builds every configured kit and runs `signoff run` on every configuration |
+
+The project needs these tools on the path: `signoff` (the sign-off command), Magic, Netgen, KLayout and ngspice, with the SKY130 kit under `$PDK_ROOT`. Python 3.11 needs klayout, numpy, scipy and pytest (`python3 -m pip install klayout numpy scipy pytest`). `.ci/run` installs the Python packages, prints `signoff/pending` and runs `make test`, printing the wall and CPU time of each stage.
+
+## Sign-off
+
+Only a run of `signoff run signoff/clamp_sky130.toml` whose last line is SIGNOFF PASS is signed off. Today the run ends SIGNOFF OPEN, because the items listed in `signoff/pending` are not built yet. That list holds every row, cell, fault, view and study of the specification that is not yet met, and no release is cut while it holds a row.
+
+## Cells built
+
+The cells built so far are listed below.
+
+| cell | contents | checked by |
+| --- | --- | --- |
+| guard_ring | one nfet_g5v0d10v5 in a ptap guard ring on VSS, because LVS judges no cell without a device | signoff drc, lvs and pex; ring check |
+| pseudo_resistor | two pfet_g5v0d10v5 back to back in two n-wells, MBI follower in a deep n-well, MCS sink on VBC, guard rings | signoff drc, lvs and pex; ring check |
+
+The ring check (`python3 -m cluster_clamp.checks.ring --kit sky130 GDS GUARDS`) confirms that every device area that the description marks as guarded is enclosed by its own closed ring of tap, contacts and li1 on the named net. signoff judges DRC and LVS and does not judge rings.
+
+## Layout of the repository
+
+| path | contents |
+| --- | --- |
+| cluster_clamp/kits/ | layers, rules and device names of each kit |
+| cluster_clamp/geometry/ | MOS, contact, tap-ring and routing generators |
+| cluster_clamp/primitives/ | the drawn primitive cells |
+| cluster_clamp/checks/ | the ring check |
+| cluster_clamp/netlist.py | the netlister |
+| designs/clamp.toml | the description |
+| signoff/ | sign-off configurations, locked limits and the pending list |
+| tests/, tests/cases/, tests/faults/ | pytest, own inputs and planted faults |
+| doc/ | design review table |
