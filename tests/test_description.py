@@ -55,9 +55,9 @@ CASES = {
     "no cell":    (HEAD, r"no \[cell.NAME\]"),
     "primitive":  (HEAD + '[cell.x]\nprimitive = "capacitor"\n', "unknown primitive 'capacitor'"),
     "parameter":  (HEAD + '[cell.x]\nprimitive = "guarded_device"\nwidth = 2.0\n', "no parameter 'width'"),
-    "string":     (HEAD + '[cell.x]\nprimitive = "guarded_device"\nw = "2.0"\n', "w must be a float"),
-    "bool float": (HEAD + '[cell.x]\nprimitive = "guarded_device"\nw = true\n', "w must be a float"),
-    "bool int":   (HEAD + '[cell.x]\nprimitive = "guarded_device"\nfingers = true\n', r"fingers must be an? int"),
+    "string":     (HEAD + '[cell.x]\nprimitive = "guarded_device"\nw = "2.0"\n', "w must be a number"),
+    "bool float": (HEAD + '[cell.x]\nprimitive = "guarded_device"\nw = true\n', "w must be a number"),
+    "bool int":   (HEAD + '[cell.x]\nprimitive = "guarded_device"\nfingers = true\n', r"fingers must be a whole number"),
 }
 
 

@@ -81,6 +81,11 @@ def read_layout(path, cell_name=None):
 
 # ---- geometry ---------------------------------------------------------------
 
+def to_box(kit, area):
+    left, bottom, right, top = (round(value / kit.DBU) for value in area)
+    return db.Box(left, bottom, right, top)
+
+
 def holes(polygon):
     for index in range(polygon.holes()):
         yield db.Polygon(list(polygon.each_point_hole(index)))
@@ -156,9 +161,10 @@ def check_guard(kit, guard, guards, regions, network):
     # implant
     tap = db.Region(ring)
     covered = [name for name, implant in IMPLANTS.items() if (tap - regions[implant]).is_empty()]
+    if not covered:
+        return f"the ring round {what} is not wholly covered by {IMPLANTS[kind]}"
     if kind not in covered:
-        found = covered[0] if covered else "neither ptap nor ntap"
-        return f"the ring round {what} is {found}, not {kind}"
+        return f"the ring round {what} is {covered[0]}, not {kind}"
 
     # conductor and contacts
     # Only the conductor that lies on the tap counts, because the generator
@@ -185,11 +191,6 @@ def check_guard(kit, guard, guards, regions, network):
     if guard["net"].lower() not in {label.lower() for label in labels}:
         return f"the ring round {what} is on net {', '.join(labels)}, not {guard['net']}"
     return None
-
-
-def to_box(kit, area):
-    left, bottom, right, top = (round(value / kit.DBU) for value in area)
-    return db.Box(left, bottom, right, top)
 
 
 def check(kit, gds_path, guards, cell_name=None):
