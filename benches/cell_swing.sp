@@ -127,26 +127,50 @@ if corner = 0
   let r_large = (v(out_low) - v(clamp)) / (-i(vout_low))
   let departure = abs(r_large / $r_low_now - 1)
   meas dc out_low_down when departure=0.1 cross=1
+  set out_low_down = "$&out_low_down"
   meas dc r_low_05 find r_large at=0.5
+  set r_low_05 = "$&r_low_05"
   dc vout_low 1.651 3.05 0.001
   let r_large = (v(out_low) - v(clamp)) / (-i(vout_low))
   let departure = abs(r_large / $r_low_now - 1)
   meas dc out_low_up when departure=0.1 cross=1
+  set out_low_up = "$&out_low_up"
   meas dc r_low_30 find r_large at=3.0
+  set r_low_30 = "$&r_low_30"
 
   dc vout_main 1.649 0.45 -0.001
   let r_large = (v(out_main) - v(clamp)) / (-i(vout_main))
   let departure = abs(r_large / $r_main_now - 1)
   meas dc out_main_down when departure=0.1 cross=1
+  set out_main_down = "$&out_main_down"
   meas dc r_main_05 find r_large at=0.5
+  set r_main_05 = "$&r_main_05"
   dc vout_main 1.651 3.05 0.001
   let r_large = (v(out_main) - v(clamp)) / (-i(vout_main))
   let departure = abs(r_large / $r_main_now - 1)
   meas dc out_main_up when departure=0.1 cross=1
+  set out_main_up = "$&out_main_up"
   meas dc r_main_30 find r_large at=3.0
+  set r_main_30 = "$&r_main_30"
 
   echo
-  echo low cell   R at OUT 0.5 V $&dc3.r_low_05 ohm, ratio to 2 Mohm $&dc3.r_low_05 / 2e6
-  echo low cell   R at OUT 3.0 V $&dc4.r_low_30 ohm
+  echo swing against R at 0 V
+  let depart = vector(4)
+  let depart[0] = $out_low_down - 1.65
+  let depart[1] = $out_low_up - 1.65
+  let depart[2] = $out_main_down - 1.65
+  let depart[3] = $out_main_up - 1.65
+  let ratio = vector(4)
+  let ratio[0] = $r_low_05 / 2e6
+  let ratio[1] = $r_low_30 / 2e6
+  let ratio[2] = $r_main_05 / 2e8
+  let ratio[3] = $r_main_30 / 2e8
+  echo low cell   R at OUT 0.5 V $r_low_05 ohm, ratio to 2 Mohm $&ratio[0]
+  echo low cell   R at OUT 3.0 V $r_low_30 ohm, ratio to 2 Mohm $&ratio[1]
+  echo main cell  R at OUT 0.5 V $r_main_05 ohm, ratio to 200 Mohm $&ratio[2]
+  echo main cell  R at OUT 3.0 V $r_main_30 ohm, ratio to 200 Mohm $&ratio[3]
+  echo low cell   10 % departure at $&depart[0] V and $&depart[1] V across
+  echo main cell  10 % departure at $&depart[2] V and $&depart[3] V across
+end
 .endc
 .end

@@ -214,8 +214,33 @@ def test_side_without_contacts(tmp_path):
     bare = cut(gds, [side], ["licon"], tmp_path / "bare.gds")
 
     found = results(bare, guards_of(guards))
-    assert found["M1"] == (False, "a stretch of ring has no contact within 0.5 um")
+    assert found["M1"] == (False, f"a stretch of ring has no contact within {KIT.RING_CONTACT_GAP:g} um")
     assert found["cell"][0]
+
+
+@pytest.mark.parametrize("gap, passes", [(2 * KIT.RING_CONTACT_GAP - 0.15, True), (2 * KIT.RING_CONTACT_GAP + 0.15, False)])
+def test_contact_gap_limit(tmp_path, gap, passes):
+    drawing = Drawing(KIT, "gap")
+    area = Box(0, 0, 6, 1)
+    ring = draw_ring(drawing, area.grown(KIT.RING_CLEARANCE), "ntap", skip_contacts=(0,))
+    label_ring(drawing, ring, "VDD")
+
+    # bottom side contacts with one gap of the given length in the middle
+    size, pitch = KIT.RULES["licon.1"], KIT.RULES["licon.1"] + KIT.RULES["licon.2"]
+    middle = (ring.outer.left + ring.outer.right) / 2
+    bottom = ring.outer.bottom + (TAP_WIDTH - size) / 2
+    x = middle - gap / 2 - size
+    while x > ring.outer.left + 0.4:
+        drawing.rect("licon", Box(x, bottom, x + size, bottom + size))
+        x -= pitch
+    x = middle + gap / 2
+    while x + size < ring.outer.right - 0.4:
+        drawing.rect("licon", Box(x, bottom, x + size, bottom + size))
+        x += pitch
+    gds = drawing.write(tmp_path / "gap.gds")
+
+    guard = {"what": "M", "kind": "ntap", "net": "VDD", "area": [0, 0, 6, 1]}
+    assert results(gds, [guard])["M"][0] is passes
 
 
 def test_ring_without_contacts(tmp_path):

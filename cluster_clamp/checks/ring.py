@@ -53,7 +53,10 @@ def read_guards(path, kit_name):
         raise CheckError(f"{path} needs a cell name and a list of guards")
     if data.get("kit") != kit_name:
         raise CheckError(f"{path} is for the kit {data.get('kit')!r}, not {kit_name}")
-    return data["cell"], [guard_from(index, entry) for index, entry in enumerate(data["guards"])]
+    try:
+        return data["cell"], [guard_from(index, entry) for index, entry in enumerate(data["guards"])]
+    except CheckError as error:
+        raise CheckError(f"{path}: {error}") from None
 
 
 def read_layout(path, cell_name=None):
@@ -166,20 +169,14 @@ def check_guard(kit, guard, guards, regions, network):
     if kind not in covered:
         return f"the ring round {what} is {covered[0]}, not {kind}"
 
-    # conductor and contacts
-    # Only the conductor that lies on the tap counts, because the generator
-    # may shift the conductor ring partly into the hole.
-    conductor, _ = innermost(tap & regions["conductor"], box)
-    if conductor is None:
+    # conductor on the tap, and contacts all round
+    conductor, _ = innermost(regions["conductor"], box)
+    if conductor is None or not (db.Region(conductor) - tap).is_empty():
         return f"no closed {kit.RING_CONDUCTOR} ring on the tap round {what}"
     contacts = regions["contact"].inside(db.Region(conductor))
     if contacts.is_empty():
         return "the ring has no contacts"
-    # Only a gap across the whole width of the ring counts, so the outer tip
-    # of a corner, which the generator keeps clear of contacts, is no gap.
-    reach = round(kit.RING_CONTACT_GAP / kit.DBU)
-    uncovered = (tap - contacts.sized(reach)).interacting(db.Edges(hole))
-    if not uncovered.interacting(db.Edges(db.Polygon(list(ring.each_point_hull())))).is_empty():
+    if not (tap - contacts.sized(round(kit.RING_CONTACT_GAP / kit.DBU))).is_empty():
         return f"a stretch of ring has no contact within {kit.RING_CONTACT_GAP:g} um"
 
     # net

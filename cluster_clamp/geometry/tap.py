@@ -50,7 +50,7 @@ def draw_ring(drawing, inner, kind, skip_contacts=()):
     for index, row in enumerate(rows):
         if index not in skip_contacts:
             cut_array(drawing, "licon", row, rules["licon.1"], rules["licon.2"])
-    for side in sides(inner.grown(-edge), outer.grown(-edge)):
+    for side in sides(inner.grown(edge), outer.grown(-edge)):
         drawing.rect(conductor, side)
     return Ring(kind, inner, outer)
 

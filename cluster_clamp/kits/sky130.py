@@ -100,5 +100,6 @@ MIN_LENGTH = RULES["poly.1b"]
 # The one conductor that both the ring generator and the ring check use.
 RING_CONDUCTOR = "li1"
 RING_CONTACT = "licon"
-# Longest stretch of ring that may go without a contact.
-RING_CONTACT_GAP = 0.50
+# Every point of a ring's tap lies within this distance of one of its contacts.
+# Contacts keep clear of the corners, whose outer tips lie up to 0.58 um away.
+RING_CONTACT_GAP = 0.60
