@@ -96,4 +96,11 @@ def draw_mos(drawing, kind, w, l, fingers, x, y):
         short = rules["hvntm.1"] - hvntm.height
         drawing.rect("hvntm", hvntm.grown(0, max(0, short / 2)))
     extent = diff.union(npc).union(strap).union(Box(x, head_bottom - rules["licon.8a"], x + length, y + finger + rules["poly.8"]))
+
+    # well and thick-oxide marker
+    if kind == "pfet":
+        marker = drawing.rect("nwell", diff.grown(rules["difftap.17"])).union(extent)
+    else:
+        marker = extent
+    drawing.rect("hvi", marker.grown(rules["hvntm.3"]))
     return Transistor(kind, w, l, fingers, diff, extent, columns, gate, gates)
