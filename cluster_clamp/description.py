@@ -4,7 +4,7 @@
 import dataclasses
 import tomllib
 
-from .primitives.guard_ring import GuardedDevice
+from .primitives.guarded_device import GuardedDevice
 from .primitives.pseudo_resistor import PseudoResistor
 
 PRIMITIVES = {

@@ -7,6 +7,7 @@ from ..geometry.drawing import Box
 from ..geometry.mos import draw_mos
 from ..geometry.route import channel
 from ..geometry.tap import draw_ring, ring_tie
+from ..netlist import Subckt
 from .guard_ring import GuardRing
 
 
@@ -27,6 +28,16 @@ class Mos:
     def line(self, cell, kit):
         cell.device(self.name, kit.MODELS[self.kind], [self.d, self.g, self.s, self.b],
                     W=float(self.w), L=float(self.l), nf=int(self.fingers))
+
+
+class Primitive:
+    """A cell drawn from its devices; the netlist comes from the same list."""
+
+    def subckt(self, kit):
+        cell = Subckt(self.name, list(self.ports))
+        for mos in self.devices():
+            mos.line(cell, kit)
+        return cell
 
 
 @dataclasses.dataclass

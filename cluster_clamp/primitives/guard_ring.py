@@ -20,36 +20,3 @@ class GuardRing:
         clearance = drawing.kit.RING_CLEARANCE if clearance is None else clearance
         return draw_ring(drawing, area.grown(clearance), self.kind)
 
-
-@dataclasses.dataclass(frozen=True)
-class GuardedDevice:
-    """The guard_ring test cell: one nfet in a ptap ring, since LVS judges no cell without a device."""
-
-    w: float = 2.0
-    l: float = 1.0
-    fingers: int = 1
-    name: str = "guard_ring"
-    ports = ("D", "G", "S", "VSS")
-
-    def devices(self):
-        from .blocks import Mos
-        return [Mos("M1", "nfet", self.w, self.l, self.fingers, "D", "G", "S", "VSS")]
-
-    def guards(self):
-        return [("M1", "ptap", "VSS"), ("cell", "ptap", "VSS")]
-
-    def subckt(self, kit):
-        from ..netlist import Subckt
-        cell = Subckt(self.name, list(self.ports))
-        for mos in self.devices():
-            mos.line(cell, kit)
-        return cell
-
-    def draw(self, kit):
-        from ..geometry.drawing import Drawing
-        from .blocks import device_block, row_cell
-        top = Drawing(kit, self.name)
-        (mos,) = self.devices()
-        blocks = [device_block(top, mos, "VSS")]
-        guards, _ = row_cell(top, blocks, ["D", "G", "S", "VSS"], "VSS", self.ports)
-        return top, guards

@@ -4,12 +4,11 @@
 import dataclasses
 
 from ..geometry.drawing import Drawing
-from ..netlist import Subckt
-from .blocks import Mos, device_block, isolated_block, row_cell
+from .blocks import Mos, Primitive, device_block, isolated_block, row_cell
 
 
 @dataclasses.dataclass(frozen=True)
-class PseudoResistor:
+class PseudoResistor(Primitive):
     """Two pfets back to back between A and B, each in an n-well tied to its own outer end.
 
     MBI follows the joined sources S onto the joined gates G from an isolated p-well tied to G.
@@ -36,12 +35,6 @@ class PseudoResistor:
     def guards(self):
         return [("PA", "ntap", "A"), ("PB", "ntap", "B"), ("MCS", "ptap", "VSS"),
                 ("MBI", "ptap", "G"), ("MBI well", "ntap", "VDD"), ("cell", "ptap", "VSS")]
-
-    def subckt(self, kit):
-        cell = Subckt(self.name, list(self.ports))
-        for mos in self.devices():
-            mos.line(cell, kit)
-        return cell
 
     def draw(self, kit):
         top = Drawing(kit, self.name)
