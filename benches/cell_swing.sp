@@ -11,7 +11,8 @@ cell_swing: pseudo-resistor cell resistance over output swing and corners
 .include build/spice/pseudo_resistor.spice
 
 .options temp={celsius}
-.options reltol=1e-6 abstol=1e-18 vntol=1e-9 gmin=1e-15
+* The main cell carries 5 pA at 1 mV, so abstol sits far below its default.
+.options reltol=1e-5 abstol=1e-15 vntol=1e-8
 .csparam supply={supply}
 .csparam celsius={celsius}
 .csparam corner={corner}
@@ -31,8 +32,8 @@ XMBI VDD S   G   G   sky130_fd_pr__nfet_g5v0d10v5 W=1  L=1   nf=1
 * ===========================================================================
 VDD        vdd         0      {supply}
 VCLAMP     clamp       0      1.65
-VBIAS_LOW  bias_low    0      0.7
-VBIAS_MAIN bias_main   0      0.5
+VBIAS_LOW  bias_low    0      0.75
+VBIAS_MAIN bias_main   0      0.75
 
 * ===========================================================================
 * Cells at 0 V, at 1 mV and on the swing
@@ -55,19 +56,20 @@ XOUT_MAIN  out_main    clamp  bias_main vdd 0 pseudo_resistor
 
 .control
 set num_threads=1
+set width=132
 echo
-echo corner $&corner at $&celsius C, VDD $&supply V
+echo corner $&corner at $&celsius C and VDD $&supply V
 
 * ---------------------------------------------------------------------------
 * VBC search at tt
 * ---------------------------------------------------------------------------
 if corner = 0
-  dc vbias_low 0.3 1.2 0.001
+  dc vbias_low 0.5 1.2 0.001
   let r_small = 0.001 / (i(vzero_low) - i(vstep_low))
   meas dc vbc_low when r_small=2e6 cross=1
   set bias_low = "$&vbc_low"
 
-  dc vbias_main 0.2 1.2 0.001
+  dc vbias_main 0.5 1.2 0.001
   let r_small = 0.001 / (i(vzero_main) - i(vstep_main))
   meas dc vbc_main when r_small=2e8 cross=1
   set bias_main = "$&vbc_main"
@@ -88,8 +90,8 @@ let r_main = 0.001 / (i(vzero_main) - i(vstep_main))
 set r_low_now = "$&r_low"
 set r_main_now = "$&r_main"
 echo
-echo low cell   VBC $bias_low V, R $r_low_now ohm
-echo main cell  VBC $bias_main V, R $r_main_now ohm
+echo low cell   VBC $bias_low V  R $r_low_now ohm
+echo main cell  VBC $bias_main V  R $r_main_now ohm
 
 if corner = 0
   echo .csparam bias_low_tt=$bias_low > bias.spice
@@ -99,8 +101,8 @@ if corner = 0
 else
   let ratio_low = r_low / r_low_tt
   let ratio_main = r_main / r_main_tt
-  echo low cell   R / R(tt) $&ratio_low
-  echo main cell  R / R(tt) $&ratio_main
+  echo low cell   R / R_tt $&ratio_low
+  echo main cell  R / R_tt $&ratio_main
 end
 
 * ---------------------------------------------------------------------------
@@ -112,7 +114,7 @@ let g_main = v(xzero_main.g)
 let vc_low = v(xzero_low.s) - v(xzero_low.g)
 let vc_main = v(xzero_main.s) - v(xzero_main.g)
 echo
-echo gate node G at VCLAMP 1.0, 1.65, 2.3 V
+echo gate node G at VCLAMP 1.0 and 1.65 and 2.3 V
 print g_low vc_low g_main vc_main
 
 * ---------------------------------------------------------------------------
@@ -128,49 +130,44 @@ if corner = 0
   let departure = abs(r_large / $r_low_now - 1)
   meas dc out_low_down when departure=0.1 cross=1
   set out_low_down = "$&out_low_down"
-  meas dc r_low_05 find r_large at=0.5
-  set r_low_05 = "$&r_low_05"
   dc vout_low 1.651 3.05 0.001
   let r_large = (v(out_low) - v(clamp)) / (-i(vout_low))
   let departure = abs(r_large / $r_low_now - 1)
   meas dc out_low_up when departure=0.1 cross=1
   set out_low_up = "$&out_low_up"
-  meas dc r_low_30 find r_large at=3.0
-  set r_low_30 = "$&r_low_30"
 
   dc vout_main 1.649 0.45 -0.001
   let r_large = (v(out_main) - v(clamp)) / (-i(vout_main))
   let departure = abs(r_large / $r_main_now - 1)
   meas dc out_main_down when departure=0.1 cross=1
   set out_main_down = "$&out_main_down"
-  meas dc r_main_05 find r_large at=0.5
-  set r_main_05 = "$&r_main_05"
   dc vout_main 1.651 3.05 0.001
   let r_large = (v(out_main) - v(clamp)) / (-i(vout_main))
   let departure = abs(r_large / $r_main_now - 1)
   meas dc out_main_up when departure=0.1 cross=1
   set out_main_up = "$&out_main_up"
-  meas dc r_main_30 find r_large at=3.0
-  set r_main_30 = "$&r_main_30"
+
+  let depart_low_down = $out_low_down - 1.65
+  let depart_low_up = $out_low_up - 1.65
+  let depart_main_down = $out_main_down - 1.65
+  let depart_main_up = $out_main_up - 1.65
+  echo
+  echo low cell   10 % departure at $&depart_low_down V and $&depart_low_up V across
+  echo main cell  10 % departure at $&depart_main_down V and $&depart_main_up V across
 
   echo
-  echo swing against R at 0 V
-  let depart = vector(4)
-  let depart[0] = $out_low_down - 1.65
-  let depart[1] = $out_low_up - 1.65
-  let depart[2] = $out_main_down - 1.65
-  let depart[3] = $out_main_up - 1.65
-  let ratio = vector(4)
-  let ratio[0] = $r_low_05 / 2e6
-  let ratio[1] = $r_low_30 / 2e6
-  let ratio[2] = $r_main_05 / 2e8
-  let ratio[3] = $r_main_30 / 2e8
-  echo low cell   R at OUT 0.5 V $r_low_05 ohm, ratio to 2 Mohm $&ratio[0]
-  echo low cell   R at OUT 3.0 V $r_low_30 ohm, ratio to 2 Mohm $&ratio[1]
-  echo main cell  R at OUT 0.5 V $r_main_05 ohm, ratio to 200 Mohm $&ratio[2]
-  echo main cell  R at OUT 3.0 V $r_main_30 ohm, ratio to 200 Mohm $&ratio[3]
-  echo low cell   10 % departure at $&depart[0] V and $&depart[1] V across
-  echo main cell  10 % departure at $&depart[2] V and $&depart[3] V across
+  echo V across  low R  low R / 2 Mohm  main R  main R / 200 Mohm
+  foreach across -1.15 -1.0 -0.5 -0.2 -0.1 -0.05 0.05 0.1 0.2 0.5 1.0 1.35
+    let out = 1.65 + $across
+    alter vout_low dc = $&out
+    alter vout_main dc = $&out
+    op
+    let r_large_low = (v(out_low) - v(clamp)) / (-i(vout_low))
+    let r_large_main = (v(out_main) - v(clamp)) / (-i(vout_main))
+    let ratio_low = r_large_low / 2e6
+    let ratio_main = r_large_main / 2e8
+    echo $across $&r_large_low $&ratio_low $&r_large_main $&ratio_main
+  end
 end
 .endc
 .end

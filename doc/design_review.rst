@@ -118,7 +118,8 @@ A removed guard ring is caught by the ring check, a shorted pseudo-resistor cell
 3 Cases from the second review
 ==============================
 
-These cases were found by reading the plan, none of them has been simulated in this project yet, and each stays on the open list until its block is built.
+These cases were found by reading the plan. Case 1 was simulated on one pseudo-resistor cell with the swing bench (Pseudo-resistor cell swing bench, Sections 4 and 5), and cases 2 and 3 were not simulated, because their blocks are not built yet.
+Each case stays in the reason of its block's row on the open list until the block is built and the rule is met.
 The cases are listed below with the section of the plan they concern and the rule that the block must carry.
 
 .. list-table::
@@ -131,7 +132,7 @@ The cases are listed below with the section of the plan they concern and the rul
      - Action
    * - 1 (Sections 2.3 and 2.4)
      - At 2 MV/A one open-loop pseudo-resistor cell sets the gain, and it could read 6 MV/A while every printed row passes. OUT at 0.5 V or 3.0 V puts more than 1 V across a cell that saturates beyond about 0.1 V.
-     - Not built yet. The low chain and the 2 MV/A setting are built with the feedback network.
+     - Holds, and still open. At tt the wide 20/0.5 um cell biased to 2 MΩ leaves ±10 % at about ±65 mV across, reads 0.020 and 0.007 times its value at OUT 0.5 V and 3.0 V, and moves by 0.22 and 20.5 times at ss and ff with VBC fixed. The low chain is built with the feedback network.
      - The 2 MV/A feedback must hold its value within 10 % over the output swing and over process and temperature. A fixed open-loop bias on one cell cannot, because the cell saturates beyond about 0.1 V while the swing rows need 2 MV/A within 10 % at OUT 0.5 V and 3.0 V. A 2 MΩ poly resistor in its place is to be judged in the chain study.
    * - 2 (Section 9.2)
      - Phase margin is checked only with 5 pF on OUT, but a deselected pixel drives only an open switch. At 2 MV/A with Rps of 100 kΩ, the estimate puts crossover near 50 MHz and the margin at about 15° to 25°.

@@ -38,6 +38,7 @@ The ring check (`python3 -m cluster_clamp.checks.ring --kit sky130 GDS GUARDS`) 
 | cluster_clamp/checks/ | the ring check |
 | cluster_clamp/netlist.py | the netlister |
 | designs/clamp.toml | the description |
+| benches/ | ngspice decks |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/, tests/cases/, tests/faults/ | pytest, own inputs and planted faults |
-| doc/ | design review table |
+| doc/ | design review table and the pseudo-resistor cell swing study |
