@@ -296,7 +296,7 @@ def test_bad_input_exits_two(tmp_path, capsys, damage):
     elif damage == "json list":
         guards.write_text("[1, 2]")
     elif damage == "other kit":
-        guards = write_guards(tmp_path / "other.json", entries, kit="gf180")
+        guards = write_guards(tmp_path / "other.json", entries, kit="nokit")
     elif damage == "other cell":
         guards = write_guards(tmp_path / "other.json", entries, cell="guard_ring")
     elif damage == "missing key":
