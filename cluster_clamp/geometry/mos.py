@@ -102,5 +102,5 @@ def draw_mos(drawing, kind, w, l, fingers, x, y):
         marker = drawing.rect("nwell", diff.grown(rules["difftap.17"])).union(extent)
     else:
         marker = extent
-    drawing.rect("hvi", marker.grown(rules["hvntm.3"]))
+    drawing.rect("hvi", marker.grown(kit.HVI_MARGIN))
     return Transistor(kind, w, l, fingers, diff, extent, columns, gate, gates)

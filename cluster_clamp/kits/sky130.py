@@ -94,10 +94,36 @@ RULES = {
     "hvi.1":        0.60,   # hvi width
     "hvntm.1":      0.70,   # hvntm width
     "hvntm.3":      0.185,  # hvntm enclosure of HV n+ diffusion
+    "via2.1a":      0.20,   # via2 size
+    "via2.2":       0.20,   # via2 spacing
+    "via2.4":       0.04,   # met2 enclosure of via2
+    "via2.5":       0.085,  # met2 enclosure of via2, two adjacent edges
+    "m3.1":         0.30,   # met3 width
+    "m3.2":         0.30,   # met3 spacing
+    "m3.3d":        0.40,   # met3 spacing to met3 wider than 3 um
+    "m3.4":         0.065,  # met3 enclosure of via2
+    "via3.1":       0.20,   # via3 size
+    "via3.2":       0.20,   # via3 spacing
+    "via3.4":       0.06,   # met3 enclosure of via3
+    "via3.5":       0.09,   # met3 enclosure of via3, two adjacent edges
+    "m4.1":         0.30,   # met4 width
+    "m4.2":         0.30,   # met4 spacing
+    "m4.3":         0.065,  # met4 enclosure of via3
+    "m4.5b":        0.40,   # met4 spacing to met4 wider than 3 um
+    "capm.1":       1.00,   # capm width
+    "capm.2a":      0.84,   # capm spacing
+    "capm.2b":      1.20,   # bottom plate spacing
+    "capm.3":       0.14,   # met3 enclosure of capm
+    "capm.4":       0.14,   # capm enclosure of via3
+    "capm.5":       0.14,   # capm to via3 spacing
+    "capm.8":       0.14,   # capm to via2 spacing
+    "capm.11":      0.50,   # capm to unrelated met3 spacing
 }
 
 # Spacing from a device's diffusion and poly to the inside of its ring tap.
 RING_CLEARANCE = 0.38
+# Margin of the thick-oxide marker round what it covers.
+HVI_MARGIN = 0.185
 
 # ---- devices -------------------------------------------------------------
 MODELS = {

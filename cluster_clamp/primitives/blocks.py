@@ -5,7 +5,7 @@ import dataclasses
 
 from ..geometry.drawing import Box
 from ..geometry.mos import draw_mos
-from ..geometry.route import channel
+from ..geometry.route import TRACK_PITCH, channel
 from ..geometry.tap import draw_ring, ring_tie
 from ..netlist import Subckt
 from .guard_ring import GuardRing
@@ -170,7 +170,7 @@ def row_cell(top, blocks, order, ring_net, ports):
     outline = outline.grown(rules["nsd.2"] + 2 * rules["nsd.5a"])
     tracks_top = lowest - 0.5
     count = len({net for net, _ in pins} | {ring_net})
-    floor = tracks_top - count * 0.52 - 0.3
+    floor = tracks_top - count * TRACK_PITCH - 0.3
     inside = Box(outline.left, floor, outline.right, outline.top)
     for block in blocks:
         for box in block.placed("ntap"):
@@ -180,7 +180,7 @@ def row_cell(top, blocks, order, ring_net, ports):
     outer = draw_ring(top, inside, "ptap")
     pins.append((ring_net, ring_tie(top, outer, "bottom left")))
     tracks = channel(top, pins, order, tracks_top)
-    top.rect("hvi", outer.outer.grown(rules["hvntm.3"]))
+    top.rect("hvi", outer.outer.grown(kit.HVI_MARGIN))
     # Inner nets are labelled too, so that benches can probe them and the ring check can name them.
     missing = set(ports) - set(tracks)
     if missing:
