@@ -5,16 +5,28 @@ import dataclasses
 import tomllib
 
 from .primitives.guarded_device import GuardedDevice
+from .primitives.mim_array import MimArray
 from .primitives.pseudo_resistor import PseudoResistor
 
 PRIMITIVES = {
     "guarded_device": GuardedDevice,
     "pseudo_resistor": PseudoResistor,
+    "mim_array": MimArray,
 }
 
 
 class DescriptionError(ValueError):
     pass
+
+
+def pairs(name, key, value):
+    """A list of [name, count] pairs, as a tuple of tuples."""
+    good = isinstance(value, list) and value and all(
+        isinstance(pair, list) and len(pair) == 2 and isinstance(pair[0], str)
+        and isinstance(pair[1], int) and not isinstance(pair[1], bool) for pair in value)
+    if not good:
+        raise DescriptionError(f"cell {name}: {key} must be a list of [name, count] pairs, not {value!r}")
+    return tuple(tuple(pair) for pair in value)
 
 
 def cell_from(name, entry):
@@ -30,6 +42,8 @@ def cell_from(name, entry):
         if key not in fields or key == "name":
             raise DescriptionError(f"cell {name}: {kind} has no parameter '{key}'")
         wanted = type(fields[key].default)
+        if wanted is tuple:
+            value = pairs(name, key, value)
         if wanted is float and isinstance(value, int) and not isinstance(value, bool):
             value = float(value)
         if not isinstance(value, wanted) or isinstance(value, bool):

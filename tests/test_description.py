@@ -4,6 +4,7 @@
 import os
 import subprocess
 import sys
+import tomllib
 from pathlib import Path
 
 import pytest
@@ -21,7 +22,24 @@ HEAD = 'kits = ["sky130"]\n'
 def test_committed_description():
     cells, named = read(DESIGN)
     assert named == ["sky130"]
-    assert list(cells) == ["guard_ring", "pseudo_resistor"]
+    with open(ROOT / "signoff" / "clamp_sky130.toml", "rb") as handle:
+        signed = tomllib.load(handle)["library"]["cells"]
+    assert list(cells) == signed
+
+
+@pytest.mark.parametrize("caps", ['"C1"', '[["C1"]]', '[["C1", "4"]]', '[["C1", true]]', '[]', '[[1, 4]]'])
+def test_bad_cap_pairs(tmp_path, caps):
+    path = tmp_path / "clamp.toml"
+    path.write_text(HEAD + f'[cell.x]\nprimitive = "mim_array"\ncaps = {caps}\n')
+    with pytest.raises(DescriptionError, match="list of \\[name, count\\] pairs"):
+        read(path)
+
+
+def test_cap_pairs_read(tmp_path):
+    path = tmp_path / "clamp.toml"
+    path.write_text(HEAD + '[cell.x]\nprimitive = "mim_array"\ncaps = [["C1", 2], ["C2", 2]]\n')
+    cells, _ = read(path)
+    assert cells["x"].caps == (("C1", 2), ("C2", 2))
 
 
 # ---- unknown kit -------------------------------------------------------------

@@ -129,6 +129,7 @@ HVI_MARGIN = 0.185
 MODELS = {
     "nfet": "sky130_fd_pr__nfet_g5v0d10v5",
     "pfet": "sky130_fd_pr__pfet_g5v0d10v5",
+    "mim":  "sky130_fd_pr__cap_mim_m3_1",
 }
 MIN_LENGTH = RULES["poly.1b"]
 
