@@ -106,6 +106,28 @@ else
 end
 
 * ---------------------------------------------------------------------------
+* Operating-point check at tt
+* ---------------------------------------------------------------------------
+* The step moves S by about half its size and MBI carries G along, but gm
+* and gmbs of PA and PB vanish with the drain current at 0 V across. The
+* cell is then the two channel conductances in series.
+if corner = 0
+  echo
+  foreach cell low main
+    let gds_pa_$cell = @m.xzero_{$cell}.xpa.msky130_fd_pr__pfet_g5v0d10v5[gds]
+    let gds_pb_$cell = @m.xzero_{$cell}.xpb.msky130_fd_pr__pfet_g5v0d10v5[gds]
+    let gm_pa_$cell = @m.xzero_{$cell}.xpa.msky130_fd_pr__pfet_g5v0d10v5[gm]
+    let gm_pb_$cell = @m.xzero_{$cell}.xpb.msky130_fd_pr__pfet_g5v0d10v5[gm]
+    let gmbs_pa_$cell = @m.xzero_{$cell}.xpa.msky130_fd_pr__pfet_g5v0d10v5[gmbs]
+    let gmbs_pb_$cell = @m.xzero_{$cell}.xpb.msky130_fd_pr__pfet_g5v0d10v5[gmbs]
+    let r_op_$cell = 1 / gds_pa_$cell + 1 / gds_pb_$cell
+    let ratio_op_$cell = r_$cell / r_op_$cell
+    print gds_pa_$cell gds_pb_$cell gm_pa_$cell gm_pb_$cell
+    print gmbs_pa_$cell gmbs_pb_$cell r_op_$cell ratio_op_$cell
+  end
+end
+
+* ---------------------------------------------------------------------------
 * Gate node against VCLAMP
 * ---------------------------------------------------------------------------
 dc vclamp 1.0 2.3 0.65

@@ -134,7 +134,31 @@ VCLAMP      Wide tt   Wide ss   Wide ff   Main tt   Main ss   Main ff
 
 The gate sits 0.72 V to 0.73 V below the joined sources in the wide cell at every corner and VCLAMP.
 
-7 Findings
+7 Operating-point check at tt, 27 °C
+====================================
+
+The small-signal resistance was checked against the operating point of the cells at 0 V across, with A and B both on VCLAMP.
+The step moves S by about half its size and MBI carries G with it, but gm and gmbs of PA and PB fall below 1 fS with the drain current at this point.
+Each cell is then the two channel conductances in series, R_op = 1/gds(PA) + 1/gds(PB).
+The output conductances and the two resistances are given below.
+
+=====================  ============  ============  ============  ============  =============
+Cell                   gds(PA)       gds(PB)       R_op          R_step        R_step / R_op
+=====================  ============  ============  ============  ============  =============
+pseudo_resistor_wide   0.99960 µS    0.99960 µS    2.0008 MΩ     1.9999 MΩ     0.9995
+pseudo_resistor        9.9882 nS     9.9882 nS     200.24 MΩ     199.99 MΩ     0.9988
+=====================  ============  ============  ============  ============  =============
+
+R_step is the resistance from the 1 mV step, as given in Section 3.
+The figures come from the tt run of the command in Section 2 and were read from its log with the command below.
+
+.. code-block:: sh
+
+   grep -E '^(gds|gm|r_op|ratio_op)' $run/tt.log
+
+The two values agree within 0.2 % for both cells, far inside the 10 % needed to catch a factor of 2 or a swapped sense.
+
+8 Findings
 ==========
 
 One open-loop wide cell biased to 2 MΩ fails the 10 % swing requirement, because it reads 0.0199 times 2 MΩ at OUT 0.5 V and 0.0068 times at OUT 3.0 V, and it leaves the 10 % band within 65 mV of VCLAMP.
