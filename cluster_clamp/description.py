@@ -6,12 +6,14 @@ import tomllib
 
 from .primitives.guarded_device import GuardedDevice
 from .primitives.mim_array import MimArray
+from .primitives.poly_resistor import PolyResistor
 from .primitives.pseudo_resistor import PseudoResistor
 
 PRIMITIVES = {
     "guarded_device": GuardedDevice,
     "pseudo_resistor": PseudoResistor,
     "mim_array": MimArray,
+    "poly_resistor": PolyResistor,
 }
 
 

@@ -60,7 +60,7 @@ RULES = {
     "licon.2":      0.17,   # licon spacing
     "licon.5c":     0.06,   # diffusion enclosure of licon, one direction
     "licon.7":      0.12,   # tap enclosure of licon along the tap
-    "licon.8a":     0.08,   # poly enclosure of licon, one direction
+    "licon.8a":     0.08,   # poly enclosure of licon, one direction, and of a slotted licon
     "licon.9":      0.235,  # poly licon to p+ diffusion (with psdm.5a)
     "licon.11":     0.055,  # diffusion licon to gate
     "licon.15":     0.10,   # npc enclosure of poly licon
@@ -118,6 +118,14 @@ RULES = {
     "capm.5":       0.14,   # capm to via3 spacing
     "capm.8":       0.14,   # capm to via2 spacing
     "capm.11":      0.50,   # capm to unrelated met3 spacing
+    "poly.9":       0.48,   # poly resistor to diffusion or tap spacing
+    "rpm.1a":       1.27,   # rpm and urpm width
+    "rpm.3":        0.20,   # rpm and urpm enclosure of the resistor
+    "rpm.4":        0.11,   # psdm enclosure of the resistor
+    "rpm.5":        0.095,  # npc enclosure of the resistor
+    "licon.1b":     0.19,   # slotted licon width
+    "licon.1c":     2.00,   # slotted licon length
+    "licon.2c":     0.51,   # slotted licon spacing, long edges facing
 }
 
 # Spacing from a device's diffusion and poly to the inside of its ring tap.
