@@ -26,15 +26,13 @@ def build(description_path, kit_name, out, only=None):
         drawing, guards = cell.draw(kit)
         drawing.cell.flatten(True)
         drawing.write(out / "gds" / f"{name}.gds")
-        wanted = {(what, kind, net) for what, kind, net in cell.guards()}
         placed = {(guard.what, guard.kind, guard.net): guard.area for guard in guards}
-        missing = wanted - set(placed)
-        if missing:
-            raise RuntimeError(f"{name}: the drawing places no area for the guards {sorted(missing)}")
-        entries = [{"what": what, "kind": kind, "net": net,
-                    "area": [placed[(what, kind, net)].left, placed[(what, kind, net)].bottom,
-                             placed[(what, kind, net)].right, placed[(what, kind, net)].top]}
-                   for what, kind, net in cell.guards()]
+        entries = []
+        for what, kind, net in cell.guards():
+            if (what, kind, net) not in placed:
+                raise ValueError(f"{name}: the drawing places no area for the guard {what} ({kind} on {net})")
+            area = placed[(what, kind, net)]
+            entries.append({"what": what, "kind": kind, "net": net, "area": [area.left, area.bottom, area.right, area.top]})
         (out / "guards" / f"{name}.json").write_text(json.dumps({"cell": name, "kit": kit.NAME, "guards": entries}, indent=1) + "\n")
         print(f"built {name} for {kit.NAME}")
 

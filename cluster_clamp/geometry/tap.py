@@ -69,7 +69,7 @@ def ring_tie(drawing, ring, corner="bottom right"):
 DROP_WIDTH = 0.26
 
 
-def drop(drawing, pad, track_y, track_width=0.32):
+def drop(drawing, pad, track_y):
     """met1 from a pad straight down (or up) to a met2 track, with the via; returns the met2 pad."""
     x = (pad.left + pad.right) / 2
     half = DROP_WIDTH / 2
