@@ -232,6 +232,9 @@ def main(argv=None):
     for what, ok, message in results:
         print(f"{'pass' if ok else 'FAIL'} {what}: {message}")
     passed = sum(ok for _, ok, _ in results)
+    if not results:
+        print(f"ring check: the description marks no area of {cell_name} as guarded, so nothing was judged")
+        return 0
     print(f"ring check: {passed} of {len(results)} guarded areas enclosed")
     return 0 if passed == len(results) else 1
 

@@ -2,18 +2,12 @@
 # geometry/drawing.py: one cell, shapes in microns on the kit grid
 # ---------------------------------------------------------------------------
 import dataclasses
-import math
 
 import klayout.db as db
 
 
 def snap(value, grid=0.005):
     return round(round(value / grid) * grid, 6)
-
-
-def snap_out(low, high, grid=0.005):
-    return (round(math.floor(round(low / grid, 6)) * grid, 6),
-            round(math.ceil(round(high / grid, 6)) * grid, 6))
 
 
 @dataclasses.dataclass(frozen=True)
@@ -82,12 +76,6 @@ class Drawing:
 
     def region(self, name):
         return db.Region(self.cell.begin_shapes_rec(self.layer(name))).merged()
-
-    def extent(self, *names):
-        box = db.Box()
-        for name in names:
-            box += self.region(name).bbox()
-        return Box(box.left * self.kit.DBU, box.bottom * self.kit.DBU, box.right * self.kit.DBU, box.top * self.kit.DBU)
 
     def write(self, path):
         options = db.SaveLayoutOptions()

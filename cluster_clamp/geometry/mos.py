@@ -22,14 +22,6 @@ class Transistor:
     gate: Box              # met1 pad on the gate strap
     gates: list            # poly gate rectangles over the diffusion
 
-    @property
-    def sources(self):
-        return self.columns[0::2]
-
-    @property
-    def drains(self):
-        return self.columns[1::2]
-
 
 def check_size(kit, w, l, fingers):
     rules = kit.RULES

@@ -2,7 +2,7 @@
 # geometry/route.py: met2 routing channel under a row of blocks
 # ---------------------------------------------------------------------------
 from .drawing import Box
-from .tap import drop
+from .tap import DROP_WIDTH, drop
 
 TRACK_WIDTH = 0.32
 TRACK_PITCH = 0.52
@@ -18,10 +18,12 @@ def channel(drawing, pins, order, top):
     missing = nets - set(order)
     if missing:
         raise ValueError(f"no track for the nets {sorted(missing)}")
+    # Drops of two nets keep the met1 spacing between them.
+    apart = DROP_WIDTH + drawing.kit.RULES["m1.2"]
     xs = [(pad.left + pad.right) / 2 for _, pad in pins]
     for first, x in enumerate(xs):
         for second in range(first + 1, len(xs)):
-            if abs(x - xs[second]) < 0.40 and pins[first][0] != pins[second][0]:
+            if abs(x - xs[second]) < apart - 1e-9 and pins[first][0] != pins[second][0]:
                 raise ValueError(f"drops of {pins[first][0]} and {pins[second][0]} at x = {x:.3f} and {xs[second]:.3f} are too close")
     tracks = {}
     for index, net in enumerate(net for net in order if net in nets):

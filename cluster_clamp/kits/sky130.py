@@ -91,6 +91,7 @@ RULES = {
     "nwell.6":      1.03,   # deep n-well enclosure of the n-well hole
     "nwell.7":      4.50,   # deep n-well to unrelated n-well spacing
     "dnwell.2":     3.00,   # deep n-well width
+    "dnwell.3":     6.30,   # deep n-well spacing
     "hvi.1":        0.60,   # hvi width
     "hvntm.1":      0.70,   # hvntm width
     "hvntm.3":      0.185,  # hvntm enclosure of HV n+ diffusion

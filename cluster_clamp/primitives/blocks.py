@@ -85,12 +85,6 @@ SPACINGS = [
     ("nwell", "ptap", "difftap.11"),
     ("ptap", "ptap", "difftap.3"),
 ]
-EXTRA_RULES = {"dnwell.3": 6.3}
-
-
-
-def spacing(kit, name):
-    return kit.RULES.get(name, EXTRA_RULES.get(name))
 
 
 def device_pins(mos, drawn):
@@ -147,7 +141,7 @@ def gap(kit, left, right):
         for a_name, b_name in ((first, second), (second, first)):
             for a in left.placed(a_name):
                 for b in right.shapes.get(b_name, []):
-                    offset = a.right + spacing(kit, rule) - b.left
+                    offset = a.right + kit.RULES[rule] - b.left
                     need = offset if need is None else max(need, offset)
     return need
 

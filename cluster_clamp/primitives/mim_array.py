@@ -137,7 +137,7 @@ class MimArray:
     # ---- netlist ---------------------------------------------------------------
     def subckt(self, kit):
         self.check(kit)
-        model = kit.MODELS["mim"]
+        model = kit.MODELS.get("mim")
         if model is None:
             raise ValueError(f"{self.name}: the kit {kit.NAME} names no MIM capacitor")
         size = dict(W=float(self.unit_w), L=float(self.unit_l))
