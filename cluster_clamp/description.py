@@ -4,13 +4,13 @@
 import dataclasses
 import tomllib
 
-from .primitives.guarded_device import GuardedDevice
+from .primitives.guard_ring import GuardRing
 from .primitives.mim_array import MimArray
 from .primitives.poly_resistor import PolyResistor
 from .primitives.pseudo_resistor import PseudoResistor
 
 PRIMITIVES = {
-    "guarded_device": GuardedDevice,
+    "guard_ring": GuardRing,
     "pseudo_resistor": PseudoResistor,
     "mim_array": MimArray,
     "poly_resistor": PolyResistor,

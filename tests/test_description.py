@@ -72,10 +72,10 @@ CASES = {
     "garbled":    (HEAD + "[cell.guard_ring\nprimitive = 1\n", "not valid TOML"),
     "no cell":    (HEAD, r"no \[cell.NAME\]"),
     "primitive":  (HEAD + '[cell.x]\nprimitive = "capacitor"\n', "unknown primitive 'capacitor'"),
-    "parameter":  (HEAD + '[cell.x]\nprimitive = "guarded_device"\nwidth = 2.0\n', "no parameter 'width'"),
-    "string":     (HEAD + '[cell.x]\nprimitive = "guarded_device"\nw = "2.0"\n', "w must be a number"),
-    "bool float": (HEAD + '[cell.x]\nprimitive = "guarded_device"\nw = true\n', "w must be a number"),
-    "bool int":   (HEAD + '[cell.x]\nprimitive = "guarded_device"\nfingers = true\n', r"fingers must be a whole number"),
+    "parameter":  (HEAD + '[cell.x]\nprimitive = "guard_ring"\nwidth = 2.0\n', "no parameter 'width'"),
+    "string":     (HEAD + '[cell.x]\nprimitive = "guard_ring"\nw = "2.0"\n', "w must be a number"),
+    "bool float": (HEAD + '[cell.x]\nprimitive = "guard_ring"\nw = true\n', "w must be a number"),
+    "bool int":   (HEAD + '[cell.x]\nprimitive = "guard_ring"\nfingers = true\n', r"fingers must be a whole number"),
 }
 
 

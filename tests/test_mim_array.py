@@ -8,6 +8,7 @@ import pytest
 
 from cluster_clamp.kits import sky130
 from cluster_clamp.primitives.mim_array import MimArray
+from spice_lines import devices
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 TOLERANCE = 0.005
@@ -24,19 +25,6 @@ IDS = ["two_caps", "one_cap", "odd_and_even", "three_caps", "uneven"]
 
 
 # ---- helpers ----------------------------------------------------------------
-def devices(cell):
-    """{name: (nets, model, params)} from the subcircuit's text."""
-    found = {}
-    for line in cell.text().splitlines():
-        if not line.startswith("X"):
-            continue
-        words = line.split()
-        params = dict(word.split("=") for word in words if "=" in word)
-        plain = [word for word in words if "=" not in word]
-        found[plain[0][1:]] = (tuple(plain[1:-1]), plain[-1], params)
-    return found
-
-
 def probe(drawing):
     """[(top net, bottom net, capm box in um)] for every drawn capm, by net extraction."""
     layout, cell = drawing.layout, drawing.cell
@@ -80,7 +68,7 @@ def case(request):
 # ---- netlist ----------------------------------------------------------------
 def test_netlist_units(case):
     array, dummies, _, _ = case
-    found = devices(array.subckt(sky130))
+    found = devices(array.subckt(sky130).text())
     expected = {}
     for name, count in array.caps:
         expected.update({f"{name}_{index}": (f"{name}T", f"{name}B") for index in range(1, count + 1)})
@@ -103,7 +91,7 @@ def test_ports(case):
 def test_drawn_units_match_netlist(case):
     array, _, units, guards = case
     drawn = Counter((top, bottom) for top, bottom, _ in units)
-    listed = Counter(nets for nets, _, _ in devices(array.subckt(sky130)).values())
+    listed = Counter(nets for nets, _, _ in devices(array.subckt(sky130).text()).values())
     assert drawn == listed
     assert guards == [] and array.guards() == []
 

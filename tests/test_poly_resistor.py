@@ -12,7 +12,11 @@ import pytest
 
 from cluster_clamp.kits import sky130
 from cluster_clamp.netlist import write
-from cluster_clamp.primitives.poly_resistor import MIN_LENGTH, PolyResistor, piece_resistance
+from cluster_clamp.primitives.poly_resistor import PolyResistor
+from spice_lines import devices
+
+MIN_LENGTH = sky130.RESISTOR_MIN_LENGTH
+piece_resistance = sky130.resistor_ohms
 
 TOLERANCE = 0.005
 
@@ -26,14 +30,9 @@ CASES = [
 
 
 # ---- readers ---------------------------------------------------------------
-def devices(cell):
-    """[(nets, model, L)] from the subcircuit's device lines."""
-    found = []
-    for line in cell.text().splitlines():
-        if line.startswith("X"):
-            words = line.split()
-            found.append((words[1:4], words[4], float(words[5].removeprefix("L="))))
-    return found
+def pieces(cell):
+    """[(nets, model, L)] of the subcircuit's device lines, in the order written."""
+    return [(nets, model, params["L"]) for nets, model, params in devices(cell.text()).values()]
 
 
 def bodies(resistor):
@@ -48,20 +47,20 @@ def bodies(resistor):
 @pytest.mark.parametrize("value, kind, width, count, length", CASES)
 def test_pieces_for_value(value, kind, width, count, length):
     resistor = PolyResistor(value, kind, width)
-    found = devices(resistor.subckt(sky130))
+    found = pieces(resistor.subckt(sky130))
     assert len(found) == count
-    assert all(model == resistor.model for _, model, _ in found)
+    assert all(model == resistor.check(sky130) for _, model, _ in found)
     assert sum(size for _, _, size in found) == pytest.approx(count * length, abs=1e-6)
     assert all(size <= resistor.max_segment for _, _, size in found)
     # The length lands on the grid, which moves each piece by up to half a grid step.
     slope = piece_resistance(kind, width, 1.0) - piece_resistance(kind, width, 0.0)
-    assert abs(resistor.resistance() - value) <= count * slope * sky130.GRID / 2
+    assert abs(resistor.resistance(sky130) - value) <= count * slope * sky130.GRID / 2
 
 
 def test_pieces_in_series():
     cell = PolyResistor(700e3).subckt(sky130)
     assert cell.ports == ["A", "B", "VSS"]
-    chain = [nets for nets, _, _ in devices(cell)]
+    chain = [nets for nets, _, _ in pieces(cell)]
     assert chain[0][0] == "A" and chain[-1][1] == "B"
     for first, second in zip(chain, chain[1:]):
         assert first[1] == second[0]
@@ -69,9 +68,9 @@ def test_pieces_in_series():
 
 
 def test_model_names():
-    assert PolyResistor().model == "sky130_fd_pr__res_xhigh_po_0p69"
-    assert PolyResistor(10e3, "high", 0.35).model == "sky130_fd_pr__res_high_po_0p35"
-    assert PolyResistor(10e3, "xhigh", 5.73).model == "sky130_fd_pr__res_xhigh_po_5p73"
+    assert PolyResistor().check(sky130) == "sky130_fd_pr__res_xhigh_po_0p69"
+    assert PolyResistor(10e3, "high", 0.35).check(sky130) == "sky130_fd_pr__res_high_po_0p35"
+    assert PolyResistor(10e3, "xhigh", 5.73).check(sky130) == "sky130_fd_pr__res_xhigh_po_5p73"
 
 
 # ---- layout against netlist ----------------------------------------------------
@@ -104,41 +103,41 @@ def test_no_guard_ring():
 
 
 # ---- limits ----------------------------------------------------------------
+def refused(resistor, message):
+    """Both views refuse the resistor with the message."""
+    for make in (resistor.subckt, resistor.draw):
+        with pytest.raises(ValueError, match=message):
+            make(sky130)
+
+
 def test_kind():
-    with pytest.raises(ValueError, match="kind"):
-        PolyResistor(kind="low")
-    PolyResistor(kind="high")
+    refused(PolyResistor(kind="low"), "kind")
+    PolyResistor(kind="high").subckt(sky130)
 
 
 def test_width():
     for width in (0.345, 0.355, 0.70, 1.0):
-        with pytest.raises(ValueError, match="width"):
-            PolyResistor(width=width)
-    PolyResistor(width=0.35)
+        refused(PolyResistor(width=width), "width")
+    PolyResistor(width=0.35).subckt(sky130)
 
 
 def test_value():
     for value in (0.0, -1.0):
-        with pytest.raises(ValueError, match="positive"):
-            PolyResistor(value)
+        refused(PolyResistor(value), "positive")
     smallest = piece_resistance("xhigh", 0.69, MIN_LENGTH)
-    with pytest.raises(ValueError, match="too small for one segment"):
-        PolyResistor(smallest - 1)
-    count, length = PolyResistor(smallest + 1).pieces()
-    assert (count, length) == (1, MIN_LENGTH)
+    refused(PolyResistor(smallest - 1), "too small for one segment")
+    assert PolyResistor(smallest + 1).pieces(sky130) == (1, MIN_LENGTH)
 
 
 def test_segment_limit():
-    with pytest.raises(ValueError, match="segment limit"):
-        PolyResistor(max_segment=MIN_LENGTH - sky130.GRID)
-    with pytest.raises(ValueError, match="no number of pieces"):
-        PolyResistor(10e3, max_segment=MIN_LENGTH)
-    assert PolyResistor(10e3, max_segment=2 * MIN_LENGTH).pieces() == (4, 0.795)
+    refused(PolyResistor(max_segment=MIN_LENGTH - sky130.GRID), "segment limit")
+    refused(PolyResistor(10e3, max_segment=MIN_LENGTH), "no number of pieces")
+    assert PolyResistor(10e3, max_segment=2 * MIN_LENGTH).pieces(sky130) == (4, 0.795)
 
 
-def test_other_kit():
-    with pytest.raises(ValueError, match="SKY130"):
-        PolyResistor().subckt(types.SimpleNamespace(NAME="ihp-sg13g2"))
+def test_kit_without_resistors():
+    with pytest.raises(ValueError, match="names no poly resistor"):
+        PolyResistor().subckt(types.SimpleNamespace(NAME="nokit"))
 
 
 # ---- second opinion: ngspice on the kit models -------------------------------

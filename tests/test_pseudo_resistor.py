@@ -11,6 +11,7 @@ from cluster_clamp.build import build
 from cluster_clamp.geometry.mos import check_size
 from cluster_clamp.kits import sky130
 from cluster_clamp.primitives.pseudo_resistor import PseudoResistor
+from spice_lines import devices
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "clamp.toml"
@@ -27,19 +28,6 @@ BUILDS = [
 
 
 # ---- readers ---------------------------------------------------------------
-def spice_devices(path):
-    """{name: (nets, model, params)} from the X lines of a written deck."""
-    devices = {}
-    for line in path.read_text().splitlines():
-        if not line.startswith("X"):
-            continue
-        words = line.split()
-        params = {key: float(value) for key, value in (word.split("=") for word in words if "=" in word)}
-        plain = [word for word in words if "=" not in word]
-        devices[plain[0][1:]] = (plain[1:-1], plain[-1], params)
-    return devices
-
-
 def gds_gates(path, guards_path):
     """{device name: [gate boxes in um]} from poly over diff inside each device area."""
     layout = db.Layout()
@@ -70,11 +58,11 @@ def built(tmp_path_factory):
 @pytest.mark.parametrize("label, description, cell", BUILDS)
 def test_netlist_matches_layout(built, label, description, cell):
     out = built[(label, cell)]
-    devices = spice_devices(out / "spice" / f"{cell}.spice")
+    listed = devices((out / "spice" / f"{cell}.spice").read_text())
     gates = gds_gates(out / "gds" / f"{cell}.gds", out / "guards" / f"{cell}.json")
-    assert set(devices) == set(gates) and devices
+    assert set(listed) == set(gates) and listed
 
-    for name, (nets, model, params) in devices.items():
+    for name, (nets, model, params) in listed.items():
         assert len(nets) == 4
         assert model == sky130.MODELS[KINDS[name]]
         boxes = gates[name]
@@ -85,9 +73,9 @@ def test_netlist_matches_layout(built, label, description, cell):
 
 
 def test_fingers_case_draws_two_fingers(built):
-    devices = spice_devices(built[("fingers", "pseudo_resistor")] / "spice" / "pseudo_resistor.spice")
+    listed = devices((built[("fingers", "pseudo_resistor")] / "spice" / "pseudo_resistor.spice").read_text())
     for name in ("PA", "PB"):
-        params = devices[name][2]
+        params = listed[name][2]
         assert (params["W"], params["L"], params["nf"]) == (4.0, 2.0, 2.0)
 
 

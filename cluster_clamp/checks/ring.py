@@ -14,11 +14,6 @@ from ..kits import UnknownKit, load
 IMPLANTS = {"ptap": "psdm", "ntap": "nsdm"}
 KEYS = ("what", "kind", "net", "area")
 
-# Diffusion and poly stay out of the stack, so that a ring is never joined
-# to the devices inside it.
-STACK = ("tap", "licon", "li1", "mcon", "met1", "via", "met2")
-LABELS = {"li1": "li1.label", "met1": "met1.label", "met2": "met2.label"}
-
 
 class CheckError(ValueError):
     pass
@@ -121,17 +116,20 @@ def inside_point(polygon):
 # ---- connectivity -----------------------------------------------------------
 
 def extract(kit, layout, cell):
-    """Nets through tap up to met2, named by the labels on li1, met1 and met2."""
+    """Nets through the kit's ring stack from the tap up, named by the labels on its conductors."""
+    stack = kit.RING_STACK
     network = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-    layers = {name: network.make_layer(layout.layer(*kit.LAYERS[name]), name) for name in STACK}
-    for name in STACK:
+    layers = {name: network.make_layer(layout.layer(*kit.LAYERS[name]), name) for name in stack}
+    for name in stack:
         network.connect(layers[name])
-    for lower, upper in zip(STACK, STACK[1:]):
+    for lower, upper in zip(stack, stack[1:]):
         network.connect(layers[lower], layers[upper])
     texts = {}
-    for name, label in LABELS.items():
-        texts[name] = network.make_text_layer(layout.layer(*kit.LAYERS[label]), label)
-        network.connect(layers[name], texts[name])
+    for name in stack:
+        if name in kit.LABELS:
+            label = kit.LABELS[name]
+            texts[name] = network.make_text_layer(layout.layer(*kit.LAYERS[label]), label)
+            network.connect(layers[name], texts[name])
     network.extract_netlist()
     return network, layers, texts
 

@@ -3,21 +3,21 @@
 # ---------------------------------------------------------------------------
 import math
 
-from .drawing import Box
+from .drawing import Box, snap_down
 
 
-def fit(length, size, space):
-    """How many cuts of one size fit a length, and the margin that centres them."""
+def fit(length, size, space, grid):
+    """How many cuts of one size fit a length, and the margin on the grid that centres them."""
     count = max(1, math.floor(round((length - size) / (size + space), 6)) + 1)
     used = count * size + (count - 1) * space
-    margin = math.floor(round((length - used) / 2 / 0.005, 6)) * 0.005
-    return count, round(margin, 6)
+    return count, snap_down((length - used) / 2, grid)
 
 
 def cut_array(drawing, layer, box, size, space):
     """Cuts centred in a box, as many as fit; at least one."""
-    nx, mx = fit(box.width, size, space)
-    ny, my = fit(box.height, size, space)
+    grid = drawing.kit.GRID
+    nx, mx = fit(box.width, size, space, grid)
+    ny, my = fit(box.height, size, space, grid)
     cuts = []
     for i in range(nx):
         for j in range(ny):

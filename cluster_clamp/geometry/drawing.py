@@ -2,12 +2,21 @@
 # geometry/drawing.py: one cell, shapes in microns on the kit grid
 # ---------------------------------------------------------------------------
 import dataclasses
+import math
 
 import klayout.db as db
 
 
-def snap(value, grid=0.005):
+def snap(value, grid):
     return round(round(value / grid) * grid, 6)
+
+
+def snap_up(value, grid):
+    return round(math.ceil(round(value / grid, 6)) * grid, 6)
+
+
+def snap_down(value, grid):
+    return round(math.floor(round(value / grid, 6)) * grid, 6)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -56,23 +65,26 @@ class Drawing:
         """A cell of its own in the same layout, drawn at its own origin."""
         return Drawing(self.kit, f"{self.name}_{name}", self)
 
+    def snap(self, value):
+        return snap(value, self.kit.GRID)
+
     def place(self, child, dx, dy):
-        self.cell.insert(db.DCellInstArray(child.cell.cell_index(), db.DTrans(snap(dx), snap(dy))))
+        self.cell.insert(db.DCellInstArray(child.cell.cell_index(), db.DTrans(self.snap(dx), self.snap(dy))))
 
     def layer(self, name):
         number, datatype = self.kit.LAYERS[name]
         return self.layout.layer(number, datatype)
 
     def rect(self, name, box):
-        left, right = snap(box.left), snap(box.right)
-        bottom, top = snap(box.bottom), snap(box.top)
+        left, right = self.snap(box.left), self.snap(box.right)
+        bottom, top = self.snap(box.bottom), self.snap(box.top)
         if right <= left or top <= bottom:
             raise ValueError(f"empty {name} rectangle {box}")
         self.cell.shapes(self.layer(name)).insert(db.DBox(left, bottom, right, top))
         return Box(left, bottom, right, top)
 
     def label(self, name, text, x, y):
-        self.cell.shapes(self.layer(f"{name}.label")).insert(db.DText(text, snap(x), snap(y)))
+        self.cell.shapes(self.layer(f"{name}.label")).insert(db.DText(text, self.snap(x), self.snap(y)))
 
     def region(self, name):
         return db.Region(self.cell.begin_shapes_rec(self.layer(name))).merged()

@@ -2,17 +2,12 @@
 # geometry/mim.py: MIM unit capacitors, tracks and edge strips
 # ---------------------------------------------------------------------------
 import dataclasses
-import math
 
 from .contacts import cut_array
-from .drawing import Box
+from .drawing import Box, snap_up
 
 STRIP_WIDTH = 0.50
 STUB_HEIGHT = 1.00
-
-
-def snap_up(value, grid=0.005):
-    return round(math.ceil(round(value / grid, 6)) * grid, 6)
 
 
 @dataclasses.dataclass(frozen=True)
@@ -42,20 +37,24 @@ class Sizes:
 
 def sizes(kit):
     rules = kit.RULES
+
+    def up(value):
+        return snap_up(value, kit.GRID)
+
     bottom_track = rules["via2.1a"] + 2 * rules["via2.4"]
     strip = max(rules["m3.1"], rules["via3.1"] + 2 * rules["via3.5"], rules["via2.1a"] + 2 * rules["m3.4"], STRIP_WIDTH)
     # Magic's full rules keep unrelated met3 capm.2b + capm.3 from a capm, well past capm.11.
     return Sizes(
-        plate_gap    = snap_up(max(rules["capm.2a"], rules["capm.2b"] + 2 * rules["capm.3"])),
-        keepout      = snap_up(max(rules["capm.11"], rules["capm.2b"] + rules["capm.3"])),
+        plate_gap    = up(max(rules["capm.2a"], rules["capm.2b"] + 2 * rules["capm.3"])),
+        keepout      = up(max(rules["capm.11"], rules["capm.2b"] + rules["capm.3"])),
         enclosure    = rules["capm.3"],
         top_inset    = rules["capm.4"],
         via2_clear   = rules["capm.8"],
-        top_track    = snap_up(max(rules["m4.1"], rules["via3.1"] + 2 * rules["m4.3"])),
+        top_track    = up(max(rules["m4.1"], rules["via3.1"] + 2 * rules["m4.3"])),
         top_space    = max(rules["m4.2"], rules["m4.5b"]),
-        bottom_track = snap_up(max(rules["m2.1"], bottom_track)),
-        bottom_space = snap_up(max(rules["m2.2"], rules["via2.2"] - 2 * rules["via2.4"])),
-        strip        = snap_up(strip),
+        bottom_track = up(max(rules["m2.1"], bottom_track)),
+        bottom_space = up(max(rules["m2.2"], rules["via2.2"] - 2 * rules["via2.4"])),
+        strip        = up(strip),
         strip_space  = max(rules["m3.2"], rules["m3.3d"]),
     )
 

@@ -2,10 +2,9 @@
 # geometry/mos.py: g5v0d10v5 MOS transistor generator
 # ---------------------------------------------------------------------------
 import dataclasses
-import math
 
 from .contacts import cut_array, mcon_pad
-from .drawing import Box
+from .drawing import Box, snap_up
 
 
 @dataclasses.dataclass
@@ -42,9 +41,9 @@ def draw_mos(drawing, kind, w, l, fingers, x, y):
     rules = kit.RULES
     check_size(kit, w, l, fingers)
     finger = round(w / fingers, 6)
-    # Columns are a whole number of 10 nm wide, so that their centres stay on the grid.
+    # Columns are a whole number of two grid steps wide, so that their centres stay on the grid.
     column = max(rules["licon.11"] + rules["licon.1"] + rules["licon.5c"], rules["poly.7"])
-    column = math.ceil(round(column / 0.01, 6)) * 0.01
+    column = snap_up(column, 2 * kit.GRID)
     length = (fingers + 1) * column + fingers * l
     diff = drawing.rect("diff", Box(x, y, x + length, y + finger))
 

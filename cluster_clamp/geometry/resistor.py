@@ -5,14 +5,8 @@ import dataclasses
 import math
 
 from .contacts import cut_array, mcon_column
-from .drawing import Box, snap
+from .drawing import Box, snap_down, snap_up
 from .tap import TAP_WIDTH
-
-# Implant that sets the sheet resistance of each kind.
-IMPLANTS = {
-    "xhigh":  "urpm",
-    "high":   "rpm",
-}
 
 
 @dataclasses.dataclass
@@ -26,7 +20,7 @@ class Piece:
 
 
 @dataclasses.dataclass
-class Serpentine:
+class Resistor:
     pieces: list
     ends: tuple             # li1 heads of A and B
     tie: Box                # met1 strip on the substrate tap
@@ -38,21 +32,22 @@ def head_length(rules):
     return round(rules["licon.1c"] + rules["licon.8a"], 6)
 
 
-def slots(rules, width):
+def slots(kit, width):
     """How many slotted licons cross a head of this width, and the margin that centres them."""
+    rules = kit.RULES
     size, space = rules["licon.1b"], rules["licon.2c"]
     inside = width - 2 * rules["licon.8a"]
     count = max(1, math.floor(round((inside + space) / (size + space), 6)))
     used = count * size + (count - 1) * space
-    margin = math.floor(round((width - used) / 2 / 0.005, 6)) * 0.005
-    return count, round(margin, 6)
+    return count, snap_down((width - used) / 2, kit.GRID)
 
 
-def pitch(rules, width):
+def pitch(kit, width):
     """Centre spacing of neighbouring pieces; their slots also keep licon.2c."""
-    _, margin = slots(rules, width)
+    rules = kit.RULES
+    _, margin = slots(kit, width)
     gap = max(rules["poly.2"], rules["licon.2c"] - 2 * margin)
-    return snap(width + math.ceil(round(gap / 0.005, 6)) * 0.005)
+    return round(width + snap_up(gap, kit.GRID), 6)
 
 
 # ---- one piece -----------------------------------------------------------------
@@ -65,7 +60,7 @@ def draw_piece(drawing, x, width, length):
 
     # The marker ends at the inner edge of each slot, as Magic writes it. Magic then
     # extracts l as the marker length, which is the L of the netlist.
-    count, margin = slots(rules, width)
+    count, margin = slots(drawing.kit, width)
     size, space = rules["licon.1b"], rules["licon.2c"]
     for k in range(count):
         left = x + margin + k * (size + space)
@@ -92,10 +87,11 @@ def draw_tie(drawing, right, bottom, top):
 
 
 # ---- whole resistor ------------------------------------------------------------
-def draw_serpentine(drawing, kind, width, length, count):
-    """Pieces side by side, joined head to head in li1, with a ptap tie on the left."""
-    rules = drawing.kit.RULES
-    step = pitch(rules, width)
+def draw_resistor(drawing, kind, width, length, count):
+    """Straight pieces side by side, joined head to head in li1, with a ptap tie on the left."""
+    kit = drawing.kit
+    rules = kit.RULES
+    step = pitch(kit, width)
     pieces = [draw_piece(drawing, k * step, width, length) for k in range(count)]
 
     # links alternate between the top and the bottom heads
@@ -112,12 +108,11 @@ def draw_serpentine(drawing, kind, width, length, count):
     implant = poly.grown(rules["rpm.3"])
     short = rules["rpm.1a"] - implant.width
     if short > 0:
-        half = math.ceil(round(short / 2 / 0.005, 6)) * 0.005
-        implant = implant.grown(half, 0)
-    implant = drawing.rect(IMPLANTS[kind], implant)
+        implant = implant.grown(snap_up(short / 2, kit.GRID), 0)
+    implant = drawing.rect(kit.RESISTORS[kind][-1], implant)
 
     # One psdm covers the tie too, because the gap between two would be under nsd.2.
     tap, tie = draw_tie(drawing, poly.left - rules["poly.9"], poly.bottom, poly.top)
-    psdm = poly.grown(rules["rpm.4"]).union(tap.grown(drawing.kit.RULES["nsd.5a"]))
+    psdm = poly.grown(rules["rpm.4"]).union(tap.grown(rules["nsd.5a"]))
     drawing.rect("psdm", psdm)
-    return Serpentine(pieces, ends, tie, psdm.union(implant))
+    return Resistor(pieces, ends, tie, psdm.union(implant))

@@ -55,6 +55,14 @@ def draw_ring(drawing, inner, kind, skip_contacts=()):
     return Ring(kind, inner, outer)
 
 
+def guard_ring(drawing, area, kind, clearance=None):
+    """A ptap or ntap ring whose inside edge keeps a clearance (the kit's by default) from an area."""
+    if kind not in ("ptap", "ntap"):
+        raise ValueError(f"a guard ring is a ptap or an ntap ring, not {kind}")
+    clearance = drawing.kit.RING_CLEARANCE if clearance is None else clearance
+    return draw_ring(drawing, area.grown(clearance), kind)
+
+
 def ring_tie(drawing, ring, corner="bottom right"):
     """An mcon on the ring's conductor at one corner; returns its met1 pad."""
     rules = drawing.kit.RULES

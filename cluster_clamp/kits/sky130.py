@@ -142,6 +142,50 @@ MODELS = {
 }
 MIN_LENGTH = RULES["poly.1b"]
 
+# ---- precision poly resistors ----------------------------------------------
+# Typical values of sky130_fd_pr__res_xhigh_po and sky130_fd_pr__res_high_po in
+# $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_resistors.spice, with the
+# sheet resistances of parameters_res_nom.spice. The fixed-width models
+# (..._0p35 and so on in combined/rescap/sky130_fd_pr__model__res.model.spice)
+# call them with w set. A piece of length l (um) reads
+#   sheet * (l + extra_length) / w_eff + heads * head / (w_eff + head_width)
+# with w_eff = w + extra_width - 0.0672 * max(0.69 - w, 0).
+RESISTORS = {
+    #          sheet    extra_length  extra_width  head      head_width  heads  implant
+    "xhigh":  (2000.0,  -0.0592,      -0.056,      188.2,    1.41,       2,     "urpm"),
+    "high":   (325.0,    0.247,       -0.001,      345.8312, 0.1558,     1,     "rpm"),
+}
+# Temperature terms are left out, because ngspice applies none to the xhigh
+# body. At 27 C the high_po body reads 0.15 % below this value.
+RESISTOR_WIDTHS = (0.35, 0.69, 1.41, 2.85, 5.73)
+# Shortest body that the kit's resistor PCells draw.
+RESISTOR_MIN_LENGTH = 0.50
+
+
+def resistor_model(kind, width):
+    whole, fraction = f"{width:.2f}".split(".")
+    return f"sky130_fd_pr__res_{kind}_po_{whole}p{fraction}"
+
+
+def resistor_ohms(kind, width, length):
+    """Ohms of one piece whose body marker is length um long."""
+    sheet, extra_length, extra_width, head, head_width, heads, _ = RESISTORS[kind]
+    effective = width + extra_width - 0.0672 * max(0.69 - width, 0)
+    return sheet * (length + extra_length) / effective + heads * head / (effective + head_width)
+
+
+# ---- connectivity ------------------------------------------------------------
+# Conductors and cuts from the tap up, joined in this order. Diffusion and poly
+# stay out, so that the ring check never joins a ring to the devices inside it.
+RING_STACK = ("tap", "licon", "li1", "mcon", "met1", "via", "met2")
+LABELS = {
+    "li1":  "li1.label",
+    "met1": "met1.label",
+    "met2": "met2.label",
+    "met3": "met3.label",
+    "met4": "met4.label",
+}
+
 # ---- guard rings -----------------------------------------------------------
 # The one conductor that both the ring generator and the ring check use.
 RING_CONDUCTOR = "li1"

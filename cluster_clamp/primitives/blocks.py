@@ -6,9 +6,8 @@ import dataclasses
 from ..geometry.drawing import Box
 from ..geometry.mos import draw_mos
 from ..geometry.route import TRACK_PITCH, channel
-from ..geometry.tap import draw_ring, ring_tie
+from ..geometry.tap import draw_ring, guard_ring, ring_tie
 from ..netlist import Subckt
-from .guard_ring import GuardRing
 
 
 @dataclasses.dataclass(frozen=True)
@@ -101,7 +100,7 @@ def device_block(parent, mos, ring_net):
     drawing = parent.child(mos.name)
     drawn = draw_mos(drawing, mos.kind, mos.w, mos.l, mos.fingers, 0, 0)
     kind = "ntap" if mos.kind == "pfet" else "ptap"
-    ring = GuardRing(kind, ring_net).draw(drawing, drawn.extent)
+    ring = guard_ring(drawing, drawn.extent, kind)
     pins = device_pins(mos, drawn) + [(ring_net, ring_tie(drawing, ring))]
     if kind == "ntap":
         nwell = drawing.rect("nwell", ring.outer.grown(rules["difftap.19"]))
@@ -117,10 +116,10 @@ def isolated_block(parent, mos, well_net):
     rules = kit.RULES
     drawing = parent.child(mos.name)
     drawn = draw_mos(drawing, mos.kind, mos.w, mos.l, mos.fingers, 0, 0)
-    inner = GuardRing("ptap", mos.b).draw(drawing, drawn.extent)
+    inner = guard_ring(drawing, drawn.extent, "ptap")
     hole = inner.outer.grown(rules["difftap.11"])
     tap_inside = rules["difftap.20"] - rules["difftap.11"]
-    outer = GuardRing("ntap", well_net).draw(drawing, hole.grown(tap_inside), clearance=0)
+    outer = guard_ring(drawing, hole.grown(tap_inside), "ntap", clearance=0)
     width = max(rules["nwell.5a"] + rules["nwell.6"], tap_inside + (outer.outer.right - outer.inner.right) + rules["difftap.19"])
     nwell = hole.grown(width)
     for side in (Box(nwell.left, nwell.bottom, nwell.right, hole.bottom), Box(nwell.left, hole.top, nwell.right, nwell.top),

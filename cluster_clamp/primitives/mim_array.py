@@ -4,9 +4,9 @@
 import dataclasses
 import math
 
-from ..geometry.drawing import Box, Drawing
+from ..geometry.drawing import Box, Drawing, snap_up
 from ..geometry.mim import (STUB_HEIGHT, bottom_channel, bottom_track_left, draw_unit, plate_edge, plate_vias,
-                            sizes, snap_up, strip_vias, top_channel)
+                            sizes, strip_vias, top_channel)
 from ..netlist import Subckt
 
 DUMMY = "DUM"
@@ -176,7 +176,7 @@ class MimArray:
         gap = max([size.plate_gap]
                   + [top_channel(size, len(found)) for found in top_runs]
                   + [bottom_channel(kit, size, len(nets)) for nets in bottom_nets])
-        pitch_x = round(self.unit_w + snap_up(gap), 6)
+        pitch_x = round(self.unit_w + snap_up(gap, kit.GRID), 6)
         pitch_y = round(self.unit_l + size.plate_gap, 6)
         stub = min(STUB_HEIGHT, self.unit_l)
 
