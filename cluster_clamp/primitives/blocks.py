@@ -133,15 +133,16 @@ def isolated_block(parent, mos, well_net):
     return Block(drawing, pins, shapes, guards)
 
 
-def gap(kit, left, right):
-    """The smallest x offset from left's origin to right's origin that keeps every spacing."""
+def gap(kit, placed, block):
+    """The smallest x offset of a block's origin that keeps every spacing to every block already placed."""
     need = None
     for first, second, rule in SPACINGS:
         for a_name, b_name in ((first, second), (second, first)):
-            for a in left.placed(a_name):
-                for b in right.shapes.get(b_name, []):
-                    offset = a.right + kit.RULES[rule] - b.left
-                    need = offset if need is None else max(need, offset)
+            for other in placed:
+                for a in other.placed(a_name):
+                    for b in block.shapes.get(b_name, []):
+                        offset = a.right + kit.RULES[rule] - b.left
+                        need = offset if need is None else max(need, offset)
     return need
 
 
@@ -151,7 +152,7 @@ def row_cell(top, blocks, order, ring_net, ports):
     rules = kit.RULES
     for index, block in enumerate(blocks):
         if index:
-            block.x = gap(kit, blocks[index - 1], block)
+            block.x = gap(kit, blocks[:index], block)
         top.place(block.drawing, block.x, block.y)
 
     pins = [pin for block in blocks for pin in block.placed_pins()]
