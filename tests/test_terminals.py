@@ -1,0 +1,199 @@
+# ---------------------------------------------------------------------------
+# test_terminals.py: device terminals pinned to the circuit, cell in ngspice
+# ---------------------------------------------------------------------------
+import os
+import subprocess
+from pathlib import Path
+
+import pytest
+
+from cluster_clamp.build import build
+from cluster_clamp.description import read
+from cluster_clamp.kits import sky130
+from spice_lines import devices
+
+ROOT = Path(__file__).resolve().parent.parent
+DESIGN = ROOT / "designs" / "clamp.toml"
+LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
+
+# Terminals d g s b of every device, as the circuit has them.
+CIRCUITS = {
+    "pseudo_resistor": {
+        "PA":  ("pfet", ("A",   "G",   "S",   "A")),
+        "PB":  ("pfet", ("B",   "G",   "S",   "B")),
+        "MCS": ("nfet", ("G",   "VBC", "VSS", "VSS")),
+        "MBI": ("nfet", ("VDD", "S",   "G",   "G")),
+    },
+    "guard_ring": {
+        "M1":  ("nfet", ("D",   "G",   "S",   "VSS")),
+    },
+}
+PORTS = {"pseudo_resistor": ("A", "B", "VBC", "VDD", "VSS"), "guard_ring": ("D", "G", "S", "VSS")}
+
+# A chain of eight cells makes 200 MOhm, so one cell must reach 25 MOhm.
+CELL_SHARE = 25e6
+# At the crossing, the current the cell draws from its ends at 0 V across
+# stays below this share of the current that 1 mV across drives through it.
+END_LEAK = 0.01
+
+
+def mismatches(text, cell, circuit):
+    """Every way the subcircuit's devices differ from the circuit, as sentences."""
+    listed = devices(text, cell)
+    found = []
+    for name in sorted(set(listed) - set(circuit)):
+        found.append(f"{cell} holds {name}, which the circuit lacks")
+    for name, (kind, nets) in circuit.items():
+        if name not in listed:
+            found.append(f"{cell} lacks {name}")
+            continue
+        drawn_nets, model, _ = listed[name]
+        if model != sky130.MODELS[kind]:
+            found.append(f"{name} is a {model}, not a {sky130.MODELS[kind]}")
+        if drawn_nets != nets:
+            found.append(f"{name} sits on {' '.join(drawn_nets)}, not {' '.join(nets)}")
+    return found
+
+
+@pytest.fixture(scope="module")
+def netlists(tmp_path_factory):
+    out = tmp_path_factory.mktemp("terminals")
+    cells, _ = read(DESIGN)
+    wanted = [name for name, cell in cells.items() if cell_circuit(cell) is not None]
+    build(DESIGN, "sky130", out, wanted)
+    return {name: (out / "spice" / f"{name}.spice").read_text() for name in wanted}
+
+
+def cell_circuit(cell):
+    return {"PseudoResistor": "pseudo_resistor", "GuardRing": "guard_ring"}.get(type(cell).__name__)
+
+
+# ---- terminals -----------------------------------------------------------------
+def test_every_transistor_cell_is_pinned(netlists):
+    assert {"pseudo_resistor", "pseudo_resistor_min", "guard_ring"} <= set(netlists)
+
+
+@pytest.mark.parametrize("name", ["pseudo_resistor", "pseudo_resistor_min", "guard_ring"])
+def test_terminals_match_circuit(netlists, name):
+    cells, _ = read(DESIGN)
+    key = cell_circuit(cells[name])
+    text = netlists[name]
+    assert mismatches(text, name, CIRCUITS[key]) == []
+    head = next(line.split() for line in text.splitlines() if line.startswith(".subckt"))
+    assert tuple(head[2:]) == PORTS[key]
+
+
+def swap_mbi(text):
+    """The pseudo-resistor netlist with MBI's gate and drain swapped: its gate on VDD."""
+    line = next(line for line in text.splitlines() if line.startswith("XMBI "))
+    words = line.split()
+    words[1], words[2] = words[2], words[1]
+    return text.replace(line, " ".join(words))
+
+
+def test_swapped_bias_device_is_refused(netlists):
+    swapped = swap_mbi(netlists["pseudo_resistor"])
+    assert mismatches(swapped, "pseudo_resistor", CIRCUITS["pseudo_resistor"]) == [
+        "MBI sits on S VDD G G, not VDD S G G"]
+
+
+def test_missing_and_extra_devices_are_refused(netlists):
+    text = netlists["guard_ring"]
+    line = next(line for line in text.splitlines() if line.startswith("XM1 "))
+    assert mismatches(text.replace(line, ""), "guard_ring", CIRCUITS["guard_ring"]) == ["guard_ring lacks M1"]
+    extra = text.replace(line, line + "\n" + line.replace("XM1 ", "XM2 "))
+    assert mismatches(extra, "guard_ring", CIRCUITS["guard_ring"]) == ["guard_ring holds M2, which the circuit lacks"]
+    pfet = text.replace(sky130.MODELS["nfet"], sky130.MODELS["pfet"])
+    assert mismatches(pfet, "guard_ring", CIRCUITS["guard_ring"]) == [
+        f"M1 is a {sky130.MODELS['pfet']}, not a {sky130.MODELS['nfet']}"]
+
+
+# ---- the cell in ngspice ------------------------------------------------------
+def renamed(text, name):
+    return text.replace(".subckt pseudo_resistor ", f".subckt {name} ").replace(".ends pseudo_resistor", f".ends {name}")
+
+
+def variants(text):
+    """The built cell and three broken ones, each a subcircuit of its own name."""
+    lines = text.splitlines()
+    pb = next(line for line in lines if line.startswith("XPB "))
+    return {
+        "built":   renamed(text, "cell_built"),
+        "swapped": renamed(swap_mbi(text), "cell_swapped"),
+        "open":    renamed(text.replace(pb, pb.replace("XPB B ", "XPB NC ", 1)), "cell_open"),
+        "shorted": renamed(text.replace(pb, pb + "\nRSHORT A B 1"), "cell_shorted"),
+    }
+
+
+def sweep(tmp_path, cells):
+    """{variant: [(VBC, small-signal R, current from A at 0 V across)]} at tt, A and B at 1.65 V."""
+    (tmp_path / "cells.spice").write_text("\n".join(cells.values()) + "\n")
+    lines = ["* pseudo-resistor cell resistance against VBC", f".lib {LIBRARY} tt", ".include cells.spice",
+             "VDD vdd 0 3.3", "VBC vbc 0 0", "VB b 0 1.65"]
+    for name in cells:
+        lines += [f"VZERO_{name} zero_{name} 0 1.65", f"VSTEP_{name} step_{name} 0 1.651",
+                  f"XZERO_{name} zero_{name} b vbc vdd 0 cell_{name}",
+                  f"XSTEP_{name} step_{name} b vbc vdd 0 cell_{name}"]
+    lines += [".options reltol=1e-5 abstol=1e-15 vntol=1e-8", ".control", "set num_threads=1", "set wr_singlescale",
+              "dc vbc 0 1.5 0.01"]
+    for name in cells:
+        lines += [f"let r_{name} = 0.001 / (i(vzero_{name}) - i(vstep_{name}))",
+                  f"let leak_{name} = -i(vzero_{name})",
+                  f"wrdata {name}.txt r_{name} leak_{name}"]
+    lines += [".endc", ".end"]
+    (tmp_path / "deck.sp").write_text("\n".join(lines) + "\n")
+    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
+    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+    found = {}
+    for name in cells:
+        path = tmp_path / f"{name}.txt"
+        assert path.is_file(), f"ngspice wrote no {path.name}: " + result.stdout[-2000:]
+        rows = [tuple(float(word) for word in line.split()) for line in path.read_text().splitlines() if line.strip()]
+        assert len(rows) == 151 and all(len(row) == 3 for row in rows), path.read_text()[:500]
+        found[name] = rows
+    return found
+
+
+def verdict(rows):
+    """None when R falls through the cell's share without loading its ends, else the reason."""
+    first, last = rows[0][1], rows[-1][1]
+    if not first > CELL_SHARE:
+        return f"R starts at {first:.3g} ohm, not above {CELL_SHARE:.3g}"
+    if not last < CELL_SHARE:
+        return f"R ends at {last:.3g} ohm, not below {CELL_SHARE:.3g}"
+    vbc, r, leak = next(row for row in rows if row[1] < CELL_SHARE)
+    signal = 0.001 / r
+    if abs(leak) > END_LEAK * signal:
+        return f"at VBC {vbc:.2f} V the cell draws {leak:.3g} A from its ends, against {signal:.3g} A of signal"
+    return None
+
+
+@pytest.fixture(scope="module")
+def simulated(netlists, tmp_path_factory):
+    return sweep(tmp_path_factory.mktemp("cell_sim"), variants(netlists["pseudo_resistor"]))
+
+
+def test_cell_falls_through_its_share(simulated):
+    assert verdict(simulated["built"]) is None
+
+
+@pytest.mark.parametrize("variant, reason", [
+    ("open", "R ends at"),
+    ("shorted", "R starts at"),
+    ("swapped", "draws"),
+])
+def test_broken_cells_fail(simulated, variant, reason):
+    found = verdict(simulated[variant])
+    assert found is not None and reason in found, found
+
+
+# ---- the verdict on made-up sweeps ------------------------------------------------
+def test_verdict_limits():
+    above, below = CELL_SHARE * 1.001, CELL_SHARE * 0.999
+    assert verdict([(0.0, above, 0.0), (1.0, below, 0.0)]) is None
+    assert verdict([(0.0, CELL_SHARE, 0.0), (1.0, below, 0.0)]).startswith("R starts at")
+    assert verdict([(0.0, above, 0.0), (1.0, CELL_SHARE, 0.0)]).startswith("R ends at")
+    signal = 0.001 / below
+    assert verdict([(0.0, above, 0.0), (1.0, below, 0.999 * END_LEAK * signal)]) is None
+    assert "draws" in verdict([(0.0, above, 0.0), (1.0, below, 1.001 * END_LEAK * signal)])
+    assert "draws" in verdict([(0.0, above, 0.0), (1.0, below, -1.001 * END_LEAK * signal)])
