@@ -11,6 +11,7 @@ from .kits import UnknownKit, load
 
 
 def build(description_path, kit_name, out, only=None):
+    """Write every cell, or the cells named; nothing is written unless every cell builds."""
     kit = load(kit_name)
     cells, _ = description.read(description_path)
     if only:
@@ -18,14 +19,12 @@ def build(description_path, kit_name, out, only=None):
         if unknown:
             raise description.DescriptionError(f"the description has no cell {', '.join(unknown)}")
         cells = {name: cells[name] for name in only}
-    out = Path(out)
-    for folder in ("gds", "spice", "guards"):
-        (out / folder).mkdir(parents=True, exist_ok=True)
+
+    made = {}
     for name, cell in cells.items():
-        netlist.write(cell.subckt(kit), out / "spice" / f"{name}.spice", f"{name} for {kit.NAME}")
+        subckt = cell.subckt(kit)
         drawing, guards = cell.draw(kit)
         drawing.cell.flatten(True)
-        drawing.write(out / "gds" / f"{name}.gds")
         placed = {(guard.what, guard.kind, guard.net): guard.area for guard in guards}
         entries = []
         for what, kind, net in cell.guards():
@@ -33,6 +32,14 @@ def build(description_path, kit_name, out, only=None):
                 raise ValueError(f"{name}: the drawing places no area for the guard {what} ({kind} on {net})")
             area = placed[(what, kind, net)]
             entries.append({"what": what, "kind": kind, "net": net, "area": [area.left, area.bottom, area.right, area.top]})
+        made[name] = (subckt, drawing, entries)
+
+    out = Path(out)
+    for folder in ("gds", "spice", "guards"):
+        (out / folder).mkdir(parents=True, exist_ok=True)
+    for name, (subckt, drawing, entries) in made.items():
+        netlist.write(subckt, out / "spice" / f"{name}.spice", f"{name} for {kit.NAME}")
+        drawing.write(out / "gds" / f"{name}.gds")
         (out / "guards" / f"{name}.json").write_text(json.dumps({"cell": name, "kit": kit.NAME, "guards": entries}, indent=1) + "\n")
         print(f"built {name} for {kit.NAME}")
 

@@ -91,3 +91,13 @@ def test_description_error(tmp_path, case):
 def test_missing_description(tmp_path):
     with pytest.raises(DescriptionError, match="cannot read the description"):
         read(tmp_path / "absent.toml")
+
+
+def test_bad_cell_writes_nothing(tmp_path):
+    path = tmp_path / "clamp.toml"
+    path.write_text(HEAD + '[cell.good]\nprimitive = "guard_ring"\n\n'
+                    '[cell.bad]\nprimitive = "poly_resistor"\nvalue = -1.0\n')
+    out = tmp_path / "out"
+    with pytest.raises(ValueError, match="positive"):
+        build(path, "sky130", out)
+    assert not out.exists()
