@@ -11,6 +11,7 @@ import pytest
 from cluster_clamp.build import build
 from cluster_clamp.checks.ring import check, main
 from cluster_clamp.geometry import Box, Drawing
+from cluster_clamp.geometry.drawing import snap
 from cluster_clamp.geometry.tap import TAP_WIDTH, draw_ring, sides
 from cluster_clamp.kits import load
 
@@ -72,6 +73,15 @@ def cut(gds, boxes, layers, out):
         kept = db.Region(cell.begin_shapes_rec(index)) - removed
         cell.shapes(index).clear()
         cell.shapes(index).insert(kept)
+    layout.write(str(out))
+    return out
+
+
+def paint(gds, shapes, out):
+    """A copy of a GDS with (layer, box in um) shapes added."""
+    layout, cell = open_layout(gds)
+    for name, box in shapes:
+        cell.shapes(layout.layer(*KIT.LAYERS[name])).insert(db.DBox(box.left, box.bottom, box.right, box.top))
     layout.write(str(out))
     return out
 
@@ -160,6 +170,43 @@ def test_wrong_kind(tmp_path):
     assert results(gds, entries)["MCS"] == (False, "the ring round MCS is ptap, not ntap")
 
 
+@pytest.mark.parametrize("refill", [False, True])
+@pytest.mark.parametrize("cell, what, implant, other", [("guard_ring", "M1", "psdm", "nsdm"),
+                                                        ("pseudo_resistor", "PA", "nsdm", "psdm")])
+def test_ring_off_its_implant(tmp_path, cell, what, implant, other, refill):
+    gds, guards = built(tmp_path, cell)
+    outer, inner = ring_round(gds, area_of(guards_of(guards), what))
+    middle = (inner.bottom + inner.top) / 2
+    enclosure = KIT.RULES["nsd.5a"]
+    patch = Box(inner.right - enclosure, middle - PITCH, outer.right + enclosure, middle + PITCH)
+    damaged = cut(gds, [patch], [implant], tmp_path / "cut.gds")
+    if refill:
+        damaged = paint(damaged, [(other, patch)], tmp_path / "refilled.gds")
+
+    found = results(damaged, guards_of(guards))
+    assert found[what] == (False, f"the ring round {what} is not wholly covered by {implant}")
+    assert all(ok for name, (ok, _) in found.items() if name != what), found
+
+
+@pytest.mark.parametrize("side", ["outside", "inside"])
+def test_conductor_off_the_tap(tmp_path, side):
+    drawing = Drawing(KIT, "off")
+    area = Box(0, 0, 2, 1.5)
+    ring = draw_ring(drawing, area.grown(KIT.RING_CLEARANCE), "ptap")
+    label_ring(drawing, ring, "VSS")
+
+    # right side of the li1 ring widened past one edge of its tap
+    overhang = KIT.RULES["li.1"]
+    if side == "outside":
+        drawing.rect(KIT.RING_CONDUCTOR, Box(ring.inner.right, ring.inner.bottom, ring.outer.right + overhang, ring.inner.top))
+    else:
+        drawing.rect(KIT.RING_CONDUCTOR, Box(ring.inner.right - overhang, ring.inner.bottom, ring.outer.right, ring.inner.top))
+    gds = drawing.write(tmp_path / "off.gds")
+
+    guard = {"what": "M", "kind": "ptap", "net": "VSS", "area": [area.left, area.bottom, area.right, area.top]}
+    assert results(gds, [guard])["M"] == (False, "no closed li1 ring on the tap round M")
+
+
 # ---- nets -------------------------------------------------------------------
 
 def test_wrong_net(tmp_path):
@@ -218,29 +265,51 @@ def test_side_without_contacts(tmp_path):
     assert found["cell"][0]
 
 
-@pytest.mark.parametrize("gap, passes", [(2 * KIT.RING_CONTACT_GAP - 0.15, True), (2 * KIT.RING_CONTACT_GAP + 0.15, False)])
+REACH = round(2 * KIT.RING_CONTACT_GAP, 6)
+
+
+def row_gaps(gds, row):
+    """Spacings (um) between neighbouring licons inside a box, left to right, and whether all lie on the grid."""
+    layout, cell = open_layout(gds)
+    grid = round(KIT.GRID / layout.dbu)
+    found = sorted((box for box in (shape.bbox() for shape in cell.each_shape(layout.layer(*KIT.LAYERS["licon"])))
+                    if row.contains(box.p1) and row.contains(box.p2)), key=lambda box: box.left)
+    on_grid = all(value % grid == 0 for box in found for value in (box.left, box.bottom, box.right, box.top))
+    return [round((after.left - before.right) * layout.dbu, 6) for before, after in zip(found, found[1:])], on_grid
+
+
+# A gap of exactly twice the reach passes, because the reaches of the two contacts meet.
+@pytest.mark.parametrize("gap, passes", [(round(REACH - 0.01, 6), True), (REACH, True), (round(REACH + 0.01, 6), False)])
 def test_contact_gap_limit(tmp_path, gap, passes):
+    assert snap(gap, KIT.GRID) == gap, f"a {gap:g} um gap is off the {KIT.GRID:g} um grid"
     drawing = Drawing(KIT, "gap")
     area = Box(0, 0, 6, 1)
     ring = draw_ring(drawing, area.grown(KIT.RING_CLEARANCE), "ntap", skip_contacts=(0,))
     label_ring(drawing, ring, "VDD")
 
-    # bottom side contacts with one gap of the given length in the middle
-    size, pitch = KIT.RULES["licon.1"], KIT.RULES["licon.1"] + KIT.RULES["licon.2"]
-    middle = (ring.outer.left + ring.outer.right) / 2
+    # bottom side contacts, one gap of the given length in the middle
+    size = KIT.RULES["licon.1"]
+    corner = TAP_WIDTH + KIT.RULES["licon.2"] - (TAP_WIDTH - size) / 2
     bottom = ring.outer.bottom + (TAP_WIDTH - size) / 2
-    x = middle - gap / 2 - size
-    while x > ring.outer.left + 0.4:
+    before = snap((ring.outer.left + ring.outer.right - gap) / 2, KIT.GRID)
+    x = before - size
+    while x >= ring.outer.left + corner:
         drawing.rect("licon", Box(x, bottom, x + size, bottom + size))
-        x -= pitch
-    x = middle + gap / 2
-    while x + size < ring.outer.right - 0.4:
+        x = round(x - PITCH, 6)
+    x = round(before + gap, 6)
+    while x + size <= ring.outer.right - corner:
         drawing.rect("licon", Box(x, bottom, x + size, bottom + size))
-        x += pitch
+        x = round(x + PITCH, 6)
     gds = drawing.write(tmp_path / "gap.gds")
 
-    guard = {"what": "M", "kind": "ntap", "net": "VDD", "area": [0, 0, 6, 1]}
-    assert results(gds, [guard])["M"][0] is passes
+    side = db.DBox(ring.outer.left, ring.outer.bottom, ring.outer.right, ring.inner.bottom).to_itype(KIT.DBU)
+    spacings, on_grid = row_gaps(gds, side)
+    assert on_grid
+    assert max(spacings) == gap and sorted(spacings)[-2] == round(PITCH - size, 6)
+
+    guard = {"what": "M", "kind": "ntap", "net": "VDD", "area": [area.left, area.bottom, area.right, area.top]}
+    short = f"a stretch of ring has no contact within {KIT.RING_CONTACT_GAP:g} um"
+    assert results(gds, [guard])["M"] == ((True, "ntap ring on VDD") if passes else (False, short))
 
 
 def test_ring_without_contacts(tmp_path):
@@ -277,7 +346,8 @@ def garble(tmp_path, name, size=4096):
 
 @pytest.mark.parametrize("damage", ["missing gds", "garbled gds", "truncated gds", "missing json", "garbled json",
                                     "json list", "other kit", "other cell", "missing key", "bad kind",
-                                    "text area", "short area", "empty cell"])
+                                    "text area", "short area", "inverted x", "inverted y", "flat area",
+                                    "empty cell"])
 def test_bad_input_exits_two(tmp_path, capsys, damage):
     gds, guards = built(tmp_path, "pseudo_resistor")
     entries = guards_of(guards)
@@ -311,6 +381,13 @@ def test_bad_input_exits_two(tmp_path, capsys, damage):
     elif damage == "short area":
         entries[2]["area"] = entries[2]["area"][:3]
         guards = write_guards(tmp_path / "other.json", entries)
+    elif damage in ("inverted x", "inverted y"):
+        left, bottom, right, top = entries[2]["area"]
+        entries[2]["area"] = [right, bottom, left, top] if damage == "inverted x" else [left, top, right, bottom]
+        guards = write_guards(tmp_path / "other.json", entries)
+    elif damage == "flat area":
+        entries[2]["area"][2] = entries[2]["area"][0]
+        guards = write_guards(tmp_path / "other.json", entries)
     elif damage == "empty cell":
         drawing = Drawing(KIT, "pseudo_resistor")
         gds = drawing.write(tmp_path / "empty.gds")
@@ -320,6 +397,8 @@ def test_bad_input_exits_two(tmp_path, capsys, damage):
     captured = capsys.readouterr()
     assert captured.out == ""
     assert captured.err.startswith("error: ")
+    if damage in ("text area", "short area", "inverted x", "inverted y", "flat area"):
+        assert "guard MCS: area must be [left, bottom, right, top] in um" in captured.err
 
 
 def test_unknown_kit(tmp_path, capsys):
