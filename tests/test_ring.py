@@ -235,6 +235,67 @@ def test_unnamed_net(tmp_path):
     assert found["PB"][0]
 
 
+def join_rings(tmp_path, gds, guards, layer):
+    """A copy of a pseudo_resistor GDS with PA's and PB's rings joined along their top sides."""
+    left, _ = ring_round(gds, area_of(guards, "PA"))
+    right, _ = ring_round(gds, area_of(guards, "PB"))
+    y = left.top - TAP_WIDTH / 2
+    start, end = left.right - TAP_WIDTH / 2, right.left + TAP_WIDTH / 2
+    if layer == KIT.RING_CONDUCTOR:
+        half = KIT.RULES["li.1"] / 2
+        return paint(gds, [(layer, Box(start - half, y - half, end + half, y + half))], tmp_path / "joined.gds")
+    half = KIT.RULES["ct.1"] / 2
+    cuts = [Box(x - half, y - half, x + half, y + half) for x in (start, end)]
+    strip = Box(start - half, y - half, end + half, y + half).grown(KIT.RULES["m1.5"], KIT.RULES["m1.4"])
+    return paint(gds, [("mcon", box) for box in cuts] + [(layer, strip)], tmp_path / "joined.gds")
+
+
+# li1 that leaves the tap already breaks the conductor test, which comes before the net test.
+@pytest.mark.parametrize("layer, message", [("met1", "the ring round {} joins the nets A, B"),
+                                            ("li1", "no closed li1 ring on the tap round {}")])
+def test_joined_rings_fail(tmp_path, layer, message):
+    gds, guards = built(tmp_path, "pseudo_resistor")
+    joined = join_rings(tmp_path, gds, guards_of(guards), layer)
+
+    found = results(joined, guards_of(guards))
+    assert found["PA"] == (False, message.format("PA"))
+    assert found["PB"] == (False, message.format("PB"))
+    assert all(found[what][0] for what in ("MCS", "MBI", "MBI well", "cell")), found
+
+
+def test_joined_rings_on_command_line(tmp_path, capsys):
+    gds, guards = built(tmp_path, "pseudo_resistor")
+    joined = join_rings(tmp_path, gds, guards_of(guards), "met1")
+    capsys.readouterr()
+
+    assert main(["--kit", "sky130", str(joined), str(guards)]) == 1
+    lines = capsys.readouterr().out.splitlines()
+    assert lines[:3] == ["FAIL PA: the ring round PA joins the nets A, B",
+                         "FAIL PB: the ring round PB joins the nets A, B", "pass MCS: ptap ring on VSS"]
+    assert lines[-1] == "ring check: 4 of 6 guarded areas enclosed"
+
+
+@pytest.mark.parametrize("names, wanted, expected", [
+    (("IN", "OUT"), "IN", (False, "the ring round M joins the nets IN, OUT")),
+    (("IN", "OUT"), "OUT", (False, "the ring round M joins the nets IN, OUT")),
+    (("OUT", "IN"), "in", (False, "the ring round M joins the nets IN, OUT")),
+    (("OUT", "IN"), "OUT", (False, "the ring round M joins the nets IN, OUT")),
+    (("VDD", "vdd"), "VDD", (True, "ptap ring on VDD")),
+    (("vdd", "VDD"), "vdd", (True, "ptap ring on vdd")),
+])
+def test_ring_with_two_names(tmp_path, names, wanted, expected):
+    drawing = Drawing(KIT, "named")
+    area = Box(0, 0, 2, 1.5)
+    ring = draw_ring(drawing, area.grown(KIT.RING_CLEARANCE), "ptap")
+    middle = (ring.inner.bottom + ring.inner.top) / 2
+    drawing.label(KIT.RING_CONDUCTOR, names[0], ring.inner.left - TAP_WIDTH / 2, middle)
+    drawing.label(KIT.RING_CONDUCTOR, names[1], ring.inner.right + TAP_WIDTH / 2, middle)
+    gds = drawing.write(tmp_path / "named.gds")
+
+    guard = {"what": "M", "kind": "ptap", "net": wanted, "area": [area.left, area.bottom, area.right, area.top]}
+    assert results(gds, [guard])["M"] == expected
+
+
 @pytest.mark.parametrize("inner_first", [True, False])
 @pytest.mark.parametrize("swapped", [False, True])
 def test_innermost_ring_decides(tmp_path, inner_first, swapped):

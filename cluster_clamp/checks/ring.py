@@ -183,8 +183,11 @@ def check_guard(kit, guard, guards, regions, network):
     labels = labels_of(network, texts, net) if net is not None else []
     if not labels:
         return f"the ring round {what} is on an unnamed net"
-    if guard["net"].lower() not in {label.lower() for label in labels}:
+    names = {label.lower() for label in labels}
+    if guard["net"].lower() not in names:
         return f"the ring round {what} is on net {', '.join(labels)}, not {guard['net']}"
+    if len(names) > 1:
+        return f"the ring round {what} joins the nets {', '.join(labels)}"
     return None
 
 

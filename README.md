@@ -28,7 +28,7 @@ The cells built so far are listed below.
 | mim_array | unit cap_mim_m3_1 capacitors, common centroid, in a ring of shorted dummies | signoff drc, lvs and pex |
 | poly_resistor, poly_resistor_large | 100 kOhm and 700 kOhm res_xhigh_po, straight pieces joined in li1, substrate tie on VSS | signoff drc, lvs and pex |
 
-The ring check (`python3 -m cluster_clamp.checks.ring --kit sky130 GDS GUARDS`) confirms that every device area that the description marks as guarded is enclosed by its own closed ring of tap, contacts and li1 on the named net. signoff judges DRC and LVS and does not judge rings.
+The ring check (`python3 -m cluster_clamp.checks.ring --kit sky130 GDS GUARDS`) confirms that every device area that the description marks as guarded is enclosed by its own closed ring of tap, contacts and li1 on the named net. A ring whose net also carries the name of another net fails, because the two nets are shorted. signoff judges DRC and LVS and does not judge rings.
 
 ## Layout of the repository
 
