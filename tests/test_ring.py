@@ -188,6 +188,19 @@ def test_ring_off_its_implant(tmp_path, cell, what, implant, other, refill):
     assert all(ok for name, (ok, _) in found.items() if name != what), found
 
 
+@pytest.mark.parametrize("cell, what, other", [("guard_ring", "M1", "nsdm"), ("pseudo_resistor", "PA", "psdm")])
+def test_ring_under_both_implants(tmp_path, cell, what, other):
+    gds, guards = built(tmp_path, cell)
+    outer, inner = ring_round(gds, area_of(guards_of(guards), what))
+    middle = (inner.bottom + inner.top) / 2
+    patch = Box(inner.right, middle - PITCH, outer.right, middle + PITCH)
+    damaged = paint(gds, [(other, patch)], tmp_path / "both.gds")
+
+    found = results(damaged, guards_of(guards))
+    assert found[what] == (False, f"part of the ring round {what} lies under {other} too")
+    assert all(ok for name, (ok, _) in found.items() if name != what), found
+
+
 @pytest.mark.parametrize("side", ["outside", "inside"])
 def test_conductor_off_the_tap(tmp_path, side):
     drawing = Drawing(KIT, "off")

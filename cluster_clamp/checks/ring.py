@@ -166,6 +166,9 @@ def check_guard(kit, guard, guards, regions, network):
         return f"the ring round {what} is not wholly covered by {IMPLANTS[kind]}"
     if kind not in covered:
         return f"the ring round {what} is {covered[0]}, not {kind}"
+    crossed = [implant for name, implant in IMPLANTS.items() if name != kind and not (tap & regions[implant]).is_empty()]
+    if crossed:
+        return f"part of the ring round {what} lies under {crossed[0]} too"
 
     # conductor on the tap, and contacts all round
     conductor, _ = innermost(regions["conductor"], box)
