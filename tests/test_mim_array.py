@@ -8,58 +8,27 @@ import pytest
 
 from cluster_clamp.kits import sky130
 from cluster_clamp.primitives.mim_array import MimArray
+from mim_nets import probe
 from spice_lines import devices
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
 TOLERANCE = 0.005
 
-# (unit_w, unit_l, caps, dummies)
+# (unit_w, unit_l, caps, dummy rail, dummies)
 CASES = [
-    (4.0, 4.0, (("C1", 4), ("C2", 4)), 16),
-    (3.0, 3.0, (("C1", 3),), 12),
-    (2.0, 5.0, (("C1", 5), ("C2", 4)), 16),
-    (1.5, 1.5, (("A", 2), ("B", 2), ("C", 2)), 14),
-    (2.0, 2.0, (("C1", 6), ("C2", 2), ("C3", 8)), 20),
+    (4.0, 4.0, (("C1", 4), ("C2", 4)), "VSS", 16),
+    (3.0, 3.0, (("C1", 3),), "AVSS", 12),
+    (2.0, 5.0, (("C1", 5), ("C2", 4)), "VSS", 16),
+    (1.5, 1.5, (("A", 2), ("B", 2), ("C", 2)), "VSS", 14),
+    (2.0, 2.0, (("C1", 6), ("C2", 2), ("C3", 8)), "GND", 20),
 ]
 IDS = ["two_caps", "one_cap", "odd_and_even", "three_caps", "uneven"]
 
 
-# ---- helpers ----------------------------------------------------------------
-def probe(drawing):
-    """[(top net, bottom net, capm box in um)] for every drawn capm, by net extraction."""
-    layout, cell = drawing.layout, drawing.cell
-    extractor = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
-
-    def layer(name):
-        return extractor.make_layer(layout.layer(*sky130.LAYERS[name]), name)
-
-    met2, via2, met3, via3, met4, capm = (layer(name) for name in ("met2", "via2", "met3", "via3", "met4", "capm"))
-    # The bottom plate is met3 outside the capm; via3 on a capm lands on the top plate only.
-    plate = met3 - capm
-    extractor.register(plate, "plate")
-    labels = extractor.make_text_layer(layout.layer(*sky130.LAYERS["met3.label"]), "labels")
-    for conductor in (met2, plate, met4, capm):
-        extractor.connect(conductor)
-    for lower, cut, upper in ((met2, via2, plate), (plate, via3, met4), (capm, via3, met4)):
-        extractor.connect(lower, cut)
-        extractor.connect(cut, upper)
-    extractor.connect(plate, labels)
-    extractor.extract_netlist()
-
-    units = []
-    for polygon in capm.each():
-        box = polygon.bbox().to_dtype(layout.dbu)
-        middle = box.center()
-        top = extractor.probe_net(capm, middle)
-        bottom = extractor.probe_net(plate, db.DPoint(box.left - 0.07, middle.y))
-        units.append((top.name if top else None, bottom.name if bottom else None, box))
-    return units
-
-
 @pytest.fixture(scope="module", params=CASES, ids=IDS)
 def case(request):
-    unit_w, unit_l, caps, dummies = request.param
-    array = MimArray(unit_w, unit_l, caps)
+    unit_w, unit_l, caps, rail, dummies = request.param
+    array = MimArray(unit_w, unit_l, caps, rail)
     drawing, guards = array.draw(sky130)
     drawing.cell.flatten(True)
     return array, dummies, probe(drawing), guards
@@ -72,7 +41,8 @@ def test_netlist_units(case):
     expected = {}
     for name, count in array.caps:
         expected.update({f"{name}_{index}": (f"{name}T", f"{name}B") for index in range(1, count + 1)})
-    expected.update({f"DUM_{index}": ("DUM", "DUM") for index in range(1, dummies + 1)})
+    rail = array.dummy_rail
+    expected.update({f"{rail}_{index}": (rail, rail) for index in range(1, dummies + 1)})
     assert {name: nets for name, (nets, _, _) in found.items()} == expected
     for nets, model, params in found.values():
         assert model == MODEL
@@ -82,7 +52,7 @@ def test_netlist_units(case):
 
 def test_ports(case):
     array = case[0]
-    expected = [net for name, _ in array.caps for net in (f"{name}T", f"{name}B")] + ["DUM"]
+    expected = [net for name, _ in array.caps for net in (f"{name}T", f"{name}B")] + [array.dummy_rail]
     assert list(array.ports) == expected
     assert array.subckt(sky130).ports == expected
 
@@ -158,5 +128,26 @@ def test_not_common_centroid():
 def test_names():
     with pytest.raises(ValueError, match="repeat"):
         MimArray(caps=(("C1", 2), ("C1", 2)))
-    with pytest.raises(ValueError, match="DUM"):
-        MimArray(caps=(("DUM", 2),))
+    MimArray(caps=(("DUM", 2),))
+
+
+def test_dummy_rail_names():
+    for caps, rail in (((("VSS", 2),), "VSS"), ((("C1", 2),), "C1T"), ((("C1", 2),), "C1B")):
+        with pytest.raises(ValueError, match="apart from the dummy rail"):
+            MimArray(caps=caps, dummy_rail=rail)
+    for rail in ("", "V SS", "1VSS", None):
+        with pytest.raises(ValueError, match="not a plain net name"):
+            MimArray(dummy_rail=rail)
+    MimArray(caps=(("VS", 2),), dummy_rail="VSS")
+    MimArray(caps=(("C1", 2),), dummy_rail="C1T1")
+
+
+def test_dummy_rail_drawn():
+    """Both plates of every dummy are on the rail, and the rail strip carries its label."""
+    array = MimArray(3.0, 3.0, (("C1", 2),), "AVSS")
+    drawing, _ = array.draw(sky130)
+    drawing.cell.flatten(True)
+    units = probe(drawing)
+    assert sum(1 for top, bottom, _ in units if top == bottom == "AVSS") == array.dummies()
+    texts = db.Texts(drawing.cell.begin_shapes_rec(drawing.layer("met3.label")))
+    assert sorted(text.string for text in texts.each()) == sorted(array.ports)

@@ -9,8 +9,6 @@ from ..geometry.mim import (STUB_HEIGHT, bottom_channel, bottom_track_left, draw
                             sizes, strip_vias, top_channel)
 from ..netlist import Subckt
 
-DUMMY = "DUM"
-
 
 # ---- arrangement -----------------------------------------------------------
 def grid_shape(total, odd):
@@ -84,23 +82,28 @@ class MimArray:
     """Unit MIM capacitors in a common-centroid grid with one ring of dummy units round it.
 
     caps holds (name, unit count) pairs. Every cap has ports <name>T (top plate, capm) and
-    <name>B (bottom plate, met3). Dummy units have both plates on DUM.
+    <name>B (bottom plate, met3). Dummy units have both plates on the rail named by
+    dummy_rail, which is the last port.
     """
 
     unit_w: float = 4.0
     unit_l: float = 4.0
     caps: tuple = (("C1", 4), ("C2", 4))
+    dummy_rail: str = "VSS"
     name: str = "mim_array"
 
     def __post_init__(self):
         if not self.caps:
             raise ValueError(f"{self.name}: no caps given")
+        rail = self.dummy_rail
+        if not isinstance(rail, str) or not rail.isidentifier():
+            raise ValueError(f"{self.name}: dummy rail {rail!r} is not a plain net name")
         names = [name for name, _ in self.caps]
         if len(set(names)) != len(names):
             raise ValueError(f"{self.name}: cap names repeat in {names}")
         for name, count in self.caps:
-            if not isinstance(name, str) or not name.isidentifier() or name == DUMMY:
-                raise ValueError(f"{self.name}: cap name {name!r} is not a plain name other than {DUMMY}")
+            if not isinstance(name, str) or not name.isidentifier() or rail in (name, f"{name}T", f"{name}B"):
+                raise ValueError(f"{self.name}: cap name {name!r} is not a plain name apart from the dummy rail {rail}")
             if not isinstance(count, int) or count < 1:
                 raise ValueError(f"{self.name}: cap {name} needs a unit count of at least 1, not {count!r}")
         odd = [name for name, count in self.caps if count % 2]
@@ -111,7 +114,7 @@ class MimArray:
     @property
     def ports(self):
         nets = [net for name, _ in self.caps for net in (f"{name}T", f"{name}B")]
-        return tuple(nets + [DUMMY])
+        return tuple(nets + [self.dummy_rail])
 
     def check(self, kit):
         smallest = kit.RULES["capm.1"]
@@ -146,7 +149,7 @@ class MimArray:
             for index in range(1, count + 1):
                 cell.device(f"{name}_{index}", model, [f"{name}T", f"{name}B"], **size)
         for index in range(1, self.dummies() + 1):
-            cell.device(f"{DUMMY}_{index}", model, [DUMMY, DUMMY], **size)
+            cell.device(f"{self.dummy_rail}_{index}", model, [self.dummy_rail, self.dummy_rail], **size)
         return cell
 
     # ---- layout ----------------------------------------------------------------
@@ -158,10 +161,10 @@ class MimArray:
         rows, columns = len(grid), len(grid[0])
 
         def top_net(name):
-            return f"{name}T" if name else DUMMY
+            return f"{name}T" if name else self.dummy_rail
 
         def bottom_net(name):
-            return f"{name}B" if name else DUMMY
+            return f"{name}B" if name else self.dummy_rail
 
         # A met4 band joins the top row of dummies, so a run that is only the top row needs no track.
         top_runs = []
@@ -189,7 +192,7 @@ class MimArray:
             return middle - stub / 2, middle + stub / 2
 
         # edge strips, one a net, outwards from the array; drawn once the tracks give their length
-        order = [net for name, _ in self.caps for net in (f"{name}T", f"{name}B")] + [DUMMY]
+        order = list(self.ports)
         strips = {}
         for index, net in enumerate(order):
             upper = round(-size.keepout - index * (size.strip + size.strip_space), 6)
