@@ -6,6 +6,7 @@ import tomllib
 
 from .primitives.guard_ring import GuardRing
 from .primitives.mim_array import MimArray
+from .primitives.mim_cap import MimCap
 from .primitives.poly_resistor import PolyResistor
 from .primitives.pseudo_resistor import PseudoResistor
 
@@ -14,6 +15,7 @@ PRIMITIVES = {
     "pseudo_resistor": PseudoResistor,
     "mim_array": MimArray,
     "poly_resistor": PolyResistor,
+    "mim_cap": MimCap,
 }
 
 

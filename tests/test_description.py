@@ -76,6 +76,7 @@ CASES = {
     "string":     (HEAD + '[cell.x]\nprimitive = "guard_ring"\nw = "2.0"\n', "w must be a number"),
     "bool float": (HEAD + '[cell.x]\nprimitive = "guard_ring"\nw = true\n', "w must be a number"),
     "bool int":   (HEAD + '[cell.x]\nprimitive = "guard_ring"\nfingers = true\n', r"fingers must be a whole number"),
+    "cap value":  (HEAD + '[cell.x]\nprimitive = "mim_cap"\nvalue = "6p"\n', "value must be a number"),
     "dummy rail": (HEAD + '[cell.x]\nprimitive = "mim_array"\ndummy_rail = 0\n', "dummy_rail must be a string"),
 }
 

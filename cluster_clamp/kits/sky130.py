@@ -117,6 +117,7 @@ RULES = {
     "capm.3":       0.14,   # met3 enclosure of capm
     "capm.4":       0.14,   # capm enclosure of via3
     "capm.5":       0.14,   # capm to via3 spacing
+    "capm.6":       40.0,   # capm wider than this in both directions (KLayout sky130A.lydrc)
     "capm.8":       0.14,   # capm to via2 spacing
     "capm.11":      0.50,   # capm to unrelated met3 spacing
     "poly.9":       0.48,   # poly resistor to diffusion or tap spacing
@@ -141,6 +142,19 @@ MODELS = {
     "mim":  "sky130_fd_pr__cap_mim_m3_1",
 }
 MIN_LENGTH = RULES["poly.1b"]
+
+# ---- MIM capacitor -----------------------------------------------------------
+# sky130_fd_pr__cap_mim_m3_1 in
+# $PDK_ROOT/sky130A/libs.tech/combined/continuous/models_capacitors.spice reads
+#   sw_cap_mim_ca * (w + sw_cap_mim_dw) * (l + sw_cap_mim_dw)
+# with the nominal values of parameters_cap_nom.spice in the same folder.
+MIM_AREA_CAP = 2e-15    # F/um2, sw_cap_mim_ca
+MIM_DW       = 0.15     # um, sw_cap_mim_dw
+
+
+def mim_farads(w, l):
+    """Farads of one cap_mim_m3_1 whose capm is w by l um."""
+    return MIM_AREA_CAP * (w + MIM_DW) * (l + MIM_DW)
 
 # ---- precision poly resistors ----------------------------------------------
 # Typical values of sky130_fd_pr__res_xhigh_po and sky130_fd_pr__res_high_po in

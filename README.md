@@ -27,6 +27,7 @@ The cells built so far are listed below.
 | pseudo_resistor | two pfet_g5v0d10v5 back to back in two n-wells, MBI follower in a deep n-well, MCS sink on VBC, guard rings | signoff drc, lvs and pex; ring check |
 | mim_array | unit cap_mim_m3_1 capacitors, common centroid, in a ring of dummies whose plates are tied to a named rail (VSS by default, the last port) | signoff drc, lvs and pex |
 | poly_resistor, poly_resistor_large | 100 kOhm and 700 kOhm res_xhigh_po, straight pieces joined in li1, substrate tie on VSS | signoff drc, lvs and pex |
+| mim_cap_6p, mim_cap_40f | 6 pF pole-splitting capacitor and 40 fF feedback capacitor, equal cap_mim_m3_1 pieces on one met3 plate under one met4 sheet, nothing below met3 | signoff drc, lvs and pex; 6 pF value in ngspice |
 
 The ring check (`python3 -m cluster_clamp.checks.ring --kit sky130 GDS GUARDS`) confirms that every device area that the description marks as guarded is enclosed by its own closed ring of tap, contacts and li1 on the named net. signoff judges DRC and LVS and does not judge rings.
 
