@@ -23,13 +23,12 @@ ALLOWED = {"met3", "capm", "via3", "met4", "met3.label", "met4.label"}
 
 CASES = [
     # value    max_side  rows  columns  w       l
-    (6e-12,    30.0,     1,    4,       30.0,   24.725),
+    (6e-12,    30.0,     2,    2,       27.235, 27.235),
     (40e-15,   30.0,     1,    1,       4.32,   4.325),
-    (40e-15,   3.0,      1,    3,       3.0,    1.965),
-    (6e-12,    40.0,     1,    2,       40.0,   37.21),
-    (6e-12,    60.0,     2,    1,       24.79,  59.995),
+    (40e-15,   3.0,      2,    2,       2.085,  2.085),
+    (6e-12,    60.0,     1,    2,       27.065, 54.965),
 ]
-IDS = ["6p", "40f", "40f_small_side", "6p_40um", "6p_60um"]
+IDS = ["6p", "40f", "40f_small_side", "6p_60um"]
 
 
 @pytest.fixture(scope="module", params=CASES, ids=IDS)
@@ -63,7 +62,7 @@ def test_netlist_pieces(case):
 
 def test_kit_value():
     assert sky130.mim_farads(1.0, 1.0) == pytest.approx(2e-15 * 1.15 * 1.15)
-    assert sky130.mim_farads(30.0, 24.725) == pytest.approx(2e-15 * 30.15 * 24.875)
+    assert sky130.mim_farads(27.235, 27.235) == pytest.approx(2e-15 * 27.385 * 27.385)
 
 
 # ---- drawing ----------------------------------------------------------------
@@ -127,23 +126,22 @@ def test_area(value, limit):
     assert drawing.cell.dbbox().area() <= limit
 
 
-def test_capm6_on_long_pieces():
-    pieces = MimCap(6e-12, 60.0).pieces(sky130)
-    assert max(pieces.w, pieces.l) > sky130.RULES["capm.6"]
+def test_capm6_splits_a_wide_piece():
+    # One 63 um piece would give the squarest outline, but capm.6 refuses it.
+    pieces = MimCap(8e-12, 100.0).pieces(sky130)
+    assert pieces.count > 1
     assert min(pieces.w, pieces.l) <= sky130.RULES["capm.6"]
 
 
-# ---- least outline ------------------------------------------------------------
-def least_outline(value, max_side):
-    """Least outline over every count, arrangement and grid width, by brute force."""
+# ---- squarest outline -----------------------------------------------------------
+def squarest(value, max_side, most=4):
+    """(longest side, area) of the best outline over small arrangements and every grid width, by brute force."""
     rules, dw = sky130.RULES, sky130.MIM_DW
     space, rim = rules["capm.2a"], rules["capm.3"]
     best = None
-    count = 1
-    while sky130.mim_farads(SMALLEST, SMALLEST) * count <= value * (1 + 1e-9):
-        product = value / count / sky130.MIM_AREA_CAP
-        for rows in (rows for rows in range(1, count + 1) if count % rows == 0):
-            columns = count // rows
+    for rows in range(1, most + 1):
+        for columns in range(1, most + 1):
+            product = value / (rows * columns) / sky130.MIM_AREA_CAP
             for step in range(round((max_side - SMALLEST) / GRID) + 1):
                 w = round(SMALLEST + step * GRID, 6)
                 l = round(round((product / (w + dw) - dw) / GRID) * GRID, 6)
@@ -151,26 +149,26 @@ def least_outline(value, max_side):
                     continue
                 width = columns * w + (columns - 1) * space + 2 * rim
                 height = rows * l + (rows - 1) * space + 2 * rim
-                if best is None or width * height < best[0]:
-                    best = (width * height, width + height)
-        count += 1
+                key = (round(max(width, height), 6), round(width * height, 6))
+                if best is None or key < best:
+                    best = key
     return best
 
 
-@pytest.mark.parametrize("value, max_side", [(40e-15, 30.0), (40e-15, 3.0), (20e-15, 2.5), (100e-15, 4.0),
-                                              (60e-15, 2.0), (200e-15, 6.0)])
-def test_least_outline(value, max_side):
+@pytest.mark.parametrize("value, max_side", [(6e-12, 30.0), (3e-12, 30.0), (40e-15, 3.0), (20e-15, 2.5),
+                                              (100e-15, 4.0), (200e-15, 6.0)])
+def test_squarest_outline(value, max_side):
     pieces = MimCap(value, max_side).pieces(sky130)
-    area, half_perimeter = least_outline(value, max_side)
-    # l lands on the grid, so an outline one grid step narrower can read a little low and still pass.
-    assert area - 1e-6 <= pieces.area <= area + half_perimeter * GRID
+    longest, area = squarest(value, max_side)
+    # The chosen widths land on the grid, so the search may find an outline up to two steps shorter.
+    assert longest - 1e-6 <= max(pieces.width, pieces.height) <= longest + 2 * GRID
+    assert pieces.area <= area * 1.01
 
 
-def test_orientation_follows_side_limit():
-    """The longer outline side follows the pieces, so both orders come out."""
-    wide = MimCap(6e-12, 40.0).pieces(sky130)
-    tall = MimCap(6e-12, 60.0).pieces(sky130)
-    assert wide.width > wide.height and tall.height > tall.width
+def test_outline_near_square():
+    for value in (6e-12, 3e-12, 1.5e-12, 40e-15):
+        pieces = MimCap(value).pieces(sky130)
+        assert max(pieces.width, pieces.height) / min(pieces.width, pieces.height) < 1.05, value
 
 
 # ---- limits ----------------------------------------------------------------
@@ -197,7 +195,7 @@ def test_side_limit():
     refused(MimCap(least, round(SMALLEST - GRID, 6)), "capm.1")
     pieces = MimCap(4 * least, SMALLEST).pieces(sky130)
     assert (pieces.count, pieces.w, pieces.l) == (4, SMALLEST, SMALLEST)
-    refused(MimCap(40e-15, SMALLEST), "no equal pieces")
+    refused(MimCap(40e-15, SMALLEST), "no 16 by 16 or fewer equal pieces")
 
 
 def test_side_grid():

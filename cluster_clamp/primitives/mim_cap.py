@@ -2,11 +2,10 @@
 # primitives/mim_cap.py: plain MIM capacitor on one bottom plate
 # ---------------------------------------------------------------------------
 import dataclasses
-import functools
 import math
 
 from ..geometry.contacts import cut_array
-from ..geometry.drawing import Box, Drawing, snap, snap_down, snap_up
+from ..geometry.drawing import Box, Drawing, snap
 from ..netlist import Subckt
 
 
@@ -44,80 +43,38 @@ class Pieces:
         return Box(round(left, 6), round(bottom, 6), round(left + self.w, 6), round(bottom + self.l, 6))
 
 
-def divisors(count):
-    return [rows for rows in range(1, count + 1) if count % rows == 0]
+# Most pieces along either side of the arrangement.
+MOST_PER_SIDE = 16
 
 
-def margins(kit, rows, columns):
-    """What the outline adds to columns * (w + dw) across and to rows * (l + dw) along, in um."""
-    rules, dw = kit.RULES, kit.MIM_DW
-    extra = 2 * rules["capm.3"] - rules["capm.2a"]
-    return (round(columns * (rules["capm.2a"] - dw) + extra, 6),
-            round(rows * (rules["capm.2a"] - dw) + extra, 6))
+def square_pieces(kit, value, rows, columns):
+    """Piece sides (w, l) on the grid that give value farads with the outline nearest a square.
 
-
-def trial_widths(kit, product, rows, columns, low, high):
-    """Piece widths on the grid next to the least outline of one arrangement.
-
-    With the value held, the outline is convex in the width where both margins are
-    positive, so its least value lies at the stationary point or at an end of the range.
+    With W = w + dw and L = l + dw, a square outline needs columns * W - rows * L =
+    (rows - columns) * (capm.2a - dw), and the value fixes W * L.
     """
-    dw = kit.MIM_DW
-    across, along = margins(kit, rows, columns)
-    points = [low, high]
-    if across > 0 and along > 0:
-        best = math.sqrt(across * rows * product / (columns * along)) - dw
-        points.append(min(max(best, low), high))
-    found = {snap_down(point, kit.GRID) for point in points} | {snap_up(point, kit.GRID) for point in points}
-    return sorted(width for width in found if low - 1e-9 <= width <= high + 1e-9)
+    rules, dw = kit.RULES, kit.MIM_DW
+    product = value / kit.MIM_AREA_CAP / (rows * columns)
+    skew = (rows - columns) * (rules["capm.2a"] - dw)
+    across = (skew + math.sqrt(skew * skew + 4 * rows * columns * product)) / (2 * columns)
+    w = snap(across - dw, kit.GRID)
+    l = snap(product / (w + dw) - dw, kit.GRID)
+    return w, l
 
 
-@functools.cache
-def plan(value, max_side, kit):
-    """The pieces that give value farads in the least outline, or None if none can."""
-    rules, grid, dw = kit.RULES, kit.GRID, kit.MIM_DW
-    smallest, wide = rules["capm.1"], rules["capm.6"]
-    largest = kit.mim_farads(max_side, min(max_side, wide))
-    fewest = max(1, math.ceil(round(value / largest, 9)))
-    most = math.floor(round(value / kit.mim_farads(smallest, smallest), 9))
-
-    # An arrangement whose margins multiply to M has an outline of at least
-    # (sqrt(total) + sqrt(M))**2. While 2 capm.3 exceeds dw the least M grows with
-    # the count, so the search stops once that floor passes the best outline.
-    total = value / kit.MIM_AREA_CAP
-    step = rules["capm.2a"] - dw
-    offset = max(rules["capm.2a"] - 2 * rules["capm.3"], 0)
-
-    def floor(margin):
-        return (math.sqrt(total) + math.sqrt(margin)) ** 2
-
+def plan(kit, value, max_side):
+    """The pieces with the shortest longest outline side, then the least outline area, or None."""
+    rules = kit.RULES
     best = None
-    for count in range(fewest, most + 1):
-        least_margin = step * step * count - step * offset * (count + 1) + offset * offset
-        if best and step > offset and least_margin > 0 and floor(least_margin) > best[0][0]:
-            break
-        product = total / count
-        low = max(smallest, product / (max_side + dw) - dw)
-        high = min(max_side, product / (smallest + dw) - dw)
-        # capm.6 allows one side past the limit, so the widths form up to two ranges.
-        ranges = [(low, min(high, wide)), (max(low, product / (wide + dw) - dw), high)]
-        for rows in divisors(count):
-            columns = count // rows
-            across, along = margins(kit, rows, columns)
-            if best and across > 0 and along > 0 and floor(across * along) > best[0][0]:
+    for rows in range(1, MOST_PER_SIDE + 1):
+        for columns in range(1, MOST_PER_SIDE + 1):
+            w, l = square_pieces(kit, value, rows, columns)
+            if min(w, l) < rules["capm.1"] or max(w, l) > max_side or min(w, l) > rules["capm.6"]:
                 continue
-            for start, end in ranges:
-                if start > end + 1e-9:
-                    continue
-                for w in trial_widths(kit, product, rows, columns, start, end):
-                    l = snap(product / (w + dw) - dw, grid)
-                    if l < smallest or l > max_side or min(w, l) > wide:
-                        continue
-                    pieces = Pieces(rows, columns, w, l, rules["capm.2a"], rules["capm.3"])
-                    error = abs(count * kit.mim_farads(w, l) - value)
-                    key = (pieces.area, count, error, abs(pieces.width - pieces.height), rows)
-                    if best is None or key < best[0]:
-                        best = (key, pieces)
+            pieces = Pieces(rows, columns, w, l, rules["capm.2a"], rules["capm.3"])
+            key = (max(pieces.width, pieces.height), pieces.area, rows)
+            if best is None or key < best[0]:
+                best = (key, pieces)
     return best[1] if best else None
 
 
@@ -157,10 +114,10 @@ class MimCap:
 
     def pieces(self, kit):
         self.check(kit)
-        found = plan(float(self.value), float(self.max_side), kit)
+        found = plan(kit, float(self.value), float(self.max_side))
         if found is None:
-            raise ValueError(f"{self.name}: no equal pieces with sides of {kit.RULES['capm.1']} to {self.max_side} um "
-                             f"make {self.value:g} F")
+            raise ValueError(f"{self.name}: no {MOST_PER_SIDE} by {MOST_PER_SIDE} or fewer equal pieces with sides of "
+                             f"{kit.RULES['capm.1']} to {self.max_side} um make {self.value:g} F")
         return found
 
     def capacitance(self, kit):
