@@ -142,3 +142,47 @@ The cases are listed below with the section of the plan they concern and the rul
      - The mismatch draw for the 1 GV/A limit leaves out the servo amplifier offset. A 3 mV offset shifts every gain by 6 % at a ΔV of 50 mV, while σ = 3 % and 2 % nonlinearity already reach 11 % at 3σ.
      - Not built yet.
      - The 1 GV/A gain spread must be judged with the complete gain bias generator, including amplifier offset, ΔV and reference ratio, as systematic error plus 3σ within 10 %.
+
+4 Cases from the review of the foundation cells
+===============================================
+
+A review of the landed SKY130 foundation cells found the six cases below, each seen in a run or read in the code.
+Each was repaired, and each repair is held by the test or run named with it.
+The areas are the figures of ``signoff run signoff/clamp_sky130.toml``, and the resistances come from the ngspice test in tests/test_terminals.py at tt.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Case
+     - Failing case
+     - Repair
+     - Covered by
+   * - 1
+     - The smallest 6 pF mim_array took about 7840 um² against the 3000 um² budget of Cps, a 20 fF capacitor took 242 um², and met2 ran under every column.
+     - A plain capacitor, mim_cap, puts equal capm pieces at capm.2a on one met3 plate under one met4 sheet, with nothing below met3. It chooses the squarest outline and then the least area. The 6 pF cell is 2 by 2 pieces of 27.235 um in 3090 um², and the 40 fF cell is one piece in 21.2 um². The dummies of mim_array sit on a named rail (VSS by default) inside the cell.
+     - tests/test_mim_cap.py (6 pF within 3300 um², 40 fF within 80 um², pieces pinned to T and B by extraction, nothing below met3, 6 pF on the kit model in ngspice within 5 %), and drc, lvs and pex of mim_cap_6p and mim_cap_40f.
+   * - 2
+     - Each block was spaced only against the block just before it. With every device at 0.42/0.5 um the n-well of PB landed 3.995 um from the deep n-well of MBI, against 4.5 um in nwell.7.
+     - Each block is spaced against every block already placed, which puts that gap at 4.5 um.
+     - pseudo_resistor_min, built at the smallest legal sizes and judged by signoff DRC on every landing.
+   * - 3
+     - No test tied a cell to its circuit, so a wrong device list passed LVS.
+     - Every device's terminals in guard_ring, pseudo_resistor and pseudo_resistor_min are compared with the circuit. The pseudo_resistor netlist is run in ngspice with A and B at 1.65 V while VBC is swept from 0 V to 1.5 V. Its small-signal resistance falls from 1.6 TΩ through 25 MΩ at VBC 0.86 V to 215 kΩ, and at the crossing it draws 1e-17 A from its ends.
+     - tests/test_terminals.py. The case with MBI's gate and drain swapped is kept and must fail. The run shows that this cell is not open, because it also falls through 25 MΩ (at VBC 0.67 V). It draws 4.0 nA of sink current from its ends there, about 90 times the 43 pA that 1 mV drives through it, and the test fails it on that current. An open cell and a shorted cell fail on the resistance.
+   * - 4
+     - The ring check's contact-reach test sat 0.15 um from the limit. The implant branch, a conductor off its tap and an inverted area were never tested, and a ring whose net also carried another port's name passed.
+     - A ring whose net carries any other name fails as joined nets. A tap that lies partly under the other implant fails too.
+     - tests/test_ring.py, with gaps between contacts of 1.19 um and 1.20 um that pass and 1.21 um that fails, an implant cut from a ring, li1 off its tap, inverted and empty areas, rings joined in li1 and in met1, and a tap painted with the other implant.
+   * - 5
+     - The removed-ring fault kept the ring's li1 tie and drew the ring into an unplaced cell, so the patched GDS also broke DRC and held a second top cell.
+     - The patch leaves out the ring of MCS and its tie together. The block keeps the ring's outline, so nothing else in the cells moves.
+     - The removed_guard_ring fault entry, caught by the ring check. The patched cells pass ``signoff run --only drc`` (8 of 8) and hold one top cell each.
+   * - 6
+     - The ring check held the SKY130 layer stack, the poly resistor held the kit's resistor models, and several geometry files held the 0.005 um grid.
+     - The kit table holds the grid, the resistor models and widths, the ring's conductor stack and the label layers. The guard_ring cell's class is named GuardRing, and the resistor generator no longer speaks of a serpentine.
+     - The whole test suite, which reads these entries from the kit table. The refactor left every drawn shape and netlist of the landed cells unchanged, as an XOR of the GDS before and after showed.
+
+Magic's extraction, as signoff runs it, puts 259 fF from T to B in mim_cap_6p beside its four devices.
+That is the met4-over-met3 overlap term over the whole met4 sheet, including the part above the capm pieces, where the top plate lies between the two metals.
+A bench on the extracted cell therefore reads Cps about 4 % high.
