@@ -1,19 +1,15 @@
 # ---------------------------------------------------------------------------
 # tests/test_mim_cap.py: plain MIM capacitor pieces, plates and value
 # ---------------------------------------------------------------------------
-import os
-import re
-import subprocess
 import types
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from cluster_clamp.kits import sky130
-from cluster_clamp.netlist import write
 from cluster_clamp.primitives.mim_cap import MimCap
 from mim_nets import probe
+from ngspice_deck import printed, simulate
 from spice_lines import devices
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -213,15 +209,7 @@ def test_kit_without_mim():
 # ---- second opinion: ngspice on the kit model --------------------------------
 def test_value_in_ngspice(tmp_path):
     value = 6e-12
-    write(MimCap(value, name="c_sim").subckt(sky130), tmp_path / "c_sim.spice", "c_sim")
-    library = Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-    (tmp_path / "deck.sp").write_text(
-        "* capacitance of the written value\n.option seed=1\n"
-        f".lib {library} tt\n.include c_sim.spice\n"
-        "V1 t 0 dc 0 ac 1\nX1 t 0 c_sim\n"
-        ".control\nset num_threads=1\nac lin 1 1e6 1e6\n"
-        "let farads = mag(i(v1)) / (2 * pi * 1e6)\nprint farads\n.endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    found = re.search(r"farads\s*=\s*(\S+)", result.stdout)
-    assert result.returncode == 0 and found, result.stdout[-2000:] + result.stderr[-2000:]
-    assert float(found[1]) == pytest.approx(value, rel=0.05)
+    cell = MimCap(value, name="c_sim").subckt(sky130)
+    stdout = simulate(tmp_path, "capacitance of the written value", cell.text(), ["V1 t 0 dc 0 ac 1", "X1 t 0 c_sim"],
+                      ["ac lin 1 1e6 1e6", "let farads = mag(i(v1)) / (2 * pi * 1e6)", "print farads"])
+    assert printed(stdout, "farads") == pytest.approx(value, rel=0.05)

@@ -1,18 +1,14 @@
 # ---------------------------------------------------------------------------
 # test_poly_resistor.py: resistor pieces agree between SPICE and GDS
 # ---------------------------------------------------------------------------
-import os
-import re
-import subprocess
 import types
-from pathlib import Path
 
 import klayout.db as db
 import pytest
 
 from cluster_clamp.kits import sky130
-from cluster_clamp.netlist import write
 from cluster_clamp.primitives.poly_resistor import PolyResistor
+from ngspice_deck import printed, simulate
 from spice_lines import devices
 
 MIN_LENGTH = sky130.RESISTOR_MIN_LENGTH
@@ -143,15 +139,7 @@ def test_kit_without_resistors():
 # ---- second opinion: ngspice on the kit models -------------------------------
 @pytest.mark.parametrize("value, kind", [(100e3, "xhigh"), (50e3, "high")])
 def test_value_in_ngspice(tmp_path, value, kind):
-    cell = PolyResistor(value=value, kind=kind, name="r_sim")
-    write(cell.subckt(sky130), tmp_path / "r_sim.spice", "r_sim")
-    library = Path(os.environ["PDK_ROOT"], "sky130A", "libs.tech", "combined", "sky130.lib.spice")
-    (tmp_path / "deck.sp").write_text(
-        "* resistance of the drawn value\n"
-        f".lib {library} tt\n.include r_sim.spice\n"
-        "X1 a 0 0 r_sim\nI1 0 a 1u\n"
-        ".control\nset num_threads=1\nop\nprint v(a)/1u\n.endc\n.end\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=120)
-    found = re.search(r"v\(a\)/1u\s*=\s*(\S+)", result.stdout)
-    assert result.returncode == 0 and found, result.stdout[-2000:] + result.stderr[-2000:]
-    assert float(found[1]) == pytest.approx(value, rel=0.02)
+    cell = PolyResistor(value=value, kind=kind, name="r_sim").subckt(sky130)
+    stdout = simulate(tmp_path, "resistance of the drawn value", cell.text(), ["X1 a 0 0 r_sim", "I1 0 a 1u"],
+                      ["op", "let ohms = v(a) / 1u", "print ohms"])
+    assert printed(stdout, "ohms") == pytest.approx(value, rel=0.02)

@@ -1,8 +1,6 @@
 # ---------------------------------------------------------------------------
 # test_terminals.py: device terminals pinned to the circuit, cell in ngspice
 # ---------------------------------------------------------------------------
-import os
-import subprocess
 from pathlib import Path
 
 import pytest
@@ -10,11 +8,11 @@ import pytest
 from cluster_clamp.build import build
 from cluster_clamp.description import read
 from cluster_clamp.kits import sky130
+from ngspice_deck import simulate
 from spice_lines import devices
 
 ROOT = Path(__file__).resolve().parent.parent
 DESIGN = ROOT / "designs" / "clamp.toml"
-LIBRARY = Path(os.environ.get("PDK_ROOT", "/nonexistent"), "sky130A", "libs.tech", "combined", "sky130.lib.spice")
 
 # Terminals d g s b of every device, as the circuit has them.
 CIRCUITS = {
@@ -127,27 +125,22 @@ def variants(text):
 
 def sweep(tmp_path, cells):
     """{variant: [(VBC, small-signal R, current from A at 0 V across)]} at tt, A and B at 1.65 V."""
-    (tmp_path / "cells.spice").write_text("\n".join(cells.values()) + "\n")
-    lines = ["* pseudo-resistor cell resistance against VBC", f".lib {LIBRARY} tt", ".include cells.spice",
-             "VDD vdd 0 3.3", "VBC vbc 0 0", "VB b 0 1.65"]
+    body = ["VDD vdd 0 3.3", "VBC vbc 0 0", "VB b 0 1.65"]
+    control = ["set wr_singlescale", "dc vbc 0 1.5 0.01"]
     for name in cells:
-        lines += [f"VZERO_{name} zero_{name} 0 1.65", f"VSTEP_{name} step_{name} 0 1.651",
-                  f"XZERO_{name} zero_{name} b vbc vdd 0 cell_{name}",
-                  f"XSTEP_{name} step_{name} b vbc vdd 0 cell_{name}"]
-    lines += [".options reltol=1e-5 abstol=1e-15 vntol=1e-8", ".control", "set num_threads=1", "set wr_singlescale",
-              "dc vbc 0 1.5 0.01"]
-    for name in cells:
-        lines += [f"let r_{name} = 0.001 / (i(vzero_{name}) - i(vstep_{name}))",
-                  f"let leak_{name} = -i(vzero_{name})",
-                  f"wrdata {name}.txt r_{name} leak_{name}"]
-    lines += [".endc", ".end"]
-    (tmp_path / "deck.sp").write_text("\n".join(lines) + "\n")
-    result = subprocess.run(["ngspice", "-b", "deck.sp"], cwd=tmp_path, capture_output=True, text=True, timeout=300)
-    assert result.returncode == 0, result.stdout[-2000:] + result.stderr[-2000:]
+        body += [f"VZERO_{name} zero_{name} 0 1.65", f"VSTEP_{name} step_{name} 0 1.651",
+                 f"XZERO_{name} zero_{name} b vbc vdd 0 cell_{name}",
+                 f"XSTEP_{name} step_{name} b vbc vdd 0 cell_{name}"]
+        control += [f"let r_{name} = 0.001 / (i(vzero_{name}) - i(vstep_{name}))",
+                    f"let leak_{name} = -i(vzero_{name})",
+                    f"wrdata {name}.txt r_{name} leak_{name}"]
+    body.append(".options reltol=1e-5 abstol=1e-15 vntol=1e-8")
+    stdout = simulate(tmp_path, "pseudo-resistor cell resistance against VBC", "\n".join(cells.values()) + "\n",
+                      body, control)
     found = {}
     for name in cells:
         path = tmp_path / f"{name}.txt"
-        assert path.is_file(), f"ngspice wrote no {path.name}: " + result.stdout[-2000:]
+        assert path.is_file(), f"ngspice wrote no {path.name}: " + stdout[-2000:]
         rows = [tuple(float(word) for word in line.split()) for line in path.read_text().splitlines() if line.strip()]
         assert len(rows) == 151 and all(len(row) == 3 for row in rows), path.read_text()[:500]
         found[name] = rows
