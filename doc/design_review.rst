@@ -168,7 +168,7 @@ The areas are the figures of ``signoff run signoff/clamp_sky130.toml``, and the 
      - pseudo_resistor_min, built at the smallest legal sizes and judged by signoff DRC on every landing.
    * - 3
      - No test tied a cell to its circuit, so a wrong device list passed LVS.
-     - Every device's terminals in guard_ring, pseudo_resistor and pseudo_resistor_min are compared with the circuit. The pseudo_resistor netlist is run in ngspice with A and B at 1.65 V while VBC is swept from 0 V to 1.5 V. Its small-signal resistance falls from 1.6 TΩ through 25 MΩ at VBC 0.86 V to 215 kΩ, and at the crossing it draws 1e-17 A from its ends.
+     - Every device's terminals in guard_ring, pseudo_resistor and pseudo_resistor_min are compared with the circuit. The pseudo_resistor netlist is run in ngspice with A and B at 1.65 V while VBC is swept from 0 V to 1.5 V. Its small-signal resistance falls from 1.6 TΩ through 25 MΩ at VBC 0.86 V to 215 kΩ, and at the crossing it draws 1e-17 A from its ends. The pseudo_resistor_min cell crosses 25 MΩ at VBC 0.72 V. The nfet of guard_ring conducts 47 uA with its gate at 3.3 V and 0.1 V across it.
      - tests/test_terminals.py. The case with MBI's gate and drain swapped is kept and must fail. The run shows that this cell is not open, because it also falls through 25 MΩ (at VBC 0.67 V). It draws 4.0 nA of sink current from its ends there, about 90 times the 43 pA that 1 mV drives through it, and the test fails it on that current. An open cell and a shorted cell fail on the resistance.
    * - 4
      - The ring check's contact-reach test sat 0.15 um from the limit. The implant branch, a conductor off its tap and an inverted area were never tested, and a ring whose net also carried another port's name passed.

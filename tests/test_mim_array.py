@@ -9,6 +9,7 @@ import pytest
 from cluster_clamp.kits import sky130
 from cluster_clamp.primitives.mim_array import MimArray
 from mim_nets import probe
+from ngspice_deck import printed, simulate
 from spice_lines import devices
 
 MODEL = "sky130_fd_pr__cap_mim_m3_1"
@@ -151,3 +152,16 @@ def test_dummy_rail_drawn():
     assert sum(1 for top, bottom, _ in units if top == bottom == "AVSS") == array.dummies()
     texts = db.Texts(drawing.cell.begin_shapes_rec(drawing.layer("met3.label")))
     assert sorted(text.string for text in texts.each()) == sorted(array.ports)
+
+
+# ---- second opinion: ngspice on the kit model --------------------------------
+def test_values_in_ngspice(tmp_path):
+    array = MimArray(4.0, 4.0, (("C1", 4), ("C2", 2)), name="a_sim")
+    cell = array.subckt(sky130)
+    body = ["V1 c1t 0 dc 0 ac 1", "V2 c2t 0 dc 0 ac 1", "X1 c1t 0 c2t 0 0 a_sim"]
+    control = ["ac lin 1 1e6 1e6", "let c1 = mag(i(v1)) / (2 * pi * 1e6)", "let c2 = mag(i(v2)) / (2 * pi * 1e6)",
+               "print c1", "print c2"]
+    stdout = simulate(tmp_path, "capacitance of each cap of the array", cell.text(), body, control)
+    unit = sky130.mim_farads(4.0, 4.0)
+    assert printed(stdout, "c1") == pytest.approx(4 * unit, rel=0.05)
+    assert printed(stdout, "c2") == pytest.approx(2 * unit, rel=0.05)

@@ -8,7 +8,7 @@ import pytest
 from cluster_clamp.build import build
 from cluster_clamp.description import read
 from cluster_clamp.kits import sky130
-from ngspice_deck import simulate
+from ngspice_deck import printed, simulate
 from spice_lines import devices
 
 ROOT = Path(__file__).resolve().parent.parent
@@ -107,16 +107,17 @@ def test_missing_and_extra_devices_are_refused(netlists):
 
 
 # ---- the cell in ngspice ------------------------------------------------------
-def renamed(text, name):
-    return text.replace(".subckt pseudo_resistor ", f".subckt {name} ").replace(".ends pseudo_resistor", f".ends {name}")
+def renamed(text, name, cell="pseudo_resistor"):
+    return text.replace(f".subckt {cell} ", f".subckt {name} ").replace(f".ends {cell}", f".ends {name}")
 
 
-def variants(text):
-    """The built cell and three broken ones, each a subcircuit of its own name."""
+def variants(text, smallest):
+    """The built cells and three broken ones, each a subcircuit of its own name."""
     lines = text.splitlines()
     pb = next(line for line in lines if line.startswith("XPB "))
     return {
         "built":   renamed(text, "cell_built"),
+        "min":     renamed(smallest, "cell_min", "pseudo_resistor_min"),
         "swapped": renamed(swap_mbi(text), "cell_swapped"),
         "open":    renamed(text.replace(pb, pb.replace("XPB B ", "XPB NC ", 1)), "cell_open"),
         "shorted": renamed(text.replace(pb, pb + "\nRSHORT A B 1"), "cell_shorted"),
@@ -163,11 +164,13 @@ def verdict(rows):
 
 @pytest.fixture(scope="module")
 def simulated(netlists, tmp_path_factory):
-    return sweep(tmp_path_factory.mktemp("cell_sim"), variants(netlists["pseudo_resistor"]))
+    cells = variants(netlists["pseudo_resistor"], netlists["pseudo_resistor_min"])
+    return sweep(tmp_path_factory.mktemp("cell_sim"), cells)
 
 
-def test_cell_falls_through_its_share(simulated):
-    assert verdict(simulated["built"]) is None
+@pytest.mark.parametrize("variant", ["built", "min"])
+def test_cell_falls_through_its_share(simulated, variant):
+    assert verdict(simulated[variant]) is None
 
 
 @pytest.mark.parametrize("variant, reason", [
@@ -190,3 +193,13 @@ def test_verdict_limits():
     assert verdict([(0.0, above, 0.0), (1.0, below, 0.999 * END_LEAK * signal)]) is None
     assert "draws" in verdict([(0.0, above, 0.0), (1.0, below, 1.001 * END_LEAK * signal)])
     assert "draws" in verdict([(0.0, above, 0.0), (1.0, below, -1.001 * END_LEAK * signal)])
+
+
+# ---- the guard_ring cell in ngspice -------------------------------------------------
+def test_guard_ring_device_switches(netlists, tmp_path):
+    body = ["VD d 0 0.1", "VG g 0 0", "XM d g 0 0 guard_ring"]
+    control = ["op", "let off = -i(vd)", "print off", "alter vg dc = 3.3", "op", "let on = -i(vd)", "print on"]
+    stdout = simulate(tmp_path, "guard_ring device on and off", netlists["guard_ring"], body, control)
+    off, on = printed(stdout, "off"), printed(stdout, "on")
+    # 0.1 V across a 2/1 um nfet: microamps when on, picoamps or less when off.
+    assert on > 1e-6 and abs(off) < 1e-9, (off, on)

@@ -23,10 +23,10 @@ The cells built so far are listed below.
 
 | cell | contents | checked by |
 | --- | --- | --- |
-| guard_ring | one nfet_g5v0d10v5 in a ptap guard ring on VSS, because LVS judges no cell without a device | signoff drc, lvs and pex; ring check; terminal test |
+| guard_ring | one nfet_g5v0d10v5 in a ptap guard ring on VSS, because LVS judges no cell without a device | signoff drc, lvs and pex; ring check; terminal and ngspice tests |
 | pseudo_resistor | two pfet_g5v0d10v5 back to back in two n-wells, MBI follower in a deep n-well, MCS sink on VBC, guard rings | signoff drc, lvs and pex; ring check; terminal and ngspice tests |
-| pseudo_resistor_min | the same cell with every device at 0.42/0.5 um, so that DRC judges the spacing of the smallest blocks | signoff drc, lvs and pex; ring check; terminal test |
-| mim_array | unit cap_mim_m3_1 capacitors, common centroid, in a ring of dummies whose plates are tied to a named rail (VSS by default, the last port) | signoff drc, lvs and pex |
+| pseudo_resistor_min | the same cell with every device at 0.42/0.5 um, so that DRC judges the spacing of the smallest blocks | signoff drc, lvs and pex; ring check; terminal and ngspice tests |
+| mim_array | unit cap_mim_m3_1 capacitors, common centroid, in a ring of dummies whose plates are tied to a named rail (VSS by default, the last port) | signoff drc, lvs and pex; values in ngspice |
 | poly_resistor, poly_resistor_large | 100 kOhm and 700 kOhm res_xhigh_po, straight pieces joined in li1, substrate tie on VSS | signoff drc, lvs and pex |
 | mim_cap_6p, mim_cap_40f | 6 pF pole-splitting capacitor and 40 fF feedback capacitor, equal cap_mim_m3_1 pieces on one met3 plate under one met4 sheet, nothing below met3 | signoff drc, lvs and pex; 6 pF value in ngspice |
 
