@@ -186,3 +186,4 @@ The areas are the figures of ``signoff run signoff/clamp_sky130.toml``, and the 
 Magic's extraction, as signoff runs it, puts 259 fF from T to B in mim_cap_6p beside its four devices.
 That is the met4-over-met3 overlap term over the whole met4 sheet, including the part above the capm pieces, where the top plate lies between the two metals.
 A bench on the extracted cell therefore reads Cps about 4 % high.
+The kit's KLayout deck also flags a capm whose edge crosses diffusion, tap, poly, li1 or met1 (capm.10), so a capacitor placed over devices must keep its piece edges off those shapes.
