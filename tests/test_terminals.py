@@ -8,6 +8,7 @@ import pytest
 from cluster_clamp.build import build
 from cluster_clamp.description import read
 from cluster_clamp.kits import sky130
+from cluster_clamp.primitives.blocks import Primitive
 from ngspice_deck import printed, simulate
 from spice_lines import devices
 
@@ -66,12 +67,20 @@ def cell_circuit(cell):
     return {"PseudoResistor": "pseudo_resistor", "GuardRing": "guard_ring"}.get(type(cell).__name__)
 
 
+def transistor_cells():
+    """Every cell of the description drawn from a list of transistors."""
+    cells, _ = read(DESIGN)
+    return [name for name, cell in cells.items() if isinstance(cell, Primitive)]
+
+
 # ---- terminals -----------------------------------------------------------------
 def test_every_transistor_cell_is_pinned(netlists):
-    assert {"pseudo_resistor", "pseudo_resistor_min", "guard_ring"} <= set(netlists)
+    names = transistor_cells()
+    assert {"pseudo_resistor", "pseudo_resistor_min", "guard_ring"} <= set(names)
+    assert set(names) <= set(netlists), "cells with no circuit to pin them: " + ", ".join(sorted(set(names) - set(netlists)))
 
 
-@pytest.mark.parametrize("name", ["pseudo_resistor", "pseudo_resistor_min", "guard_ring"])
+@pytest.mark.parametrize("name", transistor_cells())
 def test_terminals_match_circuit(netlists, name):
     cells, _ = read(DESIGN)
     key = cell_circuit(cells[name])
