@@ -1,6 +1,7 @@
 # ---------------------------------------------------------------------------
 # tests/test_mim_array.py: MIM array netlist, drawn plates and centroid
 # ---------------------------------------------------------------------------
+import types
 from collections import Counter
 
 import klayout.db as db
@@ -152,6 +153,13 @@ def test_dummy_rail_drawn():
     assert sum(1 for top, bottom, _ in units if top == bottom == "AVSS") == array.dummies()
     texts = db.Texts(drawing.cell.begin_shapes_rec(drawing.layer("met3.label")))
     assert sorted(text.string for text in texts.each()) == sorted(array.ports)
+
+
+def test_kit_without_mim():
+    nokit = types.SimpleNamespace(NAME="nokit", MODELS={}, RULES=sky130.RULES, GRID=sky130.GRID)
+    for make in (MimArray().subckt, MimArray().draw):
+        with pytest.raises(ValueError, match="the kit nokit names no MIM capacitor"):
+            make(nokit)
 
 
 # ---- second opinion: ngspice on the kit model --------------------------------

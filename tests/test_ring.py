@@ -479,3 +479,22 @@ def test_unknown_kit(tmp_path, capsys):
     gds, guards = built(tmp_path, "guard_ring")
     assert main(["--kit", "nokit", str(gds), str(guards)]) == 2
     assert "unknown kit 'nokit'" in capsys.readouterr().err
+
+
+# ---- cells without guarded areas ------------------------------------------------
+
+def test_cell_without_devices_needs_no_ring(tmp_path, capsys):
+    gds, guards = built(tmp_path, "mim_cap_40f")
+    assert guards_of(guards) == []
+    capsys.readouterr()
+    assert main(["--kit", "sky130", str(gds), str(guards)]) == 0
+    assert "holds no device diffusion and no guarded area" in capsys.readouterr().out
+
+
+def test_device_cell_without_guards_fails(tmp_path, capsys):
+    gds, guards = built(tmp_path, "guard_ring")
+    emptied = write_guards(tmp_path / "emptied.json", [], cell="guard_ring")
+    capsys.readouterr()
+    assert main(["--kit", "sky130", str(gds), str(emptied)]) == 1
+    assert capsys.readouterr().out == ("FAIL guard_ring: the cell holds device diffusion, "
+                                       "but the description marks no area as guarded\n")

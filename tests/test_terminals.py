@@ -9,6 +9,8 @@ from cluster_clamp.build import build
 from cluster_clamp.description import read
 from cluster_clamp.kits import sky130
 from cluster_clamp.primitives.blocks import Primitive
+from cluster_clamp.primitives.guard_ring import GuardRing
+from cluster_clamp.primitives.pseudo_resistor import PseudoResistor
 from ngspice_deck import printed, simulate
 from spice_lines import devices
 
@@ -64,7 +66,7 @@ def netlists(tmp_path_factory):
 
 
 def cell_circuit(cell):
-    return {"PseudoResistor": "pseudo_resistor", "GuardRing": "guard_ring"}.get(type(cell).__name__)
+    return {PseudoResistor: "pseudo_resistor", GuardRing: "guard_ring"}.get(type(cell))
 
 
 def transistor_cells():

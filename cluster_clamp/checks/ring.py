@@ -216,6 +216,12 @@ def check(kit, gds_path, guards, cell_name=None):
     return results
 
 
+def has_diffusion(kit, gds_path, cell_name=None):
+    """Whether the cell draws any device diffusion."""
+    layout, cell = read_layout(gds_path, cell_name)
+    return not cell.begin_shapes_rec(layout.layer(*kit.LAYERS["diff"])).at_end()
+
+
 # ---- command line -----------------------------------------------------------
 
 def main(argv=None):
@@ -237,7 +243,17 @@ def main(argv=None):
         print(f"{'pass' if ok else 'FAIL'} {what}: {message}")
     passed = sum(ok for _, ok, _ in results)
     if not results:
-        print(f"ring check: the description marks no area of {cell_name} as guarded, so nothing was judged")
+        # A cell with no device diffusion (capacitors, poly resistors) needs no ring;
+        # one with diffusion and no guarded area has lost its guards.
+        try:
+            devices = has_diffusion(kit, args.gds, cell_name)
+        except CheckError as error:
+            print(f"error: {error}", file=sys.stderr)
+            return 2
+        if devices:
+            print(f"FAIL {cell_name}: the cell holds device diffusion, but the description marks no area as guarded")
+            return 1
+        print(f"ring check: {cell_name} holds no device diffusion and no guarded area, so nothing was judged")
         return 0
     print(f"ring check: {passed} of {len(results)} guarded areas enclosed")
     return 0 if passed == len(results) else 1

@@ -4,7 +4,7 @@
 import dataclasses
 import math
 
-from ..geometry.drawing import Box, Drawing, snap_up
+from ..geometry.drawing import Box, Drawing, snap, snap_up
 from ..geometry.mim import (STUB_HEIGHT, bottom_channel, bottom_track_left, draw_unit, plate_edge, plate_vias,
                             sizes, strip_vias, top_channel)
 from ..netlist import Subckt
@@ -117,12 +117,17 @@ class MimArray:
         return tuple(nets + [self.dummy_rail])
 
     def check(self, kit):
+        """The kit's model name of the units; raises ValueError on a unit the kit cannot make."""
+        model = getattr(kit, "MODELS", {}).get("mim")
+        if model is None:
+            raise ValueError(f"{self.name}: the kit {kit.NAME} names no MIM capacitor")
         smallest = kit.RULES["capm.1"]
         for label, value in (("unit_w", self.unit_w), ("unit_l", self.unit_l)):
             if round(value, 6) < smallest:
                 raise ValueError(f"{self.name}: {label} of {value} um is below the minimum capm width of {smallest} um (capm.1)")
-            if abs(round(value / kit.GRID) * kit.GRID - value) > 1e-9:
+            if abs(snap(value, kit.GRID) - value) > 1e-9:
                 raise ValueError(f"{self.name}: {label} of {value} um is off the {kit.GRID} um grid")
+        return model
 
     def grid(self):
         """Every unit, bottom row first: a cap name, or None for a dummy."""
@@ -139,10 +144,7 @@ class MimArray:
 
     # ---- netlist ---------------------------------------------------------------
     def subckt(self, kit):
-        self.check(kit)
-        model = kit.MODELS.get("mim")
-        if model is None:
-            raise ValueError(f"{self.name}: the kit {kit.NAME} names no MIM capacitor")
+        model = self.check(kit)
         size = dict(W=float(self.unit_w), L=float(self.unit_l))
         cell = Subckt(self.name, list(self.ports))
         for name, count in self.caps:

@@ -113,6 +113,7 @@ class MimCap:
         return model
 
     def pieces(self, kit):
+        """The pieces that make the value, once the kit and sizes pass check()."""
         self.check(kit)
         found = plan(kit, float(self.value), float(self.max_side))
         if found is None:
@@ -129,8 +130,8 @@ class MimCap:
 
     # ---- netlist ---------------------------------------------------------------
     def subckt(self, kit):
-        model = self.check(kit)
         pieces = self.pieces(kit)
+        model = kit.MODELS["mim"]
         cell = Subckt(self.name, list(self.ports))
         for index in range(1, pieces.count + 1):
             cell.device(f"C{index}", model, ["T", "B"], W=float(pieces.w), L=float(pieces.l))

@@ -48,7 +48,7 @@ class PolyResistor:
         return model
 
     def pieces(self, kit):
-        """(count, length): equal pieces, each no longer than the segment limit."""
+        """(count, length): equal pieces, each no longer than the segment limit, once check() passes."""
         self.check(kit)
         ohms = kit.resistor_ohms
         longest = ohms(self.kind, self.width, self.max_segment)
@@ -66,8 +66,8 @@ class PolyResistor:
         return count * kit.resistor_ohms(self.kind, self.width, length)
 
     def subckt(self, kit):
-        model = self.check(kit)
         count, length = self.pieces(kit)
+        model = kit.resistor_model(self.kind, self.width)
         nets = ["A", *(f"N{k}" for k in range(1, count)), "B"]
         cell = Subckt(self.name, list(self.ports))
         for k in range(count):

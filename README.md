@@ -30,7 +30,7 @@ The cells built so far are listed below.
 | poly_resistor, poly_resistor_large | 100 kOhm and 700 kOhm res_xhigh_po, straight pieces joined in li1, substrate tie on VSS | signoff drc, lvs and pex |
 | mim_cap_6p, mim_cap_40f | 6 pF pole-splitting capacitor and 40 fF feedback capacitor, equal cap_mim_m3_1 pieces on one met3 plate under one met4 sheet, nothing below met3 | signoff drc, lvs and pex; 6 pF value in ngspice |
 
-The ring check (`python3 -m cluster_clamp.checks.ring --kit sky130 GDS GUARDS`) confirms that every device area that the description marks as guarded is enclosed by its own closed ring of tap, contacts and li1 on the named net. A ring whose net also carries the name of another net fails, because the two nets are shorted. signoff judges DRC and LVS and does not judge rings.
+The ring check (`python3 -m cluster_clamp.checks.ring --kit sky130 GDS GUARDS`) confirms that every device area that the description marks as guarded is enclosed by its own closed ring of tap, contacts and li1 on the named net. A ring whose net also carries the name of another net fails, because the two nets are shorted. A cell that draws device diffusion but marks no area as guarded fails; a cell with no diffusion and no guarded area (the capacitors and poly resistors) has nothing for the check to judge, and the check says so. signoff judges DRC and LVS and does not judge rings.
 
 ## Layout of the repository
 
