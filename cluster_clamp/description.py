@@ -4,9 +4,13 @@
 import dataclasses
 import tomllib
 
+from .blocks.feedback_chain import PARTS, FeedbackChain
+from .blocks.gain_switch import GainSwitch
+from .blocks.pseudo_resistor_chain import PseudoResistorChain
 from .primitives.guard_ring import GuardRing
 from .primitives.mim_array import MimArray
 from .primitives.mim_cap import MimCap
+from .primitives.poly_divider import PolyDivider
 from .primitives.poly_resistor import PolyResistor
 from .primitives.pseudo_resistor import PseudoResistor
 
@@ -16,6 +20,10 @@ PRIMITIVES = {
     "mim_array": MimArray,
     "poly_resistor": PolyResistor,
     "mim_cap": MimCap,
+    "poly_divider": PolyDivider,
+    "pseudo_resistor_chain": PseudoResistorChain,
+    "gain_switch": GainSwitch,
+    "feedback_chain": FeedbackChain,
 }
 
 
@@ -43,7 +51,7 @@ def cell_from(name, entry):
     cls = PRIMITIVES[kind]
     fields = {field.name: field for field in dataclasses.fields(cls)}
     for key, value in values.items():
-        if key not in fields or key == "name":
+        if key not in fields or key in ("name", "parts"):
             raise DescriptionError(f"cell {name}: {kind} has no parameter '{key}'")
         wanted = type(fields[key].default)
         if wanted is tuple:
@@ -72,4 +80,22 @@ def read(path):
     kits = data.get("kits")
     if not isinstance(kits, list) or not kits or not all(isinstance(kit, str) for kit in kits):
         raise DescriptionError(f"{path} must list its kits, as kits = [\"sky130\"]")
-    return {name: cell_from(name, entry) for name, entry in cells.items()}, kits
+    built = {name: cell_from(name, entry) for name, entry in cells.items()}
+    return {name: resolved(name, cell, built) for name, cell in built.items()}, kits
+
+
+def resolved(name, cell, cells):
+    """A block with each part it names looked up among the cells, or the cell as it is."""
+    if not isinstance(cell, FeedbackChain):
+        return cell
+    kinds = {cls: kind for kind, cls in PRIMITIVES.items()}
+    parts = {}
+    for field, kind in PARTS.items():
+        part_name = getattr(cell, field)
+        if part_name not in cells:
+            raise DescriptionError(f"cell {name}: {field} names the cell '{part_name}', which the description lacks")
+        found = kinds[type(cells[part_name])]
+        if found != kind:
+            raise DescriptionError(f"cell {name}: {field} must name a {kind} cell, and '{part_name}' is a {found}")
+        parts[field] = cells[part_name]
+    return dataclasses.replace(cell, parts=parts)

@@ -1,0 +1,71 @@
+# ---------------------------------------------------------------------------
+# blocks/feedback_chain.py: the pixel's switched feedback network
+# ---------------------------------------------------------------------------
+import dataclasses
+
+from ..netlist import Subckt
+
+# Instance name, part field, and the block's nets on the part's ports.
+INSTANCES = [
+    ("SW",     "switches", {"FB": "FB", "R2M": "R2M", "CHA": "CHA", "DTOP": "DTOP", "TAP": "TAP",
+                            "GSEL1": "GSEL1", "GSEL0": "GSEL0", "VDD": "VDD", "VSS": "VSS"}),
+    ("RFB",    "r2m",      {"A": "R2M", "B": "IN", "VSS": "VSS"}),
+    ("CF2M",   "cf_2m",    {"T": "IN", "B": "R2M"}),
+    ("CH",     "chain",    {"A": "CHA", "B": "IN", "VBC": "VBC", "VDD": "VDD", "VSS": "VSS"}),
+    ("CF200M", "cf_200m", {"T": "IN", "B": "CHA"}),
+    ("DIV",    "divider",  {"TOP": "DTOP", "TAP": "TAP", "BOT": "VCLAMP", "VSS": "VSS"}),
+    ("CF1G",   "cf_1g",    {"T": "IN", "B": "DTOP"}),
+]
+
+# Part field: the primitive its cell must be.
+PARTS = {
+    "switches": "gain_switch",
+    "r2m":      "poly_resistor",
+    "cf_2m":    "mim_cap",
+    "chain":    "pseudo_resistor_chain",
+    "cf_200m":  "mim_cap",
+    "divider":  "poly_divider",
+    "cf_1g":    "mim_cap",
+}
+
+
+@dataclasses.dataclass(frozen=True)
+class FeedbackChain:
+    """The feedback network from FB to IN: 2 MOhm poly, chain, divider, Cf of each gain and the switches.
+
+    Each field names a cell of the description; read() resolves them into parts.
+    """
+
+    switches: str = "gain_switch"
+    r2m: str = "poly_resistor_2m"
+    cf_2m: str = "mim_cap_1p5"
+    chain: str = "pseudo_resistor_chain"
+    cf_200m: str = "mim_cap_40f"
+    divider: str = "poly_divider"
+    cf_1g: str = "mim_cap_40f"
+    name: str = "feedback_chain"
+    ports = ("FB", "IN", "VCLAMP", "VBC", "VDD", "VSS", "GSEL1", "GSEL0")
+    parts: dict = dataclasses.field(default=None, compare=False, repr=False)
+
+    def part(self, field):
+        if not self.parts or field not in self.parts:
+            raise ValueError(f"{self.name}: part {field} ({getattr(self, field)}) is not resolved from the description")
+        return self.parts[field]
+
+    def subckt(self, kit):
+        cell = Subckt(self.name, list(self.ports))
+        made = {}
+        for instance, field, nets in INSTANCES:
+            part = self.part(field)
+            if part.name not in made:
+                made[part.name] = part.subckt(kit)
+            sub = made[part.name]
+            missing = set(sub.ports) ^ set(nets)
+            if missing:
+                raise ValueError(f"{self.name}: {instance} maps the ports {sorted(nets)} onto {sub.name}, "
+                                 f"whose ports are {sub.ports}")
+            cell.instance(instance, sub, [nets[port] for port in sub.ports])
+        return cell
+
+    def guards(self):
+        return []

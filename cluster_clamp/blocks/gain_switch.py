@@ -1,0 +1,62 @@
+# ---------------------------------------------------------------------------
+# blocks/gain_switch.py: gain-select transmission gates and their decode
+# ---------------------------------------------------------------------------
+import dataclasses
+
+from ..primitives.blocks import Mos, Primitive
+
+# Transmission gates: name, the two sides, the nets on the nfet and pfet gates.
+GATES = [
+    ("T2M",   "FB",  "R2M",  "S2M",   "S2MB"),
+    ("T200M", "FB",  "CHA",  "S200M", "S200MB"),
+    ("T1G",   "FB",  "DTOP", "GSEL1", "G1B"),
+    ("TTAP",  "TAP", "CHA",  "GSEL1", "G1B"),
+]
+
+# GSEL1 GSEL0 -> gates that conduct; 11 is decoded as 10 until the stretch gain exists.
+CONDUCTING = {
+    (0, 0): ("T2M",),
+    (0, 1): ("T200M",),
+    (1, 0): ("T1G", "TTAP"),
+    (1, 1): ("T1G", "TTAP"),
+}
+
+
+@dataclasses.dataclass(frozen=True)
+class GainSwitch(Primitive):
+    """Transmission gates on the FB side of each feedback path, and their decode from GSEL1 and GSEL0."""
+
+    switch_n_w: float = 2.0
+    switch_p_w: float = 2.0
+    switch_l: float = 0.5
+    logic_n_w: float = 1.0
+    logic_p_w: float = 2.0
+    logic_l: float = 0.5
+    name: str = "gain_switch"
+    ports = ("FB", "R2M", "CHA", "DTOP", "TAP", "GSEL1", "GSEL0", "VDD", "VSS")
+
+    def inverter(self, name, a, y):
+        return [Mos(f"MP{name}", "pfet", self.logic_p_w, self.logic_l, 1, y, a, "VDD", "VDD"),
+                Mos(f"MN{name}", "nfet", self.logic_n_w, self.logic_l, 1, y, a, "VSS", "VSS")]
+
+    def nor(self, name, a, b, y):
+        middle = f"X{name}"
+        return [Mos(f"MP{name}1", "pfet", self.logic_p_w, self.logic_l, 1, middle, a, "VDD", "VDD"),
+                Mos(f"MP{name}2", "pfet", self.logic_p_w, self.logic_l, 1, y, b, middle, "VDD"),
+                Mos(f"MN{name}1", "nfet", self.logic_n_w, self.logic_l, 1, y, a, "VSS", "VSS"),
+                Mos(f"MN{name}2", "nfet", self.logic_n_w, self.logic_l, 1, y, b, "VSS", "VSS")]
+
+    def decode(self):
+        return (self.inverter("G0B", "GSEL0", "G0B") + self.inverter("G1B", "GSEL1", "G1B")
+                + self.nor("S2M", "GSEL1", "GSEL0", "S2M") + self.inverter("S2MB", "S2M", "S2MB")
+                + self.nor("S200M", "GSEL1", "G0B", "S200M") + self.inverter("S200MB", "S200M", "S200MB"))
+
+    def switches(self):
+        found = []
+        for name, side, path, on, off in GATES:
+            found += [Mos(f"MN{name}", "nfet", self.switch_n_w, self.switch_l, 1, path, on, side, "VSS"),
+                      Mos(f"MP{name}", "pfet", self.switch_p_w, self.switch_l, 1, path, off, side, "VDD")]
+        return found
+
+    def devices(self):
+        return self.decode() + self.switches()
