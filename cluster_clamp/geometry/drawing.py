@@ -68,8 +68,10 @@ class Drawing:
     def snap(self, value):
         return snap(value, self.kit.GRID)
 
-    def place(self, child, dx, dy):
-        self.cell.insert(db.DCellInstArray(child.cell.cell_index(), db.DTrans(self.snap(dx), self.snap(dy))))
+    def place(self, child, dx, dy, mirrored=False):
+        """A child at (dx, dy); a mirrored child is first flipped top to bottom (y to -y)."""
+        flip = db.DTrans.M0 if mirrored else db.DTrans.R0
+        self.cell.insert(db.DCellInstArray(child.cell.cell_index(), db.DTrans(flip, db.DVector(self.snap(dx), self.snap(dy)))))
 
     def layer(self, name):
         number, datatype = self.kit.LAYERS[name]

@@ -57,8 +57,11 @@ class Block:
     guards: list
     x: float = 0.0
     y: float = 0.0
+    mirrored: bool = False
 
     def moved(self, box):
+        if self.mirrored:
+            return Box(box.left, -box.top, box.right, -box.bottom).moved(self.x, self.y)
         return box.moved(self.x, self.y)
 
     def placed_pins(self):
@@ -184,3 +187,26 @@ def row_cell(top, blocks, order, ring_net, ports):
     guards = [Guard(guard.what, guard.kind, guard.net, block.moved(guard.area)) for block in blocks for guard in block.guards]
     guards.append(Guard("cell", "ptap", ring_net, outline))
     return guards, tracks
+
+
+# Diffusion edge of one device to the origin of the next in a shared well: clears the
+# next device's gate strap, gate pad and drop from the last column of the one before.
+SHARED_STEP = 0.70
+
+
+def well_block(parent, name, devices, net, corner="bottom right"):
+    """pfets side by side in one n-well on a net, inside one ntap ring tied to that net."""
+    rules = parent.kit.RULES
+    drawing = parent.child(name)
+    pins, area, x = [], None, 0.0
+    for mos in devices:
+        if mos.kind != "pfet" or mos.b != net:
+            raise ValueError(f"{name}: {mos.name} is not a pfet with its body on {net}")
+        drawn = draw_mos(drawing, mos.kind, mos.w, mos.l, mos.fingers, x, 0)
+        pins += device_pins(mos, drawn)
+        area = drawn.extent if area is None else area.union(drawn.extent)
+        x = drawn.diff.right + SHARED_STEP
+    ring = guard_ring(drawing, area, "ntap")
+    pins.append((net, ring_tie(drawing, ring, corner)))
+    nwell = drawing.rect("nwell", ring.outer.grown(rules["difftap.19"]))
+    return Block(drawing, pins, {"nwell": [nwell], "ntap": [ring.outer]}, [Guard(name, "ntap", net, area)])
