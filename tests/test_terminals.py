@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from cluster_clamp.blocks.pseudo_resistor_chain import PseudoResistorChain
 from cluster_clamp.build import build
 from cluster_clamp.description import read
 from cluster_clamp.kits import sky130
@@ -29,7 +30,21 @@ CIRCUITS = {
         "M1":  ("nfet", ("D",   "G",   "S",   "VSS")),
     },
 }
-PORTS = {"pseudo_resistor": ("A", "B", "VBC", "VDD", "VSS"), "guard_ring": ("D", "G", "S", "VSS")}
+PORTS = {"pseudo_resistor": ("A", "B", "VBC", "VDD", "VSS"), "guard_ring": ("D", "G", "S", "VSS"),
+         "pseudo_resistor_chain": ("A", "B", "VBC", "VDD", "VSS")}
+
+
+def chain_circuit(count):
+    """Cell k of a chain joins node k - 1 to node k; the ends are A and B."""
+    nodes = ["A"] + [f"N{k}" for k in range(1, count)] + ["B"]
+    circuit = {}
+    for k in range(1, count + 1):
+        left, right, gate, source = nodes[k - 1], nodes[k], f"G{k}", f"S{k}"
+        circuit[f"PA{k}"] = ("pfet", (left, gate, source, left))
+        circuit[f"PB{k}"] = ("pfet", (right, gate, source, right))
+        circuit[f"MCS{k}"] = ("nfet", (gate, "VBC", "VSS", "VSS"))
+        circuit[f"MBI{k}"] = ("nfet", ("VDD", source, gate, gate))
+    return circuit
 
 # A chain of eight cells makes 200 MOhm, so one cell must reach 25 MOhm.
 CELL_SHARE = 25e6
@@ -66,7 +81,13 @@ def netlists(tmp_path_factory):
 
 
 def cell_circuit(cell):
-    return {PseudoResistor: "pseudo_resistor", GuardRing: "guard_ring"}.get(type(cell))
+    return {PseudoResistor: "pseudo_resistor", GuardRing: "guard_ring",
+            PseudoResistorChain: "pseudo_resistor_chain"}.get(type(cell))
+
+
+def circuit_of(cell):
+    key = cell_circuit(cell)
+    return chain_circuit(cell.cells) if key == "pseudo_resistor_chain" else CIRCUITS[key]
 
 
 def transistor_cells():
@@ -78,7 +99,7 @@ def transistor_cells():
 # ---- terminals -----------------------------------------------------------------
 def test_every_transistor_cell_is_pinned(netlists):
     names = transistor_cells()
-    assert {"pseudo_resistor", "pseudo_resistor_min", "guard_ring"} <= set(names)
+    assert {"pseudo_resistor", "pseudo_resistor_min", "guard_ring", "pseudo_resistor_chain"} <= set(names)
     assert set(names) <= set(netlists), "cells with no circuit to pin them: " + ", ".join(sorted(set(names) - set(netlists)))
 
 
@@ -87,7 +108,7 @@ def test_terminals_match_circuit(netlists, name):
     cells, _ = read(DESIGN)
     key = cell_circuit(cells[name])
     text = netlists[name]
-    assert mismatches(text, name, CIRCUITS[key]) == []
+    assert mismatches(text, name, circuit_of(cells[name])) == []
     head = next(line.split() for line in text.splitlines() if line.startswith(".subckt"))
     assert tuple(head[2:]) == PORTS[key]
 
@@ -104,6 +125,14 @@ def test_swapped_bias_device_is_refused(netlists):
     swapped = swap_mbi(netlists["pseudo_resistor"])
     assert mismatches(swapped, "pseudo_resistor", CIRCUITS["pseudo_resistor"]) == [
         "MBI sits on S VDD G G, not VDD S G G"]
+
+
+def test_chain_with_crossed_cells_is_refused(netlists):
+    """Cell 3 wired to the nodes of cell 4 must not pass."""
+    text = netlists["pseudo_resistor_chain"]
+    line = next(line for line in text.splitlines() if line.startswith("XPB3 "))
+    crossed = text.replace(line, line.replace("XPB3 N3 G3 S3 N3", "XPB3 N4 G3 S3 N4"))
+    assert mismatches(crossed, "pseudo_resistor_chain", chain_circuit(8)) == ["PB3 sits on N4 G3 S3 N4, not N3 G3 S3 N3"]
 
 
 def test_missing_and_extra_devices_are_refused(netlists):
