@@ -3,7 +3,9 @@
 # ---------------------------------------------------------------------------
 import dataclasses
 
+from ..geometry.drawing import Drawing
 from ..netlist import Subckt
+from .assembly import assemble, import_part
 
 # Instance name, part field, and the block's nets on the part's ports.
 INSTANCES = [
@@ -16,6 +18,9 @@ INSTANCES = [
     ("DIV",    "divider",  {"TOP": "DTOP", "TAP": "TAP", "BOT": "VCLAMP", "VSS": "VSS"}),
     ("CF1G",   "cf_1g",    {"T": "IN", "B": "DTOP"}),
 ]
+
+# Parts above the channel; the rest go below it, in the order of INSTANCES.
+UPPER = ("CH", "RFB")
 
 # Part field: the primitive its cell must be.
 PARTS = {
@@ -68,4 +73,24 @@ class FeedbackChain:
         return cell
 
     def guards(self):
-        return []
+        found = []
+        for instance, field, nets in INSTANCES:
+            part = self.part(field)
+            for what, kind, net in part.guards():
+                found.append((f"{instance} {what}", kind, nets[net] if net in part.ports else f"{instance}_{net}"))
+        return found
+
+    def draw(self, kit):
+        top = Drawing(kit, self.name)
+        upper, lower = [], []
+        for instance, field, nets in INSTANCES:
+            row = "upper" if instance in UPPER else "lower"
+            placed = import_part(top, instance, self.part(field), nets, row)
+            (upper if row == "upper" else lower).append(placed)
+        tracks, guards = assemble(top, upper, lower)
+        for net, track in tracks.items():
+            top.label("met2", net, track.left + 0.16, (track.bottom + track.top) / 2)
+        missing = set(self.ports) - set(tracks)
+        if missing:
+            raise ValueError(f"{self.name}: no track carries the ports {sorted(missing)}")
+        return top, guards

@@ -191,7 +191,8 @@ def resistor_ohms(kind, width, length):
 # ---- connectivity ------------------------------------------------------------
 # Conductors and cuts from the tap up, joined in this order. Diffusion and poly
 # stay out, so that the ring check never joins a ring to the devices inside it.
-RING_STACK = ("tap", "licon", "li1", "mcon", "met1", "via", "met2")
+# The stack ends at met3, because via3 lands on a MIM top plate, not on met3.
+RING_STACK = ("tap", "licon", "li1", "mcon", "met1", "via", "met2", "via2", "met3")
 LABELS = {
     "li1":  "li1.label",
     "met1": "met1.label",
