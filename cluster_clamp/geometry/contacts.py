@@ -55,3 +55,18 @@ def via_pad(drawing, x, y):
     lower = drawing.rect("met1", cut.grown(rules["via.4a"], rules["via.5a"]))
     upper = drawing.rect("met2", cut.grown(rules["m2.5"], rules["m2.4"]))
     return lower, upper
+
+
+# ---- met2 pins -----------------------------------------------------------------
+# Side of the square met2 pad that carries each port up to the block above.
+PIN_SIDE = 0.6
+
+
+def met2_pin(drawing, net, x, y):
+    """A labelled met2 pad on one via from the met1 at (x, y); returns the pad."""
+    x, y = drawing.snap(x), drawing.snap(y)
+    via_pad(drawing, x, y)
+    half = PIN_SIDE / 2
+    pad = drawing.rect("met2", Box(x - half, y - half, x + half, y + half))
+    drawing.label("met2", net, x, y)
+    return pad

@@ -20,6 +20,13 @@ class Piece:
 
 
 @dataclasses.dataclass
+class Row:
+    pieces: list
+    pins: dict              # {net: met1 to carry its pin}
+    outline: Box
+
+
+@dataclasses.dataclass
 class Resistor:
     pieces: list
     ends: tuple             # li1 heads of A and B
@@ -104,15 +111,153 @@ def draw_resistor(drawing, kind, width, length, count):
 
     # implants over every piece
     poly = pieces[0].poly.union(last.poly)
-    drawing.rect("npc", poly.grown(rules["rpm.5"]))
-    implant = poly.grown(rules["rpm.3"])
-    short = rules["rpm.1a"] - implant.width
-    if short > 0:
-        implant = implant.grown(snap_up(short / 2, kit.GRID), 0)
-    implant = drawing.rect(kit.RESISTORS[kind][-1], implant)
+    implant = draw_implants(drawing, kind, poly)
 
     # One psdm covers the tie too, because the gap between two would be under nsd.2.
     tap, tie = draw_tie(drawing, poly.left - rules["poly.9"], poly.bottom, poly.top)
     psdm = poly.grown(rules["rpm.4"]).union(tap.grown(rules["nsd.5a"]))
     drawing.rect("psdm", psdm)
     return Resistor(pieces, ends, tie, psdm.union(implant))
+
+
+def draw_implants(drawing, kind, poly):
+    """npc and the resistor implant over the pieces' poly; returns the implant."""
+    kit = drawing.kit
+    rules = kit.RULES
+    drawing.rect("npc", poly.grown(rules["rpm.5"]))
+    implant = poly.grown(rules["rpm.3"])
+    short = rules["rpm.1a"] - implant.width
+    if short > 0:
+        implant = implant.grown(snap_up(short / 2, kit.GRID), 0)
+    return drawing.rect(kit.RESISTORS[kind][-1], implant)
+
+
+# ---- row of pieces on named nets -------------------------------------------------
+# Gap from the poly ends to a met1 channel beyond them, and the channel's width.
+CHANNEL_GAP = 0.14
+CHANNEL_WIDTH = 0.40
+
+
+def head_groups(nets, side):
+    """[(net, [positions])]: runs of neighbouring heads on one net along one side (0 bottom, 1 top)."""
+    groups = []
+    for position, pair in enumerate(nets):
+        net = pair[side]
+        if groups and groups[-1][0] == net and groups[-1][1][-1] == position - 1:
+            groups[-1][1].append(position)
+        else:
+            groups.append((net, [position]))
+    return groups
+
+
+def row_routes(nets, tie_net):
+    """(links, bridges, rail side) of a row whose pieces carry the (bottom, top) nets.
+
+    links are (side, positions) joined in li1, bridges are (side, net, [positions]) with one
+    position of each run to join in met1 beyond the heads, and the tie rail takes the free side.
+    Raises ValueError on nets that the row cannot join.
+    """
+    if len(nets) < 3 or nets[0] != (tie_net, tie_net) or nets[-1] != (tie_net, tie_net):
+        raise ValueError(f"a row needs a piece on {tie_net} at each end and one or more between")
+    inner = [net for pair in nets[1:-1] for net in pair]
+    if tie_net in inner:
+        raise ValueError(f"only the end pieces of a row may sit on {tie_net}")
+    for position, (bottom, top) in enumerate(nets):
+        if bottom == top and bottom != tie_net:
+            raise ValueError(f"piece {position} of the row is shorted: both heads on {bottom}")
+
+    links, bridges = [], []
+    sides = {}
+    for side in (0, 1):
+        runs = {}
+        for net, positions in head_groups(nets, side):
+            if net == tie_net:
+                continue
+            sides.setdefault(net, set()).add(side)
+            runs.setdefault(net, []).append(positions[0])
+            if len(positions) > 1:
+                links.append((side, positions))
+        split = [(side, net, starts) for net, starts in runs.items() if len(starts) > 1]
+        if len(split) > 1:
+            raise ValueError(f"the nets {', '.join(net for _, net, _ in split)} all need a bridge on one side of the row")
+        bridges += split
+    both = sorted(net for net, found in sides.items() if len(found) > 1)
+    if both:
+        raise ValueError(f"the nets {', '.join(both)} reach heads on both sides of the row")
+    free = [side for side in (0, 1) if side not in {bridge[0] for bridge in bridges}]
+    if not free:
+        raise ValueError(f"bridges on both sides of the row leave no side for the {tie_net} rail")
+    return links, bridges, free[-1]
+
+
+def draw_row(drawing, kind, width, length, nets, tie_net, ports):
+    """Pieces side by side whose bottom and top heads carry the given nets, a ptap tie at each end.
+
+    Neighbouring heads on one net are joined in li1. A net split along one side is bridged in
+    met1 beyond the heads, and the two ties are joined by a met1 rail beyond the other side.
+    The end pieces are dummies, each head joined in li1 to the tie beside it.
+    """
+    kit = drawing.kit
+    rules = kit.RULES
+    links, bridges, rail_side = row_routes(nets, tie_net)
+    step = pitch(kit, width)
+    pieces = [draw_piece(drawing, k * step, width, length) for k in range(len(nets))]
+
+    def head(position, side):
+        return pieces[position].top if side else pieces[position].bottom
+
+    columns = {}
+
+    def column(position, side):
+        if (position, side) not in columns:
+            columns[(position, side)] = mcon_column(drawing, head(position, side))
+        return columns[(position, side)]
+
+    for side, positions in links:
+        drawing.rect("li1", head(positions[0], side).union(head(positions[-1], side)))
+
+    # implants and a tie at each end
+    poly = pieces[0].poly.union(pieces[-1].poly)
+    implant = draw_implants(drawing, kind, poly)
+    left_tap, left_tie = draw_tie(drawing, poly.left - rules["poly.9"], poly.bottom, poly.top)
+    right_tap, right_tie = draw_tie(drawing, poly.right + rules["poly.9"] + TAP_WIDTH, poly.bottom, poly.top)
+    psdm = poly.grown(rules["rpm.4"]).union(left_tap.grown(rules["nsd.5a"])).union(right_tap.grown(rules["nsd.5a"]))
+    drawing.rect("psdm", psdm)
+
+    # dummies to their ties
+    for side in (0, 1):
+        first, last = head(0, side), head(len(nets) - 1, side)
+        drawing.rect("li1", Box(left_tap.left, first.bottom, first.right, first.top))
+        drawing.rect("li1", Box(last.left, last.bottom, right_tap.right, last.top))
+
+    # met1 channels beyond the heads
+    channels = {
+        0: (round(poly.bottom - CHANNEL_GAP - CHANNEL_WIDTH, 6), round(poly.bottom - CHANNEL_GAP, 6)),
+        1: (round(poly.top + CHANNEL_GAP, 6), round(poly.top + CHANNEL_GAP + CHANNEL_WIDTH, 6)),
+    }
+    used = [psdm, implant]
+    for side, net, starts in bridges:
+        low, high = channels[side]
+        straps = [column(position, side) for position in starts]
+        for strap in straps:
+            used.append(drawing.rect("met1", Box(strap.left, min(low, strap.bottom), strap.right, max(high, strap.top))))
+        used.append(drawing.rect("met1", Box(straps[0].left, low, straps[-1].right, high)))
+    low, high = channels[rail_side]
+    for tie in (left_tie, right_tie):
+        used.append(drawing.rect("met1", Box(tie.left, min(low, tie.bottom), tie.right, max(high, tie.top))))
+    used.append(drawing.rect("met1", Box(left_tie.left, low, right_tie.right, high)))
+
+    # met1 for each port
+    pins = {}
+    for net in ports:
+        if net == tie_net:
+            pins[net] = left_tie
+            continue
+        found = [(position, side) for position, pair in enumerate(nets) for side in (0, 1) if pair[side] == net]
+        if not found:
+            raise ValueError(f"no piece of the row reaches the port {net}")
+        pins[net] = column(*found[0])
+    outline = used[0]
+    for box in used[1:]:
+        outline = outline.union(box)
+    return Row(pieces, pins, outline)
