@@ -4,7 +4,7 @@
 import dataclasses
 import math
 
-from ..geometry.contacts import mcon_column
+from ..geometry.contacts import mcon_column, met2_pin
 from ..geometry.drawing import Drawing, snap
 from ..geometry.resistor import draw_resistor
 from ..netlist import Subckt
@@ -15,6 +15,7 @@ class PolyResistor:
     """A resistor of value ohms from A to B, with its body on VSS.
 
     Equal straight pieces in series, each a device of its own, are joined in li1 at their heads.
+    Each port is a labelled met2 pin.
     """
 
     value: float = 100e3            # ohms
@@ -82,6 +83,6 @@ class PolyResistor:
         top = Drawing(kit, self.name)
         drawn = draw_resistor(top, self.kind, self.width, length, count)
         for net, head in zip(("A", "B"), drawn.ends):
-            top.label("met1", net, *mcon_column(top, head).center)
-        top.label("met1", "VSS", *drawn.tie.center)
+            met2_pin(top, net, *mcon_column(top, head).center)
+        met2_pin(top, "VSS", *drawn.tie.center)
         return top, []
