@@ -20,7 +20,7 @@ INSTANCES = [
 ]
 
 # Parts above the channel; the rest go below it, in the order of INSTANCES.
-UPPER = ("CH", "RFB")
+UPPER = ("CH",)
 
 # Part field: the primitive its cell must be.
 PARTS = {
