@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from cluster_clamp.blocks.gain_switch import GainSwitch
 from cluster_clamp.build import build
 from cluster_clamp.description import read
 from cluster_clamp.kits import sky130
@@ -28,8 +29,38 @@ CIRCUITS = {
     "guard_ring": {
         "M1":  ("nfet", ("D",   "G",   "S",   "VSS")),
     },
+    "gain_switch": {
+        "MPG0B":     ("pfet", ("G0B",    "GSEL0",  "VDD",    "VDD")),
+        "MNG0B":     ("nfet", ("G0B",    "GSEL0",  "VSS",    "VSS")),
+        "MPG1B":     ("pfet", ("G1B",    "GSEL1",  "VDD",    "VDD")),
+        "MNG1B":     ("nfet", ("G1B",    "GSEL1",  "VSS",    "VSS")),
+        "MPS2M1":    ("pfet", ("XS2M",   "GSEL1",  "VDD",    "VDD")),
+        "MPS2M2":    ("pfet", ("S2M",    "GSEL0",  "XS2M",   "VDD")),
+        "MNS2M1":    ("nfet", ("S2M",    "GSEL1",  "VSS",    "VSS")),
+        "MNS2M2":    ("nfet", ("S2M",    "GSEL0",  "VSS",    "VSS")),
+        "MPS2MB":    ("pfet", ("S2MB",   "S2M",    "VDD",    "VDD")),
+        "MNS2MB":    ("nfet", ("S2MB",   "S2M",    "VSS",    "VSS")),
+        "MPS200M1":  ("pfet", ("XS200M", "GSEL1",  "VDD",    "VDD")),
+        "MPS200M2":  ("pfet", ("S200M",  "G0B",    "XS200M", "VDD")),
+        "MNS200M1":  ("nfet", ("S200M",  "GSEL1",  "VSS",    "VSS")),
+        "MNS200M2":  ("nfet", ("S200M",  "G0B",    "VSS",    "VSS")),
+        "MPS200MB":  ("pfet", ("S200MB", "S200M",  "VDD",    "VDD")),
+        "MNS200MB":  ("nfet", ("S200MB", "S200M",  "VSS",    "VSS")),
+        "MNT2M":     ("nfet", ("R2M",    "S2M",    "FB",     "VSS")),
+        "MPT2M":     ("pfet", ("R2M",    "S2MB",   "FB",     "VDD")),
+        "MNT200M":   ("nfet", ("CHA",    "S200M",  "FB",     "VSS")),
+        "MPT200M":   ("pfet", ("CHA",    "S200MB", "FB",     "VDD")),
+        "MNT1G":     ("nfet", ("DTOP",   "GSEL1",  "FB",     "VSS")),
+        "MPT1G":     ("pfet", ("DTOP",   "G1B",    "FB",     "VDD")),
+        "MNTTAP":    ("nfet", ("CHA",    "GSEL1",  "TAP",    "VSS")),
+        "MPTTAP":    ("pfet", ("CHA",    "G1B",    "TAP",    "VDD")),
+    },
 }
-PORTS = {"pseudo_resistor": ("A", "B", "VBC", "VDD", "VSS"), "guard_ring": ("D", "G", "S", "VSS")}
+PORTS = {
+    "pseudo_resistor": ("A", "B", "VBC", "VDD", "VSS"),
+    "guard_ring":      ("D", "G", "S", "VSS"),
+    "gain_switch":     ("FB", "R2M", "CHA", "DTOP", "TAP", "GSEL1", "GSEL0", "VDD", "VSS"),
+}
 
 # A chain of eight cells makes 200 MOhm, so one cell must reach 25 MOhm.
 CELL_SHARE = 25e6
@@ -66,7 +97,7 @@ def netlists(tmp_path_factory):
 
 
 def cell_circuit(cell):
-    return {PseudoResistor: "pseudo_resistor", GuardRing: "guard_ring"}.get(type(cell))
+    return {PseudoResistor: "pseudo_resistor", GuardRing: "guard_ring", GainSwitch: "gain_switch"}.get(type(cell))
 
 
 def transistor_cells():
@@ -78,7 +109,7 @@ def transistor_cells():
 # ---- terminals -----------------------------------------------------------------
 def test_every_transistor_cell_is_pinned(netlists):
     names = transistor_cells()
-    assert {"pseudo_resistor", "pseudo_resistor_min", "guard_ring"} <= set(names)
+    assert {"pseudo_resistor", "pseudo_resistor_min", "guard_ring", "gain_switch"} <= set(names)
     assert set(names) <= set(netlists), "cells with no circuit to pin them: " + ", ".join(sorted(set(names) - set(netlists)))
 
 
@@ -104,6 +135,16 @@ def test_swapped_bias_device_is_refused(netlists):
     swapped = swap_mbi(netlists["pseudo_resistor"])
     assert mismatches(swapped, "pseudo_resistor", CIRCUITS["pseudo_resistor"]) == [
         "MBI sits on S VDD G G, not VDD S G G"]
+
+
+def test_swapped_switch_gates_are_refused(netlists):
+    text = netlists["gain_switch"]
+    first = next(line for line in text.splitlines() if line.startswith("XMNT2M "))
+    second = next(line for line in text.splitlines() if line.startswith("XMNT200M "))
+    swapped = text.replace(first, first.replace(" S2M ", " S200M ")).replace(second, second.replace(" S200M ", " S2M "))
+    assert mismatches(swapped, "gain_switch", CIRCUITS["gain_switch"]) == [
+        "MNT2M sits on R2M S200M FB VSS, not R2M S2M FB VSS",
+        "MNT200M sits on CHA S2M FB VSS, not CHA S200M FB VSS"]
 
 
 def test_missing_and_extra_devices_are_refused(netlists):

@@ -3,7 +3,9 @@
 # ---------------------------------------------------------------------------
 import dataclasses
 
+from ..geometry.drawing import Drawing
 from ..primitives.blocks import Mos, Primitive
+from .paired_rows import paired_cell, paired_rows
 
 # Transmission gates: name, the two sides, the nets on the nfet and pfet gates.
 GATES = [
@@ -20,6 +22,13 @@ CONDUCTING = {
     (1, 0): ("T1G", "TTAP"),
     (1, 1): ("T1G", "TTAP"),
 }
+
+# Each pfet over the nfet of the same name. Gates and outputs of a pair share
+# their column, and the decode sits next to the gates it drives.
+COLUMNS = ["T2M", "S2MB", "S2M2", "S2M1", "G0B", "S200M2", "S200M1", "S200MB", "T200M", "TTAP", "T1G", "G1B"]
+# Room between columns, so that the hvntm of two neighbouring nfets keeps its
+# 0.7 um spacing (hvntm.2) past the gate pad of the right one.
+COLUMN_GAP = 0.6
 
 
 @dataclasses.dataclass(frozen=True)
@@ -60,3 +69,16 @@ class GainSwitch(Primitive):
 
     def devices(self):
         return self.decode() + self.switches()
+
+    def guards(self):
+        return [("pfets", "ntap", "VDD"), ("nfets", "ptap", "VSS"), ("cell", "ptap", "VSS")]
+
+    def draw(self, kit):
+        top = Drawing(kit, self.name)
+        found = {mos.name: mos for mos in self.devices()}
+        columns = [(found.pop(f"MP{name}"), found.pop(f"MN{name}")) for name in COLUMNS]
+        if found:
+            raise ValueError(f"{self.name}: no column holds {', '.join(sorted(found))}")
+        upper, lower = paired_rows(top, columns, COLUMN_GAP, "VDD", "VSS")
+        guards, _ = paired_cell(top, upper, lower, "VSS", self.ports)
+        return top, guards
