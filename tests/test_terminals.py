@@ -5,6 +5,7 @@ from pathlib import Path
 
 import pytest
 
+from cluster_clamp.blocks.gain_switch import GainSwitch
 from cluster_clamp.blocks.pseudo_resistor_chain import PseudoResistorChain
 from cluster_clamp.build import build
 from cluster_clamp.description import read
@@ -29,9 +30,39 @@ CIRCUITS = {
     "guard_ring": {
         "M1":  ("nfet", ("D",   "G",   "S",   "VSS")),
     },
+    "gain_switch": {
+        "MPG0B":     ("pfet", ("G0B",    "GSEL0",  "VDD",    "VDD")),
+        "MNG0B":     ("nfet", ("G0B",    "GSEL0",  "VSS",    "VSS")),
+        "MPG1B":     ("pfet", ("G1B",    "GSEL1",  "VDD",    "VDD")),
+        "MNG1B":     ("nfet", ("G1B",    "GSEL1",  "VSS",    "VSS")),
+        "MPS2M1":    ("pfet", ("XS2M",   "GSEL1",  "VDD",    "VDD")),
+        "MPS2M2":    ("pfet", ("S2M",    "GSEL0",  "XS2M",   "VDD")),
+        "MNS2M1":    ("nfet", ("S2M",    "GSEL1",  "VSS",    "VSS")),
+        "MNS2M2":    ("nfet", ("S2M",    "GSEL0",  "VSS",    "VSS")),
+        "MPS2MB":    ("pfet", ("S2MB",   "S2M",    "VDD",    "VDD")),
+        "MNS2MB":    ("nfet", ("S2MB",   "S2M",    "VSS",    "VSS")),
+        "MPS200M1":  ("pfet", ("XS200M", "GSEL1",  "VDD",    "VDD")),
+        "MPS200M2":  ("pfet", ("S200M",  "G0B",    "XS200M", "VDD")),
+        "MNS200M1":  ("nfet", ("S200M",  "GSEL1",  "VSS",    "VSS")),
+        "MNS200M2":  ("nfet", ("S200M",  "G0B",    "VSS",    "VSS")),
+        "MPS200MB":  ("pfet", ("S200MB", "S200M",  "VDD",    "VDD")),
+        "MNS200MB":  ("nfet", ("S200MB", "S200M",  "VSS",    "VSS")),
+        "MNT2M":     ("nfet", ("R2M",    "S2M",    "FB",     "VSS")),
+        "MPT2M":     ("pfet", ("R2M",    "S2MB",   "FB",     "VDD")),
+        "MNT200M":   ("nfet", ("CHA",    "S200M",  "FB",     "VSS")),
+        "MPT200M":   ("pfet", ("CHA",    "S200MB", "FB",     "VDD")),
+        "MNT1G":     ("nfet", ("DTOP",   "GSEL1",  "FB",     "VSS")),
+        "MPT1G":     ("pfet", ("DTOP",   "G1B",    "FB",     "VDD")),
+        "MNTTAP":    ("nfet", ("CHA",    "GSEL1",  "TAP",    "VSS")),
+        "MPTTAP":    ("pfet", ("CHA",    "G1B",    "TAP",    "VDD")),
+    },
 }
-PORTS = {"pseudo_resistor": ("A", "B", "VBC", "VDD", "VSS"), "guard_ring": ("D", "G", "S", "VSS"),
-         "pseudo_resistor_chain": ("A", "B", "VBC", "VDD", "VSS")}
+PORTS = {
+    "pseudo_resistor": ("A", "B", "VBC", "VDD", "VSS"),
+    "guard_ring":      ("D", "G", "S", "VSS"),
+    "gain_switch":     ("FB", "R2M", "CHA", "DTOP", "TAP", "GSEL1", "GSEL0", "VDD", "VSS"),
+    "pseudo_resistor_chain": ("A", "B", "VBC", "VDD", "VSS"),
+}
 
 
 def chain_circuit(count):
@@ -45,6 +76,7 @@ def chain_circuit(count):
         circuit[f"MCS{k}"] = ("nfet", (gate, "VBC", "VSS", "VSS"))
         circuit[f"MBI{k}"] = ("nfet", ("VDD", source, gate, gate))
     return circuit
+
 
 # A chain of eight cells makes 200 MOhm, so one cell must reach 25 MOhm.
 CELL_SHARE = 25e6
@@ -81,7 +113,7 @@ def netlists(tmp_path_factory):
 
 
 def cell_circuit(cell):
-    return {PseudoResistor: "pseudo_resistor", GuardRing: "guard_ring",
+    return {PseudoResistor: "pseudo_resistor", GuardRing: "guard_ring", GainSwitch: "gain_switch",
             PseudoResistorChain: "pseudo_resistor_chain"}.get(type(cell))
 
 
@@ -99,7 +131,7 @@ def transistor_cells():
 # ---- terminals -----------------------------------------------------------------
 def test_every_transistor_cell_is_pinned(netlists):
     names = transistor_cells()
-    assert {"pseudo_resistor", "pseudo_resistor_min", "guard_ring", "pseudo_resistor_chain"} <= set(names)
+    assert {"pseudo_resistor", "pseudo_resistor_min", "guard_ring", "pseudo_resistor_chain", "gain_switch"} <= set(names)
     assert set(names) <= set(netlists), "cells with no circuit to pin them: " + ", ".join(sorted(set(names) - set(netlists)))
 
 
@@ -133,6 +165,16 @@ def test_chain_with_crossed_cells_is_refused(netlists):
     line = next(line for line in text.splitlines() if line.startswith("XPB3 "))
     crossed = text.replace(line, line.replace("XPB3 N3 G3 S3 N3", "XPB3 N4 G3 S3 N4"))
     assert mismatches(crossed, "pseudo_resistor_chain", chain_circuit(8)) == ["PB3 sits on N4 G3 S3 N4, not N3 G3 S3 N3"]
+
+
+def test_swapped_switch_gates_are_refused(netlists):
+    text = netlists["gain_switch"]
+    first = next(line for line in text.splitlines() if line.startswith("XMNT2M "))
+    second = next(line for line in text.splitlines() if line.startswith("XMNT200M "))
+    swapped = text.replace(first, first.replace(" S2M ", " S200M ")).replace(second, second.replace(" S200M ", " S2M "))
+    assert mismatches(swapped, "gain_switch", CIRCUITS["gain_switch"]) == [
+        "MNT2M sits on R2M S200M FB VSS, not R2M S2M FB VSS",
+        "MNT200M sits on CHA S2M FB VSS, not CHA S200M FB VSS"]
 
 
 def test_missing_and_extra_devices_are_refused(netlists):
