@@ -25,6 +25,7 @@ PATH_NETS = ("R2M", "CHA", "DTOP", "TAP")
 FB_ENDS   = ("R2M", "CHA", "DTOP")
 
 # Part fields of the network
+DIVIDER_DUMMIES = 2
 FIELDS = ("switches", "r2m", "chain", "divider", "cf_2m", "cf_200m", "cf_1g")
 
 # Capacitor field: the net it joins to IN.
@@ -184,8 +185,15 @@ def resistor_misses(kit, pieces, part):
 
 
 def divider_misses(kit, pieces, part):
-    """Equal units of equal pieces, units - 1 from DTOP to TAP and one from TAP to VCLAMP."""
+    """Equal units of equal pieces, units - 1 from DTOP to TAP and one from TAP to VCLAMP, and a dummy at each end.
+
+    A dummy has both ends and its body on VSS.
+    """
     found = []
+    dummies = [piece for piece in pieces if set(piece.nets) == {"VSS"}]
+    if len(dummies) != DIVIDER_DUMMIES:
+        found.append(f"{part.name} holds {len(dummies)} dummy pieces, not {DIVIDER_DUMMIES}")
+    pieces = [piece for piece in pieces if piece not in dummies]
     lengths = sorted({piece.params["L"] for piece in pieces})
     if len(pieces) % part.units or len(lengths) != 1:
         found.append(f"{part.name} holds {len(pieces)} pieces of lengths {lengths}, "

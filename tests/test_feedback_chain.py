@@ -16,22 +16,10 @@ CASES = ROOT / "tests" / "cases"
 KIT = kits.load("sky130")
 
 
-class NotDescribed(LookupError):
-    pass
-
-
-# The network's cells enter the description with their layouts. Until then
-# every test on the described network is a listed miss, and only for that reason.
-pending = pytest.mark.xfail(check.TOP not in read(DESIGN)[0], raises=NotDescribed, strict=True,
-                            reason="the description does not hold feedback_chain and its parts yet")
-
-
 # ---- the described network -------------------------------------------------------
 @pytest.fixture(scope="module")
 def network():
     cells, _ = read(DESIGN)
-    if check.TOP not in cells:
-        raise NotDescribed(f"{DESIGN.name} describes no {check.TOP}")
     return cells[check.TOP]
 
 
@@ -96,22 +84,18 @@ def simulated(written, flat, tmp_path_factory):
 
 
 # ---- devices ---------------------------------------------------------------------
-@pending
 def test_ports(written):
     assert subcircuits(written)[check.TOP] == check.PORTS
 
 
-@pending
 def test_devices_match_description(network, flat):
     assert check.device_misses(flat, network, KIT) == []
 
 
-@pending
 def test_chain_stays_biased(network, flat):
     assert check.bias_misses(flat, network) == []
 
 
-@pending
 def test_unbiased_sink_is_reported(network, written):
     text = edited(written, "XMCS2", lambda line: line.replace(" VBC ", " G1 "))
     cells = network.part("chain").cells
@@ -132,6 +116,8 @@ DEVICE_FAULTS = {
     "long tap unit":   (lambda text, net: edited(text, f"XR{net.part('divider').units}_1",
                                                  lambda line: line.replace("L=", "L=1")),
                         lambda net: f"{net.divider} from TAP to VCLAMP reads"),
+    "dummy gone":      (lambda text, net: edited(text, "XRD1", lambda line: ""),
+                        lambda net: f"{net.divider} holds 1 dummy pieces, not 2"),
     "wide cap":        (lambda text, net: edited(text, "XC1", lambda line: line.replace("W=", "W=1"), net.cf_2m),
                         lambda net: "the capacitance between IN and R2M reads"),
     "switch body":     (lambda text, net: edited(text, "XMNTTAP", lambda line: line.replace(" VSS ", " VDD ")),
@@ -141,7 +127,6 @@ DEVICE_FAULTS = {
 }
 
 
-@pending
 @pytest.mark.parametrize("fault", DEVICE_FAULTS)
 def test_device_faults_are_reported(network, written, fault):
     change, message = DEVICE_FAULTS[fault]
@@ -149,7 +134,6 @@ def test_device_faults_are_reported(network, written, fault):
     assert any(miss.startswith(message(network)) for miss in misses), misses
 
 
-@pending
 def test_swapped_gates_fail_the_device_check(network, written):
     misses = check.device_misses(flatten(swapped_gates(written, *SWAPS["nfets"]), check.TOP, KIT), network, KIT)
     assert "the T2M nfet has its gate on XSW.S200M and body on VSS, not S2M and VSS" in misses
@@ -168,7 +152,6 @@ GARBLES = {
 }
 
 
-@pending
 @pytest.mark.parametrize("garble", GARBLES)
 def test_garbled_netlist_is_refused(written, tmp_path, garble):
     change, message = GARBLES[garble]
@@ -184,7 +167,6 @@ def test_missing_netlist_is_refused(tmp_path):
 
 
 # ---- each gain setting in ngspice -------------------------------------------------
-@pending
 @pytest.mark.parametrize("setting", check.SETTINGS, ids=["00", "01", "10", "11"])
 def test_setting(network, simulated, setting):
     networks, points = simulated
@@ -192,7 +174,6 @@ def test_setting(network, simulated, setting):
     assert check.setting_misses(setting, networks["built"][1], readings, network) == [], readings
 
 
-@pending
 def test_swapped_nfets_report_the_wrong_set(network, simulated):
     networks, points = simulated
     flat = networks["nfets"][1]
@@ -204,7 +185,6 @@ def test_swapped_nfets_report_the_wrong_set(network, simulated):
         assert check.setting_misses(setting, flat, points["nfets"][setting], network) == []
 
 
-@pending
 def test_swapped_gates_report_the_wrong_set(network, simulated):
     networks, points = simulated
     flat = networks["gates"][1]

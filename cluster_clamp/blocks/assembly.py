@@ -5,7 +5,7 @@ import dataclasses
 
 import klayout.db as db
 
-from ..geometry.drawing import Box, snap
+from ..geometry.drawing import Box, snap, snap_up
 from ..primitives.blocks import Guard
 
 # Routing between the parts: met3 risers (met4 from a MIM top plate) and met2 tracks.
@@ -101,7 +101,7 @@ def import_part(top, instance, part, nets, row):
     return Placed(instance, cell, outline, list(chosen.values()), moved, row)
 
 
-def riser_positions(parts):
+def riser_positions(parts, grid):
     """{(instance, port): x}, every riser at least RISER_PITCH from every other."""
     wanted = []
     for part in parts:
@@ -115,7 +115,7 @@ def riser_positions(parts):
         for k in range(1, 4000):
             steps += [k * 0.05, -k * 0.05]
         for step in steps:
-            x = snap(centre + step, 0.005)
+            x = snap(centre + step, grid)
             if low - 1e-9 <= x <= high + 1e-9 and all(abs(x - other) >= RISER_PITCH - 1e-9 for other in taken):
                 break
         else:
@@ -141,9 +141,9 @@ def pack(spans):
     return rows, len(ends)
 
 
-def place_row(parts, x=0.0):
+def place_row(parts, grid, x=0.0):
     for part in parts:
-        part.x = snap(x - part.outline.left, 0.005)
+        part.x = snap(x - part.outline.left, grid)
         x = part.x + part.outline.right + PART_GAP
 
 
@@ -160,10 +160,11 @@ def via(top, layer, x, y, lower, upper):
 
 def assemble(top, upper, lower):
     """Two rows of parts around a channel of met2 tracks, one riser from every pin; returns ({net: track}, guards)."""
+    grid = top.kit.GRID
     parts = upper + lower
-    place_row(upper)
-    place_row(lower)
-    xs = riser_positions(parts)
+    place_row(upper, grid)
+    place_row(lower, grid)
+    xs = riser_positions(parts, grid)
     spans = {}
     for part in parts:
         for pin in part.pins:
@@ -178,7 +179,7 @@ def assemble(top, upper, lower):
     channel_top = -CHANNEL_MARGIN
     channel_bottom = channel_top - count * TRACK_PITCH
     for part in lower:
-        part.y = snap(channel_bottom - CHANNEL_MARGIN - part.outline.top, 0.005)
+        part.y = snap(channel_bottom - CHANNEL_MARGIN - part.outline.top, grid)
     for part in parts:
         top.cell.insert(db.DCellInstArray(part.cell.cell_index(), db.DTrans(part.x, part.y)))
 
@@ -206,7 +207,12 @@ def assemble(top, upper, lower):
                 via(top, "via3", x, edge, "met3", "met4")
                 start = edge
             half = RISER_WIDTH / 2
-            top.rect("met3", Box(x - half, min(start, track_y) - half, x + half, max(start, track_y) + half))
+            low, high = min(start, track_y) - half, max(start, track_y) + half
+            # A short riser grows into the channel to keep the met3 area of m3.6.
+            short = snap_up(top.kit.RULES["m3.6"] / RISER_WIDTH - (high - low), grid)
+            if short > 0:
+                low, high = (low - short, high) if part.row == "upper" else (low, high + short)
+            top.rect("met3", Box(x - half, low, x + half, high))
             via(top, "via2", x, track_y, "met2", "met3")
 
     guards = []

@@ -103,6 +103,7 @@ RULES = {
     "m3.2":         0.30,   # met3 spacing
     "m3.3d":        0.40,   # met3 spacing to met3 wider than 3 um
     "m3.4":         0.065,  # met3 enclosure of via2
+    "m3.6":         0.24,   # met3 area
     "via3.1":       0.20,   # via3 size
     "via3.2":       0.20,   # via3 spacing
     "via3.4":       0.06,   # met3 enclosure of via3
