@@ -165,4 +165,4 @@ One open-loop wide cell biased to 2 MΩ fails the 10 % swing requirement, becaus
 With VBC fixed at its tt value, the same cell also fails over process and temperature, reading 0.222 times its tt value at ss, 85 °C and 20.5 times at ff, −40 °C.
 The gate node of the wide cell stays at 0.276 V or more at VCLAMP 1.0 V at all three corners, so the bias floor of 0.1 V holds at this VBC.
 The main-chain cell behaves the same way at 200 MΩ, with ratios of 0.0051 and 0.0022 at the swing points and 0.160 to 37.8 over the corners.
-These results support case 1 of doc/design_review.rst.
+These results support case S1 of the design review (Section 3).

@@ -7,7 +7,7 @@ Design review
 
 The tables below record each finding of the design review of the plan and each case of a second review, with the failing case, its severity, the fix taken and the test or run that covers it.
 The findings keep the numbers R1 to R17 of the design review of the plan, and each fix is described in the plan at the section given with it.
-Only the SKY130 foundation is built so far, so most rows name the bench or test that will cover them once their block exists.
+Only the SKY130 foundation cells and the SKY130 feedback network are built so far, so most rows name the bench or test that will cover them once their block exists.
 
 2 Findings of the plan review
 =============================
@@ -31,13 +31,13 @@ The findings of the design review of the plan are listed below, each with the se
    * - R2 (Section 2.3)
      - At 2 MV/A the chain needs Vc of up to 1.26 V, so at VCLAMP 1.0 V its gates would sit at or below ground.
      - serious
-     - A separate one-cell low chain serves 2 MV/A, the divider keeps the main chain near VCLAMP, and the replica is held at VCLAMP.
-     - Not built yet. The Vc floor of the chain bench and the ac bench transimpedance at VCLAMP 1.0, 1.65 and 2.3 V will cover it.
+     - A 2 MΩ poly resistor serves 2 MV/A (case S1), the divider keeps the main chain near VCLAMP at 1 GV/A, and the replica is held at VCLAMP.
+     - In part. The 2 MΩ resistor and the divider are drawn in feedback_chain and signed off. The Vc floor of the chain bench and the ac bench transimpedance at VCLAMP 1.0, 1.65 and 2.3 V are not built yet.
    * - R3 (Section 2.3)
      - With N = 8 a 1 nA step at 1 GV/A read 19.7 % to 24.4 % high.
      - serious
      - At 1 GV/A the main chain is fed from a k = 8 poly divider and biased at 125 MΩ, so each cell sees 16 mV.
-     - Not built yet. The chain bench R(V) behind the divider and array_gain in both directions will cover it.
+     - In part. The divider is drawn as poly_divider, and its tap sits at 0.12503 of the span from BOT to TOP in ngspice at tt (tests/test_poly_divider.py). The chain bench R(V) behind the divider and array_gain in both directions are not built yet.
    * - R4 (Section 4)
      - The array bench drew current out of IN, while a step into IN at VCLAMP 1.65 V took OUT to 0.28 V at tt.
      - serious
@@ -113,35 +113,56 @@ The SKY130 foundation holds the kit table, the guard_ring and pseudo_resistor ce
 The kit table names li1 as the ring conductor, and both the guard-ring generator and the ring check read that entry.
 The ring tests expect a closed ring to pass, and a gap of one contact pitch, a wrong net and a missing or garbled GDS to fail.
 The configuration plants three faults.
-A removed guard ring is caught by the ring check, a shorted pseudo-resistor cell by lvs, and a cut n-well gap of more than zero and less than 1.27 um by drc.
+A removed guard ring is caught by the ring check, one cell shorted inside the pseudo_resistor_chain block by lvs, and a cut n-well gap of more than zero and less than 1.27 um by drc.
 
 3 Cases from the second review
 ==============================
 
-These cases were found by reading the plan. Case 1 was simulated on one pseudo-resistor cell with the swing bench (Pseudo-resistor cell swing bench, Sections 4 and 5), and cases 2 and 3 were not simulated, because their blocks are not built yet.
-Each case stays in the reason of its block's row on the open list until the block is built and the rule is met.
-The cases are listed below with the section of the plan they concern and the rule that the block must carry.
+These cases were found in a second reading of the plan. Case S1 was simulated on one pseudo-resistor cell with the swing bench (Pseudo-resistor cell swing bench, Sections 4 and 5), and the others were worked by hand or in short runs by the review.
+A case whose block is not built yet stays in the reason of that block's row on the open list, or of the row that will measure it.
+The table gives the section of the plan that holds each fix.
+The figures of the feedback network come from the pytest runs named with them, at tt, and from ``signoff run signoff/clamp_sky130.toml``.
 
 .. list-table::
    :header-rows: 1
-   :widths: 10 34 18 38
+   :widths: 10 30 30 30
 
    * - Case
      - Failing case
-     - State
-     - Action
-   * - 1 (Sections 2.3 and 2.4)
-     - At 2 MV/A one open-loop pseudo-resistor cell sets the gain, and it could read 6 MV/A while every printed row passes. OUT at 0.5 V or 3.0 V puts more than 1 V across a cell that saturates beyond about 0.1 V.
-     - Holds, and still open. At tt the wide 20/0.5 um cell biased to 2 MΩ leaves ±10 % at about ±65 mV across, reads 0.020 and 0.007 times its value at OUT 0.5 V and 3.0 V, and moves by 0.22 and 20.5 times at ss and ff with VBC fixed. The low chain is built with the feedback network.
-     - The 2 MV/A feedback must hold its value within 10 % over the output swing and over process and temperature. A fixed open-loop bias on one cell cannot, because the cell saturates beyond about 0.1 V while the swing rows need 2 MV/A within 10 % at OUT 0.5 V and 3.0 V. A 2 MΩ poly resistor in its place is to be judged in the chain study.
-   * - 2 (Section 9.2)
-     - Phase margin is checked only with 5 pF on OUT, but a deselected pixel drives only an open switch. At 2 MV/A with Rps of 100 kΩ, the estimate puts crossover near 50 MHz and the margin at about 15° to 25°.
-     - Not built yet.
-     - The loop bench must run every gain with OUT unloaded as well as with 5 pF, and report the worst margin.
-   * - 3 (Section 2.4)
-     - The mismatch draw for the 1 GV/A limit leaves out the servo amplifier offset. A 3 mV offset shifts every gain by 6 % at a ΔV of 50 mV, while σ = 3 % and 2 % nonlinearity already reach 11 % at 3σ.
-     - Not built yet.
-     - The 1 GV/A gain spread must be judged with the complete gain bias generator, including amplifier offset, ΔV and reference ratio, as systematic error plus 3σ within 10 %.
+     - Fix
+     - Covered by
+   * - S1 (Section 2.3)
+     - One open-loop pseudo-resistor cell set the 2 MV/A gain. The wide 20/0.5 um cell biased to 2 MΩ held ±10 % only within about ±65 mV across it, read 0.020 and 0.007 times its value at OUT 0.5 V and 3.0 V, and moved by 0.22 and 20.5 times at ss and ff with VBC fixed, while every binding row could still pass.
+     - The 2 MV/A path is a 2 MΩ res_xhigh_po resistor with no bias, in parallel with 1.5 pF, switched in at GSEL 00.
+     - In part. The resistor reads 1.99914 MΩ in ngspice against 2 MΩ (tests/test_poly_resistor.py), and the feedback network passes 24.98 nA for 50 mV at GSEL 00 (tests/test_feedback_chain.py). Its value over corners (chain bench) and the 2 MV/A transimpedance at VCLAMP 1.0, 1.65 and 2.3 V (ac bench) are not built yet; the open rows bw_2m and the chain study carry the case.
+   * - S2 (Section 9.2)
+     - Phase margin was judged only with 5 pF on OUT, but a deselected pixel drives only an open switch. At 2 MV/A with Rps of 100 kΩ, the estimate put the crossover near 50 MHz and the margin at about 15° to 25°.
+     - The loop bench runs every gain with OUT unloaded as well as with 5 pF and reports the worst margin, and Rps is held near 2/gm4.
+     - Not built yet. The pm rows carry the case.
+   * - S3 (Section 2.4)
+     - The mismatch draw for the 1 GV/A limit left out the servo amplifier offset. A 3 mV offset shifts every gain by 6 % at a ΔV of 50 mV.
+     - ΔV is the chain's full drop at the largest signal (125 mV), and the 30-sample draw is repeated with the whole gain_bias and one pixel, systematic error plus 3σ within 10 %.
+     - Not built yet. The gain_bias row and the chain study carry the case.
+   * - S4 (Sections 2.3 and 3)
+     - Cells drawn one by one need two n-wells and a deep n-well each, and a deep n-well must stay 4.5 um from every n-well on a chain node and 6.3 um from the next deep n-well, so the chain was about twice the size it needs.
+     - The chain is one block, pseudo_resistor_chain. PB of cell k and PA of cell k + 1 share the n-well of node k, so eight cells use nine n-wells, and the eight followers sit in pockets of one deep n-well on VDD, between n-well strips. The sinks sit between the wells.
+     - tests/test_chain.py counts nine chain n-wells, one deep n-well and eight pockets in the GDS, and finds the chain within 0.05 % of eight lone cells at its 200 MΩ point (VBC 0.76 V). signoff drc, lvs and pex pass on the block. The block is 117.69 by 19.04 um, 280.1 um² per cell against 355.4 um² for one cell of the same 8/1 um sizes drawn alone; the single pseudo_resistor cell of 2/2 um devices is 301.61 um².
+   * - S5 (Section 2.4)
+     - With σ = 3 % for the chains and 0.8 % for the servo, the 1 GV/A gain reached 11.3 % at 3σ, and 2/2 um cells (7 % each) against a one-chain replica gave 10.5 % from mismatch alone.
+     - The σ of the gain is split as 1.8 % for the pixel chain (cells of at most 5 %), 0.9 % for a replica of four chains and 0.8 % for the servo, 8.6 % in all. The chain devices are 8/1 um, twice the gate area of 2/2 um.
+     - In part. The chain block draws the 8/1 um devices from the description. The 30-sample draws of the chain study and of gain_bias are not built yet; the chain study row carries the case.
+   * - S6 (Sections 2.3 and 2.5)
+     - The 200 MV/A bandwidth row added the chain's capacitance to Cf. Capacitance to ground takes about C/6 from Cf in a distributed RC line, and the transimpedance peaks once C exceeds about 4·Cf.
+     - Cf lies between a quarter of the chain's capacitance to ground and about 55 fF at the high-capacitance corner, which caps that capacitance near 200 fF. The first cut is 40 fF at 200 MV/A and at 1 GV/A.
+     - In part. feedback_chain holds the 40 fF capacitors, 21.18 um² each. The chain's extracted capacitance, the peaking and bw_200m are not measured yet; the chain study and the bw_200m and noise_200m rows carry the case.
+   * - S7 (Section 2.2)
+     - With Rps near 3/gm4 a quarter-size Cps still left 56° loaded, so the Cps fault would escape, and at 1/gm4 with 3 pF the loaded margin was 41°.
+     - Rps is held near 2/gm4, where Cps from 3 pF to 6 pF gives 71° to 90° loaded and a quarter-size Cps falls to 41°.
+     - Not built yet. The pm rows and the pole_split_quarter fault carry the case.
+   * - S8 (Section 2.3)
+     - A PMOS switch with its gate at ground has Vsg near |Vtp| when FB sits between 0.5 V and 1.0 V, so it is nearly off there.
+     - Every feedback switch is a transmission gate of 2/0.5 um devices, decoded in the gain_switch block from 5 V devices.
+     - tests/test_gain_switch.py measures every selected gate below 20 kΩ and every other one above 1 GΩ at FB 0.5, 1.0, 1.65, 2.3 and 3.0 V; the worst conducting gate reads 6.27 kΩ at FB 2.3 V. The ac bench at VCLAMP 1.0 V is not built yet.
 
 4 Cases from the review of the foundation cells
 ===============================================

@@ -28,7 +28,12 @@ The cells built so far are listed below.
 | pseudo_resistor_min | the same cell with every device at 0.42/0.5 um, so that DRC judges the spacing of the smallest blocks | signoff drc, lvs and pex; ring check; terminal and ngspice tests |
 | mim_array | unit cap_mim_m3_1 capacitors, common centroid, in a ring of dummies whose plates are tied to a named rail (VSS by default, the last port) | signoff drc, lvs and pex; values in ngspice |
 | poly_resistor, poly_resistor_large | 100 kOhm and 700 kOhm res_xhigh_po, straight pieces joined in li1, substrate tie on VSS | signoff drc, lvs and pex |
-| mim_cap_6p, mim_cap_40f | 6 pF pole-splitting capacitor and 40 fF feedback capacitor, equal cap_mim_m3_1 pieces on one met3 plate under one met4 sheet, nothing below met3 | signoff drc, lvs and pex; 6 pF value in ngspice |
+| poly_resistor_2m | 2 MOhm res_xhigh_po for the 2 MV/A feedback, 32 straight pieces | signoff drc, lvs and pex; value in ngspice |
+| poly_divider | k = 8 divider of equal 100 kOhm units, the lone unit at the centroid of the seven in series, a dummy at each end | signoff drc, lvs and pex; ratio and total in ngspice |
+| mim_cap_6p, mim_cap_40f, mim_cap_1p5 | 6 pF pole-splitting capacitor and the 40 fF and 1.5 pF feedback capacitors, equal cap_mim_m3_1 pieces on one met3 plate under one met4 sheet, nothing below met3 | signoff drc, lvs and pex; 6 pF value in ngspice |
+| pseudo_resistor_chain | eight pseudo-resistor cells in series from A to B as one block: neighbouring cells share the n-well of their node (nine n-wells), the sinks sit between the wells, the followers in pockets of one deep n-well on VDD | signoff drc, lvs and pex; ring check; terminal test; ngspice against eight lone cells |
+| gain_switch | transmission gates on the FB side of each feedback path and their decode from GSEL1 and GSEL0, 5 V devices | signoff drc, lvs and pex; ring check; terminal test; switches in ngspice at each GSEL setting |
+| feedback_chain | the feedback network from FB to IN: the 2 MOhm path with 1.5 pF, the chain with 40 fF, the chain behind the divider with 40 fF from FB, and the gain switch, placed round one routing channel | signoff drc, lvs and pex; ring check; devices and paths at each GSEL setting in ngspice |
 
 The ring check (`python3 -m cluster_clamp.checks.ring --kit sky130 GDS GUARDS`) confirms that every device area that the description marks as guarded is enclosed by its own closed ring of tap, contacts and li1 on the named net. A ring whose net also carries the name of another net fails, because the two nets are shorted. A cell that draws device diffusion but marks no area as guarded fails; a cell with no diffusion and no guarded area (the capacitors and poly resistors) has nothing for the check to judge, and the check says so. signoff judges DRC and LVS and does not judge rings.
 
@@ -39,6 +44,7 @@ The ring check (`python3 -m cluster_clamp.checks.ring --kit sky130 GDS GUARDS`) 
 | cluster_clamp/kits/ | layers, rules and device names of each kit |
 | cluster_clamp/geometry/ | MOS, contact, tap-ring and routing generators |
 | cluster_clamp/primitives/ | the drawn primitive cells |
+| cluster_clamp/blocks/ | the chain block, the gain switch and the feedback network |
 | cluster_clamp/checks/ | the ring check |
 | cluster_clamp/netlist.py | the netlister |
 | designs/clamp.toml | the description |
