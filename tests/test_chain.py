@@ -11,7 +11,7 @@ from cluster_clamp.blocks.pseudo_resistor_chain import PseudoResistorChain
 from cluster_clamp.build import build
 from cluster_clamp.description import DescriptionError, read
 from cluster_clamp.geometry.drawing import Box
-from cluster_clamp.geometry.route import plan_channel
+from cluster_clamp.geometry.channel import clashes, pack
 from cluster_clamp.kits import sky130
 from ngspice_deck import simulate
 
@@ -159,27 +159,25 @@ def pad(x, bottom=1.0):
     return Box(x - 0.13, bottom, x + 0.13, bottom + 0.4)
 
 
-def clashes(pins, first=(), last=()):
-    return plan_channel(sky130, pins, 0.0, first, last)[2]
+def clashes_of(pins):
+    marked = [(net, box, side) for net, box, side in pins]
+    return clashes(sky130, marked, pack(sky130, marked), 0.0)
 
 
 def test_drops_of_two_nets_keep_met1_spacing():
     # drops 0.26 um wide: centres 0.40 um apart leave 0.14 um, 0.395 um leave 0.135 um
-    assert clashes([("P", pad(0.0)), ("Q", pad(0.40))], ["P", "Q"]) == []
-    assert clashes([("P", pad(0.0)), ("Q", pad(0.395))], ["P", "Q"]) != []
-    assert clashes([("Q", pad(0.395)), ("P", pad(0.0))], ["P", "Q"]) != []
+    assert clashes_of([("P", pad(0.0), "above"), ("Q", pad(0.40, bottom=3.0), "above")]) == []
+    for order in ((0.0, 0.395), (0.395, 0.0)):
+        with pytest.raises(ValueError, match="too close"):
+            clashes_of([("P", pad(order[0]), "above"), ("Q", pad(order[1], bottom=3.0), "above")])
+    # from opposite sides the packing puts the upper pin's track above the lower pin's
+    assert clashes_of([("P", pad(0.0), "above"), ("Q", pad(0.395, bottom=-3.0), "below")]) == []
 
 
 def test_drops_of_one_net_coincide_or_keep_apart():
-    assert clashes([("P", pad(0.0)), ("P", pad(0.0))], ["P"]) == []
-    assert clashes([("P", pad(0.0)), ("P", pad(0.40))], ["P"]) == []
+    def one_net(x):
+        return clashes_of([("P", pad(0.0), "above"), ("P", pad(x, bottom=3.0), "above")])
+
+    assert one_net(0.0) == [] and one_net(0.40) == []
     # a met1 notch under 0.14 um, and vias under via.2 apart
-    assert clashes([("P", pad(0.0)), ("P", pad(0.395))], ["P"]) != []
-    assert clashes([("P", pad(0.0)), ("P", pad(0.26))], ["P"]) != []
-
-
-def test_tracks_share_rows_only_apart():
-    tracks, rows, _ = plan_channel(sky130, [("P", pad(0.0)), ("P", pad(2.0)), ("Q", pad(3.0)), ("R", pad(1.0))], 0.0)
-    assert rows == 2 and tracks["P"].row == 0 and tracks["R"].row == 1 and tracks["Q"].row == 0
-    with pytest.raises(ValueError, match="no pin"):
-        plan_channel(sky130, [("P", pad(0.0))], 0.0, ["Q"])
+    assert one_net(0.395) != [] and one_net(0.26) != []

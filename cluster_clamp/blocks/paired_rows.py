@@ -5,7 +5,7 @@ from ..geometry.channel import draw_channel, height, pack
 from ..geometry.drawing import Box, snap_up
 from ..geometry.mos import draw_mos
 from ..geometry.tap import TAP_WIDTH, Ring, draw_ring, guard_ring, ring_tie
-from ..primitives.blocks import Block, Guard, device_pins
+from ..primitives.blocks import Block, Guard, device_pins, surround
 
 # Clearance from a row's highest (or lowest) met1 to the channel's tracks.
 CHANNEL_MARGIN = 0.5
@@ -56,23 +56,6 @@ def paired_rows(parent, columns, gap, upper_net, lower_net):
         left = round(left + max(device.extent.width for *_, device in drawn) + gap, 6)
     return (ringed_row(rows[0], "pfets", placed[0], upper_net, "bottom right"),
             ringed_row(rows[1], "nfets", placed[1], lower_net, "top right"))
-
-
-def surround(kit, blocks):
-    """Inside edge of a ptap ring round blocks: the outline and every spacing from their wells and taps."""
-    rules = kit.RULES
-    outline = blocks[0].outline()
-    for block in blocks[1:]:
-        outline = outline.union(block.outline())
-    # Implants of the block's ring and the outer ring keep their spacing.
-    outline = outline.grown(rules["nsd.2"] + 2 * rules["nsd.5a"])
-    inside = outline
-    for block in blocks:
-        for box in block.placed("ntap"):
-            inside = inside.union(box.grown(rules["difftap.20"]))
-        for box in block.placed("nwell"):
-            inside = inside.union(box.grown(rules["difftap.11"]))
-    return outline, inside
 
 
 def sides(upper, lower, ring_net, tie):

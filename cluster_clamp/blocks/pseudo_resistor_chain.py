@@ -5,10 +5,13 @@ import dataclasses
 
 from ..geometry.drawing import Box, Drawing
 from ..geometry.mos import draw_mos
-from ..geometry.route import TRACK_PITCH, draw_channel, plan_channel
-from ..geometry.tap import draw_ring, guard_ring, ring_tie
+from ..geometry.channel import clashes, draw_channel, height, pack
+from ..geometry.tap import TAP_WIDTH, draw_ring, guard_ring, ring_tie
+from ..primitives.blocks import Block, Guard, Mos, Primitive, device_block, device_pins, gap, surround, well_block
 from ..primitives.pseudo_resistor import PseudoResistor
-from ..primitives.blocks import Block, Guard, Mos, Primitive, device_block, device_pins, gap, well_block
+
+# Clearance from the rows' met1 to the channel's tracks.
+CHANNEL_MARGIN = 0.5
 
 # Closest approach of two pockets' n-well rings, edge to edge, beyond difftap.3.
 POCKET_GAP = 2.2
@@ -122,7 +125,7 @@ class PseudoResistorChain(Primitive):
                 block.x = gap(kit, row[:index], block)
             top.place(block.drawing, block.x, block.y)
         upper = [pin for block in row for pin in block.placed_pins()]
-        channel_top = min(pad.bottom for _, pad in upper) - 0.5
+        channel_top = min(pad.bottom for _, pad in upper) - CHANNEL_MARGIN
         well_bottom = min(box.bottom for block in row for box in block.placed("nwell"))
 
         # pockets under the sinks, flipped so that their pins face the channel
@@ -130,50 +133,47 @@ class PseudoResistorChain(Primitive):
         pockets = pocket_row(top, "pockets", [devices[f"MBI{k}"] for k in range(1, count + 1)], "VDD",
                              [k * pitch for k in range(count)])
         pockets.mirrored = True
-        first, last = ["VSS", "VBC"], ["VDD"]
+
+        # the outer ring's tie at its top left corner drops into the VSS track
+        inside = surround(kit, row)[1]
+        x, y = inside.left - TAP_WIDTH / 2, inside.top + TAP_WIDTH / 2
+        half = rules["ct.1"] / 2
+        tie = Box(x - half, y - half, x + half, y + half).grown(rules["m1.4"], rules["m1.5"])
+
+        def sides():
+            return ([(net, pad, "above") for net, pad in upper + [("VSS", tie)]]
+                    + [(net, pad, "below") for net, pad in pockets.placed_pins()])
 
         def attempt(shift):
-            pockets.x = sinks[0].x + shift
-            pockets.y = 0.0
-            lower = pockets.placed_pins()
-            tracks, rows, _ = plan_channel(kit, upper + lower, channel_top, first, last)
-            bottom = channel_top - rows * TRACK_PITCH - 0.3
-            # the pins' highest edge sits 0.5 um under the channel, and the deep n-well keeps nwell.7
-            pockets.y = min(bottom - 0.5 - max(pad.top for _, pad in lower),
+            """The channel's rows and its clashes with the pockets shifted along the row."""
+            pockets.x, pockets.y = sinks[0].x + shift, 0.0
+            try:
+                rows = pack(kit, sides())
+            except ValueError as error:
+                return None, [str(error)]
+            # the pins' highest edge sits under the channel, and the deep n-well keeps nwell.7
+            bottom = channel_top - height(rows) - CHANNEL_MARGIN
+            pockets.y = min(bottom - max(pad.top for _, pad in pockets.placed_pins()),
                             well_bottom - rules["nwell.7"] - max(box.top for box in pockets.placed("dnwell")))
-            lower = pockets.placed_pins()
-            tracks, rows, clashes = plan_channel(kit, upper + lower, channel_top, first, last)
-            return tracks, lower, clashes
+            return rows, clashes(kit, sides(), rows, channel_top)
 
         tried = []
-        for step in range(0, 41):
+        for step in range(41):
             shift = round((step + 1) // 2 * 0.1 * (1 if step % 2 else -1), 6)
-            tracks, lower, clashes = attempt(shift)
-            if not clashes:
+            rows, found = attempt(shift)
+            if not found:
                 break
-            tried.append(clashes[0])
+            tried.append(found[0])
         else:
             raise ValueError(f"{self.name}: no pocket position clears the drops: {tried[0]}")
         top.place(pockets.drawing, pockets.x, pockets.y, mirrored=True)
         blocks = row + [pockets]
 
-        # outer ptap ring on VSS, tied at its top left corner into the VSS track
-        outline = blocks[0].outline()
-        for block in blocks[1:]:
-            outline = outline.union(block.outline())
-        outline = outline.grown(rules["nsd.2"] + 2 * rules["nsd.5a"])
-        inside = outline
-        for block in blocks:
-            for box in block.placed("ntap"):
-                inside = inside.union(box.grown(rules["difftap.20"]))
-            for box in block.placed("nwell"):
-                inside = inside.union(box.grown(rules["difftap.11"]))
+        outline, inside = surround(kit, blocks)
         outer = draw_ring(top, inside, "ptap")
-        pins = upper + lower + [("VSS", ring_tie(top, outer, "top left"))]
-        tracks, _, clashes = plan_channel(kit, pins, channel_top, first, last)
-        if clashes:
-            raise ValueError(f"{self.name}: {clashes[0]}")
-        drawn = draw_channel(top, pins, channel_top, tracks)
+        if ring_tie(top, outer, "top left") != tie:
+            raise ValueError(f"{self.name}: the outer ring's tie moved after the channel was packed")
+        drawn = draw_channel(top, sides(), rows, channel_top)
         top.rect("hvi", outer.outer.grown(kit.HVI_MARGIN))
         for net, track in drawn.items():
             top.label("met2", net, track.left + 0.16, (track.bottom + track.top) / 2)

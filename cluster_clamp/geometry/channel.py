@@ -85,6 +85,48 @@ def pack(kit, pins):
     return rows
 
 
+# ---- clashes of the drops ----------------------------------------------------------
+def drop_boxes(kit, pad, track_y):
+    """The met1 that drop() adds for a pad: the strip and the via's lower pad."""
+    rules = kit.RULES
+    x = centre(pad)
+    half = DROP_WIDTH / 2
+    strip = Box(x - half, min(pad.bottom, track_y), x + half, max(pad.top, track_y))
+    cut = Box(x - rules["via.1a"] / 2, track_y - rules["via.1a"] / 2, x + rules["via.1a"] / 2, track_y + rules["via.1a"] / 2)
+    return [strip, cut.grown(rules["via.4a"], rules["via.5a"])]
+
+
+def apart(first, second):
+    """The gap between two boxes, 0 where they touch or overlap."""
+    dx = max(first.left - second.right, second.left - first.right, 0)
+    dy = max(first.bottom - second.top, second.bottom - first.top, 0)
+    return (dx * dx + dy * dy) ** 0.5
+
+
+def clashes(kit, pins, rows, top):
+    """Sentences for every drop that would break m1.2 or via.2 against another pin's met1.
+
+    Shapes of one net may touch, since they merge, but must not leave a gap under
+    m1.2, and two vias of one net on one track must coincide or keep via.2.
+    """
+    row_of = {net: index for index, row in enumerate(rows) for net in row}
+    added = [drop_boxes(kit, pad, top - TRACK_WIDTH / 2 - row_of[net] * TRACK_PITCH) for net, pad, _ in pins]
+    space = kit.RULES["m1.2"]
+    via_space = kit.RULES["via.1a"] + kit.RULES["via.2"]
+    found = set()
+    for index, (net, pad, _) in enumerate(pins):
+        for other_index, (other, other_pad, _) in enumerate(pins):
+            if other_index == index:
+                continue
+            same = other == net
+            cuts = abs(added[index][1].center[0] - added[other_index][1].center[0])
+            close = same and 0 < cuts < via_space - 1e-9
+            gaps = [apart(mine, theirs) for mine in added[index] for theirs in [other_pad] + added[other_index]]
+            if close or any(value < space - 1e-9 and (not same or value > 0) for value in gaps):
+                found.add(f"the drop of {net} at x = {centre(pad):.3f} comes too close to {other} at x = {centre(other_pad):.3f}")
+    return sorted(found)
+
+
 def height(rows):
     return round(len(rows) * TRACK_PITCH - (TRACK_PITCH - TRACK_WIDTH), 6)
 
@@ -98,6 +140,9 @@ def draw_channel(drawing, pins, rows, top):
     kit = drawing.kit
     if rows != pack(kit, pins):
         raise ValueError("pins moved along the channel after it was packed")
+    found = clashes(kit, pins, rows, top)
+    if found:
+        raise ValueError(f"{drawing.name}: {found[0]}")
     extents = spans(kit, pins)
     tracks = {}
     for index, row in enumerate(rows):

@@ -160,20 +160,9 @@ def row_cell(top, blocks, order, ring_net, ports):
 
     pins = [pin for block in blocks for pin in block.placed_pins()]
     lowest = min(pad.bottom for _, pad in pins)
-    outline = blocks[0].outline()
-    for block in blocks[1:]:
-        outline = outline.union(block.outline())
-    # Implants of the block's ring and the outer ring keep their spacing.
-    outline = outline.grown(rules["nsd.2"] + 2 * rules["nsd.5a"])
     tracks_top = lowest - 0.5
     count = len({net for net, _ in pins} | {ring_net})
-    floor = tracks_top - count * TRACK_PITCH - 0.3
-    inside = Box(outline.left, floor, outline.right, outline.top)
-    for block in blocks:
-        for box in block.placed("ntap"):
-            inside = inside.union(box.grown(rules["difftap.20"]))
-        for box in block.placed("nwell"):
-            inside = inside.union(box.grown(rules["difftap.11"]))
+    outline, inside = surround(kit, blocks, tracks_top - count * TRACK_PITCH - 0.3)
     outer = draw_ring(top, inside, "ptap")
     pins.append((ring_net, ring_tie(top, outer, "bottom left")))
     tracks = channel(top, pins, order, tracks_top)
@@ -210,3 +199,23 @@ def well_block(parent, name, devices, net, corner="bottom right"):
     pins.append((net, ring_tie(drawing, ring, corner)))
     nwell = drawing.rect("nwell", ring.outer.grown(rules["difftap.19"]))
     return Block(drawing, pins, {"nwell": [nwell], "ntap": [ring.outer]}, [Guard(name, "ntap", net, area)])
+
+
+def surround(kit, blocks, floor=None):
+    """(outline, inside edge of a ptap ring) round placed blocks, keeping every spacing from their wells and taps.
+
+    A floor takes the inside edge down to it, below the blocks, for a routing channel.
+    """
+    rules = kit.RULES
+    outline = blocks[0].outline()
+    for block in blocks[1:]:
+        outline = outline.union(block.outline())
+    # Implants of the block's ring and the outer ring keep their spacing.
+    outline = outline.grown(rules["nsd.2"] + 2 * rules["nsd.5a"])
+    inside = outline if floor is None else Box(outline.left, floor, outline.right, outline.top)
+    for block in blocks:
+        for box in block.placed("ntap"):
+            inside = inside.union(box.grown(rules["difftap.20"]))
+        for box in block.placed("nwell"):
+            inside = inside.union(box.grown(rules["difftap.11"]))
+    return outline, inside
