@@ -109,6 +109,20 @@ def write_guards(path, guards, cell="pseudo_resistor", kit="sky130"):
 
 # ---- built cells ------------------------------------------------------------
 
+def test_rings_reach_their_names_through_met3(tmp_path, monkeypatch):
+    """The chain's end wells reach CHA and IN only through met3 risers of the feedback network."""
+    gds, json_path = built(tmp_path, "feedback_chain")
+    guards = guards_of(json_path)
+    found = results(gds, guards)
+    assert found["CH well_A"] == (True, "ntap ring on CHA") and found["CH well_B"] == (True, "ntap ring on IN")
+    assert all(ok for ok, _ in found.values())
+    # via3 lands on the MIM top plates, so a stack that also followed it would join IN to the bottom plates
+    monkeypatch.setattr(KIT, "RING_STACK", KIT.RING_STACK + ("via3", "met4"))
+    assert "joins the nets" in results(gds, guards)["CH well_B"][1]
+    monkeypatch.setattr(KIT, "RING_STACK", tuple(name for name in KIT.RING_STACK if name not in ("via2", "met3", "via3", "met4")))
+    assert "unnamed net" in results(gds, guards)["CH well_A"][1]
+
+
 @pytest.mark.parametrize("cell", ["guard_ring", "pseudo_resistor"])
 def test_built_cells_pass(tmp_path, cell):
     gds, guards = built(tmp_path, cell)
