@@ -118,7 +118,7 @@ A removed guard ring is caught by the ring check, one cell shorted inside the ps
 3 Cases from the second review
 ==============================
 
-These cases were found in a second reading of the plan. Case S1 was simulated on one pseudo-resistor cell with the swing bench (Pseudo-resistor cell swing bench, Sections 4 and 5), and the others were worked by hand or in short runs by the review.
+These cases come from the second reading of the plan in the plan's design review (Section 4), which worked them by hand, with a distributed RC model or in short ngspice runs. Case S1 was also simulated here on one pseudo-resistor cell with the swing bench (Pseudo-resistor cell swing bench, Sections 4 and 5).
 A case whose block is not built yet stays in the reason of that block's row on the open list, or of the row that will measure it.
 The table gives the section of the plan that holds each fix.
 The figures of the feedback network come from the pytest runs named with them, at tt, and from ``signoff run signoff/clamp_sky130.toml``.

@@ -62,6 +62,20 @@ def test_part_without_a_pin_label_fails():
         import_part(top, "CF", Unlabelled(40e-15, name="cf"), {"T": "IN", "B": "X"}, "lower")
 
 
+def test_pin_on_a_metal_without_a_riser_fails():
+    top = Drawing(sky130, "top")
+
+    class OnMet1(MimCap):
+        def draw(self, kit):
+            drawing, guards = super().draw(kit)
+            drawing.rect("met1", Box(0.0, 0.0, 1.0, 1.0))
+            drawing.label("met1", "B", 0.5, 0.5)
+            return drawing, guards
+
+    with pytest.raises(ValueError, match="labels B on met1"):
+        import_part(top, "CF", OnMet1(40e-15, name="cf"), {"T": "IN", "B": "X"}, "lower")
+
+
 def test_feedback_chain_labels(tmp_path):
     build(DESIGN, "sky130", tmp_path, ["feedback_chain"])
     layout = db.Layout()

@@ -15,6 +15,8 @@ TRACK_WIDTH = 0.32
 TRACK_PITCH = 0.60
 PART_GAP = 2.0          # between neighbouring parts of a row
 CHANNEL_MARGIN = 1.6    # from a part outline to the nearest track; a MIM plate needs 1.34 um (capm.11)
+# Metals a part's pin may be labelled on: a met2 pad, a MIM bottom plate or top sheet.
+RISERS = ("met2", "met3", "met4")
 
 
 @dataclasses.dataclass
@@ -55,6 +57,11 @@ def metal_reach(kit, region, x, y):
     return (x, x)
 
 
+def part_net(instance, part, nets, net):
+    """The block's net for a net of a placed part: its own for a port, else one named after the instance."""
+    return nets[net] if net in part.ports else f"{instance}_{net}"
+
+
 def import_part(top, instance, part, nets, row):
     """A copy of a part's drawing in the top layout, its port labels taken off as pins.
 
@@ -75,6 +82,9 @@ def import_part(top, instance, part, nets, row):
         for shape in texts:
             text = shape.text_string
             if text in part.ports:
+                if metal not in RISERS:
+                    raise ValueError(f"{top.name}: {instance} ({part.name}) labels {text} on {metal}; "
+                                     f"a pin must be on {', '.join(RISERS)}")
                 point = shape.dtext
                 x, y = point.x, point.y
                 pins.append(Pin(text, nets[text], metal, x, y, metal_reach(kit, region, x, y)))
@@ -86,10 +96,8 @@ def import_part(top, instance, part, nets, row):
     if missing:
         raise ValueError(f"{top.name}: {instance} ({part.name}) labels no pin for {', '.join(missing)}")
 
-    def net_of(net):
-        return nets[net] if net in part.ports else f"{instance}_{net}"
-
-    moved = [Guard(f"{instance} {guard.what}", guard.kind, net_of(guard.net), guard.area) for guard in guards]
+    moved = [Guard(f"{instance} {guard.what}", guard.kind, part_net(instance, part, nets, guard.net), guard.area)
+             for guard in guards]
     box = cell.dbbox()
     outline = Box(box.left, box.bottom, box.right, box.top)
     # one pin a port, the one nearest the channel
@@ -109,11 +117,9 @@ def riser_positions(parts, grid):
             low, high = pin.reach
             wanted.append((high - low, part, pin, low + part.x, high + part.x, pin.x + part.x))
     wanted.sort(key=lambda item: (item[0], item[5]))
+    steps = [0.0] + [sign * k * 0.05 for k in range(1, 4000) for sign in (1, -1)]
     taken, found = [], {}
     for _, part, pin, low, high, centre in wanted:
-        steps = [0.0]
-        for k in range(1, 4000):
-            steps += [k * 0.05, -k * 0.05]
         for step in steps:
             x = snap(centre + step, grid)
             if low - 1e-9 <= x <= high + 1e-9 and all(abs(x - other) >= RISER_PITCH - 1e-9 for other in taken):
@@ -150,8 +156,7 @@ def place_row(parts, grid, x=0.0):
 def via(top, layer, x, y, lower, upper):
     """One cut on a layer at (x, y) with pads on the metals below and above it."""
     rules = top.kit.RULES
-    sizes = {"via": (rules["via.1a"], rules["via.5a"], rules["m2.5"]), "via2": (rules["via2.1a"], rules["via2.5"], rules["m3.4"]),
-             "via3": (rules["via3.1"], rules["via3.5"], rules["m4.3"])}
+    sizes = {"via2": (rules["via2.1a"], rules["via2.5"], rules["m3.4"]), "via3": (rules["via3.1"], rules["via3.5"], rules["m4.3"])}
     size, below, above = sizes[layer]
     cut = top.rect(layer, Box(x - size / 2, y - size / 2, x + size / 2, y + size / 2))
     top.rect(lower, cut.grown(below))
@@ -196,9 +201,7 @@ def assemble(top, upper, lower):
             track = tracks[pin.net]
             track_y = (track.bottom + track.top) / 2
             edge = channel_top if part.row == "upper" else channel_bottom
-            if pin.metal == "met1":
-                via(top, "via", x, y, "met1", "met2")
-            if pin.metal in ("met1", "met2"):
+            if pin.metal == "met2":
                 via(top, "via2", x, y, "met2", "met3")
             start = y
             if pin.metal == "met4":

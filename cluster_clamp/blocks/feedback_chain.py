@@ -5,7 +5,7 @@ import dataclasses
 
 from ..geometry.drawing import Drawing
 from ..netlist import Subckt
-from .assembly import assemble, import_part
+from .assembly import assemble, import_part, part_net
 
 # Instance name, part field, and the block's nets on the part's ports.
 INSTANCES = [
@@ -65,8 +65,7 @@ class FeedbackChain:
             if part.name not in made:
                 made[part.name] = part.subckt(kit)
             sub = made[part.name]
-            missing = set(sub.ports) ^ set(nets)
-            if missing:
+            if set(sub.ports) != set(nets):
                 raise ValueError(f"{self.name}: {instance} maps the ports {sorted(nets)} onto {sub.name}, "
                                  f"whose ports are {sub.ports}")
             cell.instance(instance, sub, [nets[port] for port in sub.ports])
@@ -77,7 +76,7 @@ class FeedbackChain:
         for instance, field, nets in INSTANCES:
             part = self.part(field)
             for what, kind, net in part.guards():
-                found.append((f"{instance} {what}", kind, nets[net] if net in part.ports else f"{instance}_{net}"))
+                found.append((f"{instance} {what}", kind, part_net(instance, part, nets, net)))
         return found
 
     def draw(self, kit):

@@ -7,7 +7,7 @@ from ..geometry.drawing import Box, Drawing
 from ..geometry.mos import draw_mos
 from ..geometry.channel import clashes, draw_channel, height, pack
 from ..geometry.tap import TAP_WIDTH, draw_ring, guard_ring, ring_tie
-from ..primitives.blocks import Block, Guard, Mos, Primitive, device_block, device_pins, gap, surround, well_block
+from ..primitives.blocks import Block, Guard, Primitive, device_block, device_pins, gap, surround, well_block
 from ..primitives.pseudo_resistor import PseudoResistor
 
 # Clearance from the rows' met1 to the channel's tracks.
@@ -45,7 +45,7 @@ def pocket_row(parent, name, devices, well_net, xs):
         raise ValueError(f"{name}: the pockets must share one height")
 
     # n-well round and between the pockets, deep n-well under all
-    width = max(rules["nwell.5a"] + rules["nwell.6"], tap_inside + (taps[0].right - holes[0].right - tap_inside) + rules["difftap.19"])
+    width = max(rules["nwell.5a"] + rules["nwell.6"], taps[0].right - holes[0].right + rules["difftap.19"])
     span = Box(holes[0].left, holes[0].bottom, holes[-1].right, holes[0].top)
     nwell = span.grown(width)
     drawing.rect("nwell", Box(nwell.left, nwell.bottom, nwell.right, span.bottom))
@@ -86,15 +86,14 @@ class PseudoResistorChain(Primitive):
         return ["A", *(f"N{k}" for k in range(1, self.cells)), "B"]
 
     def devices(self):
+        """The devices of the single cell, once for each cell, on the chain's nodes."""
         nodes = self.nodes()
-        chain = (self.chain_w, self.chain_l, self.chain_fingers)
         found = []
         for k in range(1, self.cells + 1):
-            left, right, gate, source = nodes[k - 1], nodes[k], f"G{k}", f"S{k}"
-            found += [Mos(f"PA{k}", "pfet", *chain, left, gate, source, left),
-                      Mos(f"PB{k}", "pfet", *chain, right, gate, source, right),
-                      Mos(f"MCS{k}", "nfet", self.sink_w, self.sink_l, 1, gate, "VBC", "VSS", "VSS"),
-                      Mos(f"MBI{k}", "nfet", self.bias_w, self.bias_l, 1, "VDD", source, gate, gate)]
+            nets = {"A": nodes[k - 1], "B": nodes[k], "G": f"G{k}", "S": f"S{k}"}
+            for mos in self.single().devices():
+                found.append(dataclasses.replace(mos, name=f"{mos.name}{k}", **{
+                    terminal: nets.get(getattr(mos, terminal), getattr(mos, terminal)) for terminal in "dgsb"}))
         return found
 
     def guards(self):
