@@ -1,0 +1,321 @@
+chain: feedback network resistance, bias floor, linearity and transfer
+* ---------------------------------------------------------------------------
+* chain.sp: feedback network resistance, bias floor, linearity and transfer
+* ---------------------------------------------------------------------------
+* Run with signoff sim at each corner, on the extracted feedback_chain and,
+* with --schematic --at wells=0, on its schematic.
+
+.param wells=1
+.options reltol=1e-6 abstol=1e-17 vntol=1e-9
+
+* ===========================================================================
+* Supplies and gain select
+* ===========================================================================
+VDD   vdd     0       {vdd}
+VCL   vclamp  0       1.0
+VG1   gsel1   0       0
+VG0   gsel0   0       {vdd}
+
+* ===========================================================================
+* Network between FB and IN
+* ===========================================================================
+* IN is held at VCLAMP, as an op-amp of infinite gain holds it, and VAMM
+* carries the current that reaches IN. FB is driven from VFB, so that the
+* transimpedance is 1/Y21 without a loop that could settle on a wrong state.
+VBC   vbc     0       {vdd}
+VFB   fb      vclamp  0     ac 1
+VAMM  in      vclamp  0     ac 0
+xdut  fb in vclamp vbc vdd 0 gsel1 gsel0 feedback_chain
+
+.control
+set num_threads=1
+let supply = @vdd[dc]
+set rail = "$&supply"
+op
+
+foreach vcl 1.0 1.65 2.3
+  set label = _v1p0
+  if $vcl = 1.65
+    set label = _v1p65
+  end
+  if $vcl = 2.3
+    set label = _v2p3
+  end
+  alter vcl dc = $vcl
+  echo
+  echo "---- VCLAMP $vcl V ----"
+
+  * ---- chain resistance against VBC, 200 MV/A select ----------------------
+  alter vg1 dc = 0
+  alter vg0 dc = $rail
+  alter vfb acmag = 1
+  alter vamm acmag = 0
+  set vb = "$rail"
+  set found200 = 0
+  set found125 = 0
+  set points = 0
+  echo "  VBC (V)    chain R (ohm)"
+  while $points < 80
+    alter vbc dc = $vb
+    destroy all
+    ac lin 1 1 1
+    let r = 1/real(i(vamm))
+    echo "  $vb  $&r"
+    if $vb = $rail
+      let rcell = r/8
+      echo "r_min_cell$label = $&rcell"
+      let margin16 = 100*(16e6 - rcell)/16e6
+      let margin25 = 100*(25e6 - rcell)/25e6
+      echo "reach_16m$label = $&margin16"
+      echo "reach_25m$label = $&margin25"
+    end
+    if $found125 = 0
+      if r > 125e6
+        set found125 = 1
+        set lo125 = "$vb"
+        set rlo125 = "$&r"
+        set hi125 = "$vprev"
+        set rhi125 = "$rprev"
+      end
+    end
+    if $found200 = 0
+      if r > 200e6
+        set found200 = 1
+        set lo200 = "$vb"
+        set rlo200 = "$&r"
+        set hi200 = "$vprev"
+        set rhi200 = "$rprev"
+      end
+    end
+    set vprev = "$vb"
+    set rprev = "$&r"
+    if r > 2e10
+      break
+    end
+    let next = $vb - 0.1
+    if next < 0.2
+      break
+    end
+    set vb = "$&next"
+    let counter = $points + 1
+    set points = "$&counter"
+  end
+  if $found200 = 0
+    echo "error: the chain does not reach 200 MOhm between VBC 0.2 V and the rail"
+    quit 1
+  end
+
+  * ---- VBC for each target, by regula falsi on ln R ----------------------
+  foreach target 200 125
+    set name = vbc_125m
+    if $target = 200
+      set name = vbc_200m
+      set lo = "$lo200"
+      set rlo = "$rlo200"
+      set hi = "$hi200"
+      set rhi = "$rhi200"
+    else
+      set lo = "$lo125"
+      set rlo = "$rlo125"
+      set hi = "$hi125"
+      set rhi = "$rhi125"
+    end
+    let want = $target*1e6
+    set iteration = 0
+    while $iteration < 20
+      let vnew = $hi + (ln(want) - ln($rhi))*($lo - $hi)/(ln($rlo) - ln($rhi))
+      set vnew = "$&vnew"
+      alter vbc dc = $vnew
+      destroy all
+      ac lin 1 1 1
+      let r = 1/real(i(vamm))
+      let want = $target*1e6
+      if abs(ln(r/want)) < 1e-4
+        break
+      end
+      if r > want
+        set lo = "$vnew"
+        set rlo = "$&r"
+      else
+        set hi = "$vnew"
+        set rhi = "$&r"
+      end
+      let counter = $iteration + 1
+      set iteration = "$&counter"
+    end
+    if $iteration = 20
+      echo "error: VBC for $target MOhm did not settle"
+      quit 1
+    end
+    echo "$name$label = $vnew"
+    set vbc$target = "$vnew"
+  end
+
+  * ---- gate nodes at each chain gain -------------------------------------
+  foreach gain 200 1000
+    set name = gate_min_1g
+    if $gain = 200
+      set name = gate_min_200m
+      alter vg1 dc = 0
+      alter vg0 dc = $rail
+      alter vbc dc = $vbc200
+    else
+      alter vg1 dc = $rail
+      alter vg0 dc = 0
+      alter vbc dc = $vbc125
+    end
+    op
+    let gates = vector(8)
+    let gates[0] = v(xdut.xch.g1)
+    let gates[1] = v(xdut.xch.g2)
+    let gates[2] = v(xdut.xch.g3)
+    let gates[3] = v(xdut.xch.g4)
+    let gates[4] = v(xdut.xch.g5)
+    let gates[5] = v(xdut.xch.g6)
+    let gates[6] = v(xdut.xch.g7)
+    let gates[7] = v(xdut.xch.g8)
+    echo "  gates at $gain MV/A (V): $&gates"
+    let lowest = vecmin(gates)
+    echo "$name$label = $&lowest"
+  end
+
+  * ---- 2 MOhm path ---------------------------------------------------------
+  alter vg1 dc = 0
+  alter vg0 dc = 0
+  ac lin 1 1 1
+  let total = 1/real(i(vamm))
+  let poly = real(v(xdut.r2m))/real(i(vamm))
+  echo "r_2m_path$label = $&total"
+  echo "r_2m_poly$label = $&poly"
+
+  * ---- capacitance from IN to ground at each gain, FB held --------------
+  alter vfb acmag = 0
+  alter vamm acmag = 1
+  foreach gain 2 200 1000
+    set name = c_in_1g
+    alter vbc dc = $vbc125
+    alter vg1 dc = $rail
+    alter vg0 dc = 0
+    if $gain = 2
+      set name = c_in_2m
+      alter vbc dc = $vbc200
+      alter vg1 dc = 0
+    end
+    if $gain = 200
+      set name = c_in_200m
+      alter vbc dc = $vbc200
+      alter vg1 dc = 0
+      alter vg0 dc = $rail
+    end
+    destroy all
+    ac lin 1 1e4 1e4
+    let cin = 1e15*imag(-i(vamm) - i(vfb))/(2*pi*1e4)
+    echo "$name$label = $&cin"
+  end
+
+  * ---- transfer from IN current to FB -----------------------------------
+  alter vamm acmag = 0
+  alter vfb acmag = 1
+  set khz = _khz
+  set ff = _ff
+  foreach gain 2 200 1000
+    set suffix = _1g$label
+    set bias = "$vbc125"
+    alter vg1 dc = $rail
+    alter vg0 dc = 0
+    if $gain = 2
+      set suffix = _2m$label
+      set bias = "$vbc200"
+      alter vg1 dc = 0
+    end
+    if $gain = 200
+      set suffix = _200m$label
+      set bias = "$vbc200"
+      alter vg1 dc = 0
+      alter vg0 dc = $rail
+    end
+    alter vbc dc = $bias
+    destroy all
+    ac lin 1 1e3 1e3
+    let cfeff = 1e15*imag(i(vamm))/(2*pi*1e3)
+    echo "cf_eff$suffix$ff = $&cfeff"
+    destroy all
+    ac dec 20 1 1e7
+    let zt = 1/i(vamm)
+    let zmag = mag(zt)
+    let zdb = db(zt)
+    let zphase = 180*cph(zt)/pi
+    let zlow = zmag[0]
+    let peak = vecmax(zmag)/zlow
+    let edge = db(zlow) - 3
+    meas ac f3db_hz$suffix when zdb=$&edge fall=1
+    meas ac ph10k$suffix find zphase at=1e4
+    meas ac ph100k$suffix find zphase at=1e5
+    let f3khz = f3db_hz$suffix/1e3
+    echo "z$suffix = $&zlow"
+    if $gain = 200
+      if abs(zlow/200e6 - 1) > 1e-2
+        echo "error: the chain reads $&zlow ohm at the VBC found for 200 MOhm"
+        quit 1
+      end
+    end
+    echo "f3db$suffix$khz = $&f3khz"
+    echo "peak$suffix = $&peak"
+    if $gain = 1000
+      set rsmall = "$&zlow"
+    end
+  end
+
+  * ---- 1 GV/A large signal, steps into and out of IN --------------------
+  alter vfb acmag = 0
+  destroy all
+  dc vfb -1.2 1.2 0.01
+  let across = v(fb) - v(vclamp)
+  let current = i(vamm)
+  let rsmall = $rsmall
+  echo "  across (V)    current (A)    R/R(0)"
+  foreach point 20 30 40 50 60 70 80 90 100 110 130 140 150 160 170 180 190 200 210 220
+    let volts = across[$point]
+    let amps = current[$point]
+    let ratio = volts/(amps*rsmall)
+    echo "  $&volts  $&amps  $&ratio"
+  end
+  meas dc v_in_1n$label find across when current=-1e-9
+  meas dc v_out_1n$label find across when current=1e-9
+  meas dc v_in_100p$label find across when current=-1e-10
+  meas dc v_out_100p$label find across when current=1e-10
+  let in1n = 100*(-v_in_1n$label/(1e-9*rsmall) - 1)
+  let out1n = 100*(v_out_1n$label/(1e-9*rsmall) - 1)
+  let in100p = 100*(-v_in_100p$label/(1e-10*rsmall) - 1)
+  let out100p = 100*(v_out_100p$label/(1e-10*rsmall) - 1)
+  set pct = _pct
+  echo "step_in_1n$label$pct = $&in1n"
+  echo "step_out_1n$label$pct = $&out1n"
+  echo "step_in_100p$label$pct = $&in100p"
+  echo "step_out_100p$label$pct = $&out100p"
+
+  * ---- capacitance across each path with the chain off ------------------
+  * Last in the loop, because the gate nodes are slow to return from VBC 0.
+  alter vbc dc = 0
+  alter vfb acmag = 1
+  foreach gain 2 200 1000
+    set suffix = _1g$label
+    alter vg1 dc = $rail
+    alter vg0 dc = 0
+    if $gain = 2
+      set suffix = _2m$label
+      alter vg1 dc = 0
+    end
+    if $gain = 200
+      set suffix = _200m$label
+      alter vg1 dc = 0
+      alter vg0 dc = $rail
+    end
+    destroy all
+    ac lin 1 1e3 1e3
+    let cfoff = 1e15*imag(i(vamm))/(2*pi*1e3)
+    echo "cf_off$suffix$ff = $&cfoff"
+  end
+end
+.endc
+.end

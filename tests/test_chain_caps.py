@@ -1,0 +1,148 @@
+# ---------------------------------------------------------------------------
+# test_chain_caps.py: chain capacitance from an extracted netlist
+# ---------------------------------------------------------------------------
+from pathlib import Path
+
+import pytest
+
+from cluster_clamp.extract import chain_caps
+from cluster_clamp.extract.chain_caps import CapsError, capacitors, figures, model_check, summary
+
+CASES = Path(__file__).parent / "cases"
+
+# Two cells: CHA - S1 - N1 - S2 - IN, gates G1 and G2.
+TWO_CELLS = """\
+* two_cells, extracted by Magic
+.subckt two_cells FB IN VDD VSS
+X0 xch_s1 xch_g1 cha cha sky130_fd_pr__pfet_g5v0d10v5 w=4 l=1
+C0 xch_n1 VSS 10e-15
+C1 xch_s1 VDD 2e-15
+C2 xch_s2 VSS 1e-15
+C3 xch_n1 xch_g1 3e-15
+C4 xch_s1 IN 0.5e-15
+C5 cha xch_n1 1e-15
+C6 cha xch_s1 4e-15
+C7 xch_s1 xch_n1 4e-15
+C8 xch_n1 xch_s2 6e-15
+C9 xch_s2 IN 3e-15
+C10 xch_g2 VSS 5e-15
+C11 xch_g1 VDD 2e-15
+C12 cha IN 7e-15
+.ends two_cells
+"""
+
+
+def two_cells():
+    return summary(capacitors(TWO_CELLS, "two_cells"), 2, "xch_", "cha", "IN")
+
+
+# ---- netlist --------------------------------------------------------------
+
+def test_capacitors_of_the_named_cell_only():
+    text = TWO_CELLS + ".subckt other A B\nC0 A B 1e-12\n.ends other\n"
+    found = capacitors(text, "two_cells")
+    assert len(found) == 13
+    assert ("cha", "IN", 7e-15) in found
+
+
+@pytest.mark.parametrize("line", ["C0 a b", "C0 a b 1e-15 m=2", "C0 a b 4f", "C0 a b -1e-15", "C0 a b nan"])
+def test_garbled_capacitor_fails(line):
+    with pytest.raises(CapsError, match="line 3"):
+        capacitors(f"* cell\n.subckt cell a b\n{line}\n.ends\n", "cell")
+
+
+def test_missing_cell_fails():
+    with pytest.raises(CapsError, match="no .subckt two_cells"):
+        capacitors(".subckt other a b\n.ends\n", "two_cells")
+
+
+# ---- summary by hand ------------------------------------------------------
+
+def test_ground_gates_and_ends_by_hand():
+    found = two_cells()
+    assert found["c_ground_magic_ff"] == pytest.approx(10 + 2 + 1)
+    assert found["c_to_gates_ff"] == pytest.approx(3)
+    assert found["c_to_ends_ff"] == pytest.approx(0.5 + 1 + 4 + 3)
+    assert found["c_gates_ground_ff"] == pytest.approx(5 + 2)
+    assert found["c_middle_well_magic_ff"] == pytest.approx(10)
+
+
+def test_across_each_cell_by_hand():
+    # cell 1: 1 fF direct, 4 fF in series with 4 fF; cell 2: 6 fF in series with 3 fF
+    assert two_cells()["c_across_ff"] == pytest.approx(((1 + 2) + 2) / 2)
+
+
+def test_missing_chain_net_fails():
+    text = TWO_CELLS.replace("C8 xch_n1 xch_s2 6e-15\n", "").replace("C9 xch_s2 IN 3e-15\n", "")
+    text = text.replace("C2 xch_s2 VSS 1e-15\n", "")
+    with pytest.raises(CapsError, match="xch_s2"):
+        summary(capacitors(text, "two_cells"), 2, "xch_", "cha", "IN")
+
+
+# ---- figures of a run log ---------------------------------------------------
+
+def test_figures_read_echo_and_meas_lines():
+    text = "z_200m_v1p65 = 1.99997E+08\nph10k_200m_v1p65    =  -2.417800e+01\n  3.3  108953\nnote = text\n"
+    assert figures(text) == {"z_200m_v1p65": 1.99997e8, "ph10k_200m_v1p65": -24.178}
+
+
+# ---- the RC model against a recorded bench run ---------------------------
+
+def recorded():
+    return figures((CASES / "chain_typical_figures.txt").read_text())
+
+
+def recorded_caps(logged):
+    return {"c_ground_ff": logged["c_ground_ff"], "c_across_ff": logged["c_across_ff"]}
+
+
+def test_model_holds_the_recorded_run():
+    logged = recorded()
+    lines, held = model_check(recorded_caps(logged), logged, 8)
+    assert held, lines
+
+
+@pytest.mark.parametrize("name, scale", [("f3db_200m_v1p65_khz", 2.0), ("f3db_200m_v1p65_khz", 0.5),
+                                         ("ph10k_200m_v1p65", -1.0), ("cf_off_200m_v1p65_ff", 2.0)])
+def test_model_catches_a_factor_of_two_or_a_swapped_sign(name, scale):
+    logged = recorded()
+    logged[name] *= scale
+    _, held = model_check(recorded_caps(logged), logged, 8)
+    assert not held
+
+
+def test_missing_bench_figure_fails():
+    logged = recorded()
+    del logged["ph100k_200m_v1p65"]
+    with pytest.raises(CapsError, match="ph100k_200m_v1p65"):
+        model_check(recorded_caps(logged), logged, 8)
+
+
+# ---- command line -----------------------------------------------------------
+
+def test_needs_a_run_folder(monkeypatch):
+    monkeypatch.delenv("SIGNOFF_DIR", raising=False)
+    assert chain_caps.main([]) == 2
+
+
+def test_schematic_netlist_prints_no_capacitance(tmp_path, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(".subckt feedback_chain FB IN\n.ends\n")
+    log = tmp_path / "run.log"
+    log.write_text("z_200m_v1p65 = 2e8\n")
+    assert chain_caps.main(["--netlist", str(netlist), "--log", str(log)]) == 0
+    assert "=" not in capsys.readouterr().out
+
+
+def test_missing_well_figure_fails(tmp_path):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(TWO_CELLS.replace("two_cells", "feedback_chain"))
+    log = tmp_path / "run.log"
+    log.write_text("z_200m_v1p65 = 2e8\n")
+    assert chain_caps.main(["--netlist", str(netlist), "--log", str(log)]) == 1
+
+
+def test_missing_netlist_fails(tmp_path):
+    log = tmp_path / "run.log"
+    log.write_text("c_wells_added_ff = 1\n")
+    assert chain_caps.main(["--netlist", str(tmp_path / "none.spice"), "--log", str(log)]) == 1
