@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)
 # Each stage prints its wall and CPU time.
 STAGE = bash -c 'name=$$1; shift; TIMEFORMAT="stage $$name: wall %R s, cpu %U s user + %S s system"; time "$$@"' stage
 
-.PHONY: all test build $(KITS:%=build-%) $(KITS:%=rings-%) $(KITS:%=signoff-%) clean
+.PHONY: all test build $(KITS:%=build-%) $(KITS:%=rings-%) $(KITS:%=wells-%) $(KITS:%=signoff-%) clean
 
 all: signoff-sky130
 
@@ -21,6 +21,13 @@ $(KITS:%=rings-%): rings-%: build-%
 	$(STAGE) rings-$* bash -c 'status=0; for guards in build/$$0/guards/*.json; do \
 	  $(PYTHON) -m cluster_clamp.checks.ring --kit $$0 build/$$0/gds/$$(basename $$guards .json).gds $$guards || status=1; \
 	done; exit $$status' $*
+
+# Well perimeter diodes for benches on the extracted chain, the cell placed as xdut.
+$(KITS:%=wells-%): wells-%: build-%
+	$(STAGE) wells-$* bash -c 'mkdir -p build/$$0/wells && for cell in feedback_chain pseudo_resistor_chain; do \
+	  $(PYTHON) -m cluster_clamp.extract.wells --kit $$0 --instance xdut --out build/$$0/wells/$$cell.spice \
+	    build/$$0/gds/$$cell.gds build/$$0/guards/$$cell.json build/$$0/spice/$$cell.spice || exit 1; \
+	done' $*
 
 $(KITS:%=signoff-%): signoff-%: rings-%
 	$(STAGE) signoff-$* signoff run signoff/clamp_$*.toml
