@@ -8,7 +8,7 @@ export PYTHONPATH := $(CURDIR)
 # Each stage prints its wall and CPU time.
 STAGE = bash -c 'name=$$1; shift; TIMEFORMAT="stage $$name: wall %R s, cpu %U s user + %S s system"; time "$$@"' stage
 
-.PHONY: all test build $(KITS:%=build-%) $(KITS:%=rings-%) $(KITS:%=wells-%) $(KITS:%=signoff-%) clean
+.PHONY: all test build $(KITS:%=build-%) $(KITS:%=rings-%) $(KITS:%=wells-%) $(KITS:%=signoff-%) $(KITS:%=chain-%) clean
 
 all: signoff-sky130
 
@@ -32,9 +32,15 @@ $(KITS:%=wells-%): wells-%: build-%
 $(KITS:%=signoff-%): signoff-%: rings-%
 	$(STAGE) signoff-$* signoff run signoff/clamp_$*.toml
 
+# The chain bench at the typical corner; its post-processing fails when the
+# chain RC model and the extracted network disagree.
+$(KITS:%=chain-%): chain-%: wells-%
+	$(STAGE) chain-$* signoff sim signoff/clamp_$*.toml chain --corner typical
+
 test:
 	$(STAGE) pytest $(PYTHON) -m pytest -q
 	$(MAKE) $(KITS:%=signoff-%)
+	$(MAKE) $(KITS:%=chain-%)
 
 clean:
 	rm -rf build spec

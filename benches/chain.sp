@@ -27,10 +27,24 @@ VFB   fb      vclamp  0     ac 1
 VAMM  in      vclamp  0     ac 0
 xdut  fb in vclamp vbc vdd 0 gsel1 gsel0 feedback_chain
 
+* ===========================================================================
+* Well junctions
+* ===========================================================================
+* Magic's extraction carries each well's area and no perimeter, so the
+* perimeter part is added from the drawn wells. REFN4 is the kit's whole
+* diode for the n-well of node N4, REFADD the part added to N1 to N7.
+.include $ROOT/build/sky130/wells/feedback_chain.spice
+.param inner_perim={well_xch_n1_perim+well_xch_n2_perim+well_xch_n3_perim+well_xch_n4_perim+well_xch_n5_perim+well_xch_n6_perim+well_xch_n7_perim}
+VREFN4  refn4   0  1.65  ac 1
+XREFN4  0 refn4 sky130_fd_pr__model__parasitic__diode_pd2nw area={well_xch_n4_area} perim={well_xch_n4_perim}
+VREFADD refadd  0  1.65  ac 1
+XREFADD 0 refadd sky130_fd_pr__model__parasitic__diode_pd2nw area={wells*0.005*inner_perim+1e-06} perim={wells*inner_perim}
+
 .control
 set num_threads=1
 let supply = @vdd[dc]
 set rail = "$&supply"
+set ff = _ff
 op
 
 foreach vcl 1.0 1.65 2.3
@@ -191,6 +205,17 @@ foreach vcl 1.0 1.65 2.3
   * ---- capacitance from IN to ground at each gain, FB held --------------
   alter vfb acmag = 0
   alter vamm acmag = 1
+  alter vrefn4 dc = $vcl
+  alter vrefadd dc = $vcl
+  destroy all
+  ac lin 1 1e4 1e4
+  let model = -1e15*imag(i(vrefn4))/(2*pi*1e4)
+  let added = -1e15*imag(i(vrefadd))/(2*pi*1e4)
+  echo "c_n4_model$label$ff = $&model"
+  echo "c_wells_added$label$ff = $&added"
+  if $vcl = 1.65
+    echo "c_wells_added_ff = $&added"
+  end
   foreach gain 2 200 1000
     set name = c_in_1g
     alter vbc dc = $vbc125
@@ -217,7 +242,6 @@ foreach vcl 1.0 1.65 2.3
   alter vamm acmag = 0
   alter vfb acmag = 1
   set khz = _khz
-  set ff = _ff
   foreach gain 2 200 1000
     set suffix = _1g$label
     set bias = "$vbc125"
@@ -239,6 +263,10 @@ foreach vcl 1.0 1.65 2.3
     ac lin 1 1e3 1e3
     let cfeff = 1e15*imag(i(vamm))/(2*pi*1e3)
     echo "cf_eff$suffix$ff = $&cfeff"
+    destroy all
+    ac lin 1 1e6 1e6
+    let cfbuilt = 1e15*imag(i(vamm))/(2*pi*1e6)
+    echo "cf_built$suffix$ff = $&cfbuilt"
     destroy all
     ac dec 20 1 1e7
     let zt = 1/i(vamm)
@@ -280,41 +308,37 @@ foreach vcl 1.0 1.65 2.3
     let ratio = volts/(amps*rsmall)
     echo "  $&volts  $&amps  $&ratio"
   end
-  meas dc v_in_1n$label find across when current=-1e-9
-  meas dc v_out_1n$label find across when current=1e-9
-  meas dc v_in_100p$label find across when current=-1e-10
-  meas dc v_out_100p$label find across when current=1e-10
-  let in1n = 100*(-v_in_1n$label/(1e-9*rsmall) - 1)
-  let out1n = 100*(v_out_1n$label/(1e-9*rsmall) - 1)
-  let in100p = 100*(-v_in_100p$label/(1e-10*rsmall) - 1)
-  let out100p = 100*(v_out_100p$label/(1e-10*rsmall) - 1)
+  * Steps are taken from the rest point, where no current reaches IN, and a
+  * step that FB cannot reach within 1.2 V of VCLAMP leaves its zero.
+  meas dc v_rest$label find across when current=0
+  let offset = 1e3*v_rest$label
+  set mv = _mv
+  echo "offset_1g$label$mv = $&offset"
   set pct = _pct
-  echo "step_in_1n$label$pct = $&in1n"
-  echo "step_out_1n$label$pct = $&out1n"
-  echo "step_in_100p$label$pct = $&in100p"
-  echo "step_out_100p$label$pct = $&out100p"
-
-  * ---- capacitance across each path with the chain off ------------------
-  * Last in the loop, because the gate nodes are slow to return from VBC 0.
-  alter vbc dc = 0
-  alter vfb acmag = 1
-  foreach gain 2 200 1000
-    set suffix = _1g$label
-    alter vg1 dc = $rail
-    alter vg0 dc = 0
-    if $gain = 2
-      set suffix = _2m$label
-      alter vg1 dc = 0
+  foreach code 1 2 3 4
+    set step = in_1n
+    set amps = -1e-9
+    if $code = 2
+      set step = out_1n
+      set amps = 1e-9
     end
-    if $gain = 200
-      set suffix = _200m$label
-      alter vg1 dc = 0
-      alter vg0 dc = $rail
+    if $code = 3
+      set step = in_100p
+      set amps = -1e-10
     end
-    destroy all
-    ac lin 1 1e3 1e3
-    let cfoff = 1e15*imag(i(vamm))/(2*pi*1e3)
-    echo "cf_off$suffix$ff = $&cfoff"
+    if $code = 4
+      set step = out_100p
+      set amps = 1e-10
+    end
+    let v_$step$label = 0
+    meas dc v_$step$label find across when current=$amps
+    let reached = v_$step$label
+    if reached = 0
+      echo "  step_$step$label: not reached with FB within 1.2 V of VCLAMP"
+    else
+      let error = 100*((reached - v_rest$label)/($amps*rsmall) - 1)
+      echo "step_$step$label$pct = $&error"
+    end
   end
 end
 .endc

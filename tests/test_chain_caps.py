@@ -103,7 +103,7 @@ def test_model_holds_the_recorded_run():
 
 
 @pytest.mark.parametrize("name, scale", [("f3db_200m_v1p65_khz", 2.0), ("f3db_200m_v1p65_khz", 0.5),
-                                         ("ph10k_200m_v1p65", -1.0), ("cf_off_200m_v1p65_ff", 2.0)])
+                                         ("ph10k_200m_v1p65", -1.0), ("cf_built_200m_v1p65_ff", 2.0)])
 def test_model_catches_a_factor_of_two_or_a_swapped_sign(name, scale):
     logged = recorded()
     logged[name] *= scale

@@ -140,7 +140,7 @@ def chain_cells(description, cell):
 # The RC model is held to the bench at 200 MV/A and VCLAMP 1.65 V.
 COMPARED = {
     "r_chain_200m_ohm": "z_200m_v1p65",
-    "cf_200m_ff":       "cf_off_200m_v1p65_ff",
+    "cf_200m_ff":       "cf_built_200m_v1p65_ff",
     "f3db_200m_khz":    "f3db_200m_v1p65_khz",
     "ph10k_200m_deg":   "ph10k_200m_v1p65",
     "ph100k_200m_deg":  "ph100k_200m_v1p65",
