@@ -75,6 +75,12 @@ foreach vcl 1.0 1.65 2.3
     ac lin 1 1 1
     let r = 1/real(i(vamm))
     echo "  $vb  $&r"
+    if $points > 0
+      if r < 0.999*$rprev
+        echo "error: the chain reads $&r ohm at VBC $vb V, below $rprev ohm at $vprev V, so an operating point went astray"
+        quit 1
+      end
+    end
     if $vb = $rail
       let rcell = r/8
       echo "r_min_cell$label = $&rcell"

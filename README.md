@@ -30,7 +30,7 @@ The cells built so far are listed below.
 | poly_resistor, poly_resistor_large | 100 kOhm and 700 kOhm res_xhigh_po, straight pieces joined in li1, substrate tie on VSS | signoff drc, lvs and pex |
 | poly_resistor_2m | 2 MOhm res_xhigh_po for the 2 MV/A feedback, 32 straight pieces | signoff drc, lvs and pex; value in ngspice |
 | poly_divider | k = 8 divider of equal 100 kOhm units, the lone unit at the centroid of the seven in series, a dummy at each end | signoff drc, lvs and pex; ratio and total in ngspice |
-| mim_cap_6p, mim_cap_40f, mim_cap_1p5 | 6 pF pole-splitting capacitor and the 40 fF and 1.5 pF feedback capacitors, equal cap_mim_m3_1 pieces on one met3 plate under one met4 sheet, nothing below met3 | signoff drc, lvs and pex; 6 pF value in ngspice |
+| mim_cap_6p, mim_cap_40f, mim_cap_55f, mim_cap_1p5 | 6 pF pole-splitting capacitor and the 40 fF, 55 fF and 1.5 pF feedback capacitors, equal cap_mim_m3_1 pieces on one met3 plate under one met4 sheet, nothing below met3 | signoff drc, lvs and pex; 6 pF value in ngspice |
 | pseudo_resistor_chain | eight pseudo-resistor cells in series from A to B as one block: neighbouring cells share the n-well of their node (nine n-wells), the sinks sit between the wells, the followers in pockets of one deep n-well on VDD | signoff drc, lvs and pex; ring check; terminal test; ngspice against eight lone cells |
 | gain_switch | transmission gates on the FB side of each feedback path and their decode from GSEL1 and GSEL0, 5 V devices | signoff drc, lvs and pex; ring check; terminal test; switches in ngspice at each GSEL setting |
 | feedback_chain | the feedback network from FB to IN: the 2 MOhm path with 1.5 pF, the chain with 40 fF, the chain behind the divider with 40 fF from FB, and the gain switch, placed round one routing channel | signoff drc, lvs and pex; ring check; devices and paths at each GSEL setting in ngspice |
