@@ -307,19 +307,19 @@ foreach vcl 1.0 1.65 2.3
   let across = v(fb) - v(vclamp)
   let current = i(vamm)
   let rsmall = $rsmall
-  echo "  across (V)    current (A)    R/R(0)"
-  foreach point 20 30 40 50 60 70 80 90 100 110 130 140 150 160 170 180 190 200 210 220
-    let volts = across[$point]
-    let amps = current[$point]
-    let ratio = volts/(amps*rsmall)
-    echo "  $&volts  $&amps  $&ratio"
-  end
   * Steps are taken from the rest point, where no current reaches IN, and a
   * step that FB cannot reach within 1.2 V of VCLAMP leaves its zero.
   meas dc v_rest$label find across when current=0
   let offset = 1e3*v_rest$label
   set mv = _mv
   echo "offset_1g$label$mv = $&offset"
+  echo "  from rest (V)    current (A)    R/R(0)"
+  foreach point 20 30 40 50 60 70 80 90 100 110 130 140 150 160 170 180 190 200 210 220
+    let volts = across[$point] - v_rest$label
+    let amps = current[$point]
+    let ratio = volts/(amps*rsmall)
+    echo "  $&volts  $&amps  $&ratio"
+  end
   set pct = _pct
   foreach code 1 2 3 4
     set step = in_1n

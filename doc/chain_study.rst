@@ -1,0 +1,277 @@
+===================================
+SKY130 feedback chain study
+===================================
+
+1 Design
+========
+
+The 200 MV/A and 1 GV/A gains are set by one chain of pseudo-resistor cells inside the feedback_chain block, and the 2 MV/A gain by a 2 MΩ res_xhigh_po resistor.
+At 1 GV/A the chain is fed from the tap of a k = 8 poly divider between FB and VCLAMP and biased to 125 MΩ.
+The study keeps the first-cut chain and raises the 200 MV/A feedback capacitor from 40 fF to 55 fF.
+The chosen values are listed below, as written in designs/clamp.toml.
+
+======================  ===============================  =========================================================
+Part                    Value                            Reason
+======================  ===============================  =========================================================
+Cells N                 8                                16 mV per cell at 1 nA behind the divider (Section 5)
+PA, PB                  pfet_g5v0d10v5, 8/1 um, 2 fingers  reach 200 MΩ at ss and 85 °C (Section 9)
+MBI                     nfet_g5v0d10v5, 1/1 um           follower in an isolated p-well pocket
+MCS                     nfet_g5v0d10v5, 1/2 um           sink on VBC
+Cf, 2 MV/A              1.5 pF (mim_cap_1p5)             unchanged
+Cf, 200 MV/A            55 fF (mim_cap_55f)              above a quarter of the capacitance to ground (Section 7)
+Cf, 1 GV/A              40 fF (mim_cap_40f)              unchanged
+Divider                 8 × 100 kΩ, tap at 1/8           unchanged
+======================  ===============================  =========================================================
+
+2 Bench
+=======
+
+The bench benches/chain.sp holds one feedback_chain with IN held at VCLAMP, as an op-amp of infinite gain holds it, and FB driven from a source.
+The current that reaches IN is read in a 0 V source, so the transimpedance is 1/Y21 of the network.
+The chain's resistance is the small-signal value at 1 Hz with the 200 MV/A path selected.
+VBC is scanned down from the rail in 0.1 V steps and the 200 MΩ and 125 MΩ points are found by regula falsi on ln R.
+Every figure is taken at VCLAMP 1.0, 1.65 and 2.3 V.
+The bench stops with an error when the scan is not monotonic or the 200 MV/A path reads more than 1 % from 200 MΩ at the VBC found for it, because a DC solution that went astray was seen once in development.
+
+The extracted netlist is Magic's, with parasitics "c".
+Magic carries the area of each n-well and of each deep n-well pocket at 120 aF/um² and no perimeter term.
+``make wells-sky130`` runs cluster_clamp.extract.wells, which measures every chain well and pocket in the GDS and writes the kit's junction diodes with their perimeter part only (sky130_fd_pr__model__parasitic__diode_pd2nw for the n-wells, _pw2dn for the pockets).
+The deck includes that file, so the perimeter part is added on every extracted run and set to zero by ``--at wells=0`` on the schematic.
+This gap of the extraction stands as a 'tool:' row of signoff/pending.
+The post-processing (cluster_clamp.extract.chain_caps) sums the extracted capacitance of the chain's nodes from the netlist that the run used and holds the chain RC model to the bench (Section 8).
+
+The figures were made from the repository root after ``make wells-sky130`` with the commands below, each run in its own folder.
+
+.. code-block:: sh
+
+   signoff sim signoff/clamp_sky130.toml chain --out build/chain_study/corners
+   signoff sim signoff/clamp_sky130.toml chain --out build/chain_study/schematic --schematic --at wells=0
+   signoff sim signoff/clamp_sky130.toml chain --out build/chain_study/crossing --corner slow_hot --at temp=-40
+
+The corners are typical (tt, 3.3 V, 27 °C), slow_hot (ss, 3.0 V, 85 °C, high R and C) and fast_cold (ff, 3.6 V, −40 °C, low R and C).
+The crossing is slow_hot at −40 °C.
+``make test`` runs the typical corner in CI, and its post-processing fails the stage when the RC model misses the bench.
+All figures below are from the extracted netlist unless the schematic is named.
+
+3 Bias of the chain
+===================
+
+The VBC that sets the chain to 200 MΩ (200 MV/A) and to 125 MΩ (1 GV/A behind the divider) is given below.
+
+=================  ============  ============  ============  ============
+VBC (V)            typical       slow_hot      fast_cold     crossing
+=================  ============  ============  ============  ============
+200 MΩ, 1.0 V      0.7733        0.6668        0.9083        1.0041
+200 MΩ, 1.65 V     0.7652        0.6522        0.9000        0.9726
+200 MΩ, 2.3 V      0.7580        0.6355        0.8962        0.9684
+125 MΩ, 1.0 V      0.7963        0.6945        0.9315        1.0659
+125 MΩ, 1.65 V     0.7890        0.6833        0.9208        0.9937
+125 MΩ, 2.3 V      0.7831        0.6716        0.9169        0.9894
+=================  ============  ============  ============  ============
+
+The VBC for a target moves by 12 mV to 36 mV between VCLAMP 1.0 V and 2.3 V at the three corners, and by 77 mV at the crossing for 125 MΩ, which is why the replica of the gain bias generator is held at VCLAMP.
+The schematic needs the same VBC within 26 mV (slow_hot at 2.3 V) or less.
+
+The lowest resistance within reach is the chain at VBC on the rail.
+At VCLAMP 1.0 V it is 0.207 MΩ per cell at typical, 0.124 MΩ at slow_hot and 0.820 MΩ at fast_cold.
+At the crossing it is 6.48 MΩ per cell, 59.5 % below the 16 MΩ that 1 GV/A needs and 74.1 % below the 25 MΩ that 200 MV/A needs.
+Both targets are therefore within reach at every corner and at the crossing, with VBC at most 1.07 V.
+
+4 The 2 MV/A path
+=================
+
+The 2 MΩ path from FB to IN, switch included, and the poly resistor alone are given below at VCLAMP 1.65 V.
+
+=================  ============  ============  ============  ============
+R (MΩ)             typical       slow_hot      fast_cold     crossing
+=================  ============  ============  ============  ============
+path               2.0013        2.3044        1.7001        2.3070
+resistor           1.9984        2.2976        1.6987        2.2979
+=================  ============  ============  ============  ============
+
+The path moves by +15.1 % and −15.0 % from typical, within the ±20 % expected of high-resistance poly, and by 0.16 % or less between VCLAMP 1.0 V and 2.3 V at any corner.
+The gate switch adds 1.0 kΩ to 9.1 kΩ.
+
+5 Linearity at 1 GV/A
+=====================
+
+At 1 GV/A FB was swept 1.2 V either side of VCLAMP.
+Steps are taken from the rest point, where no current reaches IN, and compared with the small-signal transimpedance at 1 Hz.
+A step into IN moves FB below VCLAMP.
+The step errors are given below.
+
+==========================  ==========  ==========  ==========  ==========
+Step error (%)              typical     slow_hot    fast_cold   crossing
+==========================  ==========  ==========  ==========  ==========
+1.0 V, 1 nA into IN         +2.79       +0.11       not reached not reached
+1.0 V, 1 nA out of IN       −1.80       −1.64       −6.74       −37.8
+1.0 V, 100 pA into IN       +0.14       +0.09       +1.21       +9.42
+1.0 V, 100 pA out of IN     −0.32       −0.29       −1.30       −8.23
+1.65 V, 1 nA into IN        +0.75       +0.74       +1.02       +0.34
+1.65 V, 1 nA out of IN      −1.11       −2.16       −0.42       −1.42
+1.65 V, 100 pA into IN      −0.00       −0.05       −0.00       −0.33
+1.65 V, 100 pA out of IN    −0.17       −0.03       −0.19       +0.18
+2.3 V, 1 nA into IN         +0.36       +0.93       +0.55       +0.68
+2.3 V, 1 nA out of IN       −1.69       −8.18       −0.79       −1.05
+2.3 V, 100 pA into IN       +0.07       +0.12       −0.11       +0.05
+2.3 V, 100 pA out of IN     −0.31       −0.39       −0.07       −0.28
+==========================  ==========  ==========  ==========  ==========
+
+At VCLAMP 1.65 V, where the array's gain rows apply their steps, every step is within 2.2 % of the small-signal value, which is the nonlinearity share of the 1 GV/A budget.
+The small-signal transimpedance is 1.0042 GΩ at typical, 1.0083 GΩ at slow_hot and 1.0027 GΩ at fast_cold.
+At VCLAMP 1.0 V at fast_cold and at the crossing, a 1 nA step into IN would need FB below 0 V and is not reached within the sweep.
+The 1 nA step out of IN at VCLAMP 2.3 V at slow_hot needs FB at 3.3 V, above the 3.0 V supply, where the switch's PMOS junctions conduct, so the −8.18 % lies outside the output swing.
+At the crossing at VCLAMP 1.0 V the gates have no room below them (Section 6), and the 100 pA steps read −8.2 % to +9.4 %.
+
+With no current into IN, FB rests 3.2 mV (1.0 V), 7.5 mV (1.65 V) and 11.8 mV (2.3 V) above VCLAMP at typical, and up to 13.9 mV at slow_hot.
+This is junction leakage of 3 pA to 14 pA through 1 GΩ, and it is an output offset, not a clamp error.
+
+R(V) across the whole 1 GV/A path, taken from the rest point, is printed at 0.1 V steps from −1 V to +1 V in the run log of each corner.
+At typical and VCLAMP 1.65 V it stays within 0.989 to 1.007 of its small-signal value (``make chain-sky130``, which runs the bench at typical).
+
+6 Gate nodes and the Vc floor
+=============================
+
+The sink MCS needs about 4 UT across it, 103 mV at 27 °C and 80 mV at −40 °C, so every gate node must sit at least that far above ground.
+The lowest gate voltage of the eight cells at rest, with VBC at each gain's target, is given below.
+
+=================  ============  ============  ============  ============
+Lowest gate (V)    typical       slow_hot      fast_cold     crossing
+=================  ============  ============  ============  ============
+200 MV/A, 1.0 V    0.275         0.379         0.145         0.054
+200 MV/A, 1.65 V   0.925         1.029         0.795         0.704
+200 MV/A, 2.3 V    1.575         1.679         1.445         1.354
+1 GV/A, 1.0 V      0.253         0.353         0.128         0.037
+1 GV/A, 1.65 V     0.903         1.003         0.778         0.687
+1 GV/A, 2.3 V      1.552         1.653         1.428         1.337
+=================  ============  ============  ============  ============
+
+The floor holds at every corner and VCLAMP.
+It is missed at the crossing at VCLAMP 1.0 V, where the gates sit at 54 mV (200 MV/A) and 37 mV (1 GV/A) against 80 mV.
+The servo still sets the chain to its target there, but the cells cannot follow a signal that lowers the chain, which is why the steps of Section 5 fail at the crossing.
+Three other chain sizes were tried for this crossing, and Section 9 records them.
+
+7 Capacitance budget
+====================
+
+The capacitance of the chain's nodes, summed from the extracted netlist, is given below at VCLAMP 1.65 V.
+The nodes on the resistive path are the eight joined sources S1 to S8 and the seven inner nodes N1 to N7.
+The well perimeter part is the kit diode's, at the node's bias, on N1 to N7.
+
+==================================================  ============  ============  ============
+Capacitance (fF)                                    typical       slow_hot      fast_cold
+==================================================  ============  ============  ============
+path nodes to ground, Magic                         85.2          85.2          85.2
+well perimeter added on N1 to N7                    90.2          103.0         76.1
+path nodes to ground, total                         175.4         188.3         161.3
+path nodes to the gate nodes, Magic                 41.5          41.5          41.5
+gate nodes to ground, Magic                         46.8          46.8          46.8
+across one cell, Magic                              0.83          0.83          0.83
+Cf as built, 200 MV/A (FB to IN at 1 MHz)           64.1          72.8          56.2
+Cf as built, 1 GV/A                                 56.3          63.6          49.6
+Cf left at 1 kHz, 200 MV/A                          30.9          36.7          26.1
+==================================================  ============  ============  ============
+
+Magic's figures do not move with the corner, because its capacitance file has one value per layer pair.
+At VCLAMP 1.0 V the added perimeter part is 98.3 fF at typical and 112.8 fF at slow_hot, and 108.5 fF at the crossing.
+The built Cf at 200 MV/A is the 55 fF MIM plus about 9 fF of wiring, most of it from the chain's A end (CHA) to the 2 MΩ path's node, which sits at IN below 53 kHz.
+
+The window of the plan's Section 2.3 puts Cf above a quarter of the capacitance to ground.
+That quarter is 43.8 fF (typical), 47.1 fF (slow_hot) and 40.3 fF (fast_cold) at 1.65 V, and 48.4 fF at VCLAMP 1.0 V at the crossing, all under the built Cf.
+The first-cut 40 fF MIM gave 48.4 fF built at typical, 55.1 fF at slow_hot and 42.5 fF at fast_cold, just above that quarter, and the transimpedance still peaked by 1.13 to 1.31 times, because a ladder of eight cells peaks more than the continuous line of the plan's estimate (1.27 against 1.17 at four times Cf in the RC model).
+The built Cf of 64 fF to 73 fF is above the "about 55 fF" of the plan.
+The plan's upper bound assumed that the chain's capacitance added to Cf, and the bandwidth row still holds with margin (Section 8), because capacitance to ground takes 30 fF to 36 fF from Cf.
+
+The kit's n-well diode for node N4 (59.28 um², 31.14 um of edge) gives 17.35 fF at 1.0 V, 15.70 fF at 1.65 V and 14.60 fF at 2.3 V reverse bias at typical (19.89, 17.89 and 16.58 fF at slow_hot).
+Magic puts 7.83 fF from N4 to VSS, of which 7.11 fF is the well's area at 120 aF/um² and the rest metal.
+The kit's area part at 1.65 V is 2.83 fF and its perimeter part 12.87 fF, so Magic's area term is 4.3 fF high and the perimeter term, 12.9 fF, is missing.
+The include adds only the perimeter part, so the bench's capacitance to ground is about 4.3 fF per inner node, 30 fF in all, higher than the kit's diode at 1.65 V.
+The deep n-well pockets are carried the other way: Magic's 120 aF/um² is under the kit's pw2dn area part (243 aF/um² at 1.65 V), about 1.5 fF short per pocket.
+
+The capacitance from IN to ground at each gain, with FB held, is given below.
+It holds the paths not selected, the B-end well and IN's wiring, and adds to the electrode's 5 pF at the op-amp input.
+
+=================  ============  ============  ============  ============
+C at IN (fF)       typical       slow_hot      fast_cold     schematic, typical
+=================  ============  ============  ============  ============
+2 MV/A             220.9         241.4         201.5         69.3
+200 MV/A           244.2         267.2         221.4         90.1
+1 GV/A             227.2         249.8         205.1         97.5
+=================  ============  ============  ============  ============
+
+8 Transfer and the RC model
+===========================
+
+The transfer from IN current to FB at VCLAMP 1.65 V is given below, extracted against schematic.
+The phase is that of the transimpedance against its DC value.
+
+=====================  ============  ============  ============  ============  ============  ============
+Figure                 typical       slow_hot      fast_cold     sch. typical  sch. slow_hot sch. fast_cold
+=====================  ============  ============  ============  ============  ============  ============
+2 MV/A, −3 dB (kHz)    51.1          39.7          67.6          53.3          41.3          70.8
+2 MV/A, 10 kHz         −11.0°        −14.0°        −8.4°         −10.6°        −13.5°        −8.0°
+2 MV/A, 100 kHz        −62.8°        −67.9°        −55.9°        −61.8°        −67.1°        −54.5°
+200 MV/A, −3 dB (kHz)  24.5          21.4          28.1          14.7          12.7          17.1
+200 MV/A, 10 kHz       −25.7°        −30.4°        −21.5°        −34.2°        −38.2°        −30.3°
+200 MV/A, 100 kHz      −91.2°        −91.1°        −91.4°        −81.7°        −82.9°        −80.4°
+200 MV/A, peaking      1.025         1.012         1.039         1.000         1.000         1.000
+1 GV/A, −3 dB (kHz)    3.04          2.67          3.47          3.39          2.92          3.98
+1 GV/A, 10 kHz         −74.0°        −75.9°        −71.7°        −71.2°        −73.7°        −68.3°
+1 GV/A, 100 kHz        −90.1°        −90.1°        −90.1°        −88.0°        −88.3°        −87.7°
+=====================  ============  ============  ============  ============  ============  ============
+
+The 200 MV/A bandwidth is 20.9 kHz or more at every corner, VCLAMP and the crossing, against the 10 kHz of the bw_200m row.
+The extracted chain is faster than its schematic because capacitance to ground takes from Cf.
+The peaking at 200 MV/A is largest at VCLAMP 1.0 V: 1.045 at typical, 1.080 at fast_cold and 1.185 at the crossing.
+The first-cut 40 fF MIM peaked by 1.13 to 1.31 times on the same extracted network.
+
+The chain RC model (cluster_clamp.sizing.chain_rc) treats the 200 MV/A path as a ladder of eight equal sections with the measured resistance, the total capacitance to ground spread over the inner nodes, the capacitance across each cell, the built Cf across the path and 2.9 kΩ of switch.
+It is compared with the bench at 200 MV/A and VCLAMP 1.65 V, within 20 % on the −3 dB frequency and 10° on the phase.
+
+=================  ==============  ==============  ==============  ==============
+Figure             typical         slow_hot        fast_cold       crossing
+=================  ==============  ==============  ==============  ==============
+−3 dB, bench       24.50 kHz       21.40 kHz       28.09 kHz       21.13 kHz
+−3 dB, model       24.81 kHz       21.49 kHz       28.61 kHz       21.37 kHz
+10 kHz, bench      −25.7°          −30.4°          −21.5°          −30.7°
+10 kHz, model      −25.6°          −30.4°          −21.3°          −30.5°
+100 kHz, bench     −91.2°          −91.1°          −91.4°          −91.0°
+100 kHz, model     −91.7°          −91.4°          −92.0°          −91.4°
+=================  ==============  ==============  ==============  ==============
+
+The model takes the capacitance of the path nodes only and leaves out the gate nodes, and it agrees within 1.9 % and 0.6°.
+tests/test_chain_caps.py holds it to the typical run recorded in tests/cases/chain_typical_figures.txt and fails it when the bench's −3 dB frequency or Cf is doubled or halved or the phase changes sign.
+
+9 Chain sizes tried for the crossing
+====================================
+
+The crossing of Section 6 asks for a lower Vc at the same resistance, which a wider or shorter device gives, while the 200 MΩ target at slow_hot asks for a device that still turns off at the smallest Vc that the follower leaves.
+Each size below was built, and the chain bench was run at the crossing and at the three corners on the extracted netlist with the 55 fF Cf.
+
+===========  ===========  ===================  ======================================  ===========================
+PA, PB (um)  Gate area    Gates at crossing    200 MΩ at slow_hot                      Result
+===========  ===========  ===================  ======================================  ===========================
+8/1          8 um²        54 mV, 37 mV         reached, VBC 0.652 V at 1.65 V          floor missed at the crossing
+16/0.5       8 um²        155 mV, 138 mV       not reached, at most 148 MΩ at 1.65 V   ceiling missed at slow_hot
+12/0.75      9 um²        76 mV, 59 mV         reached, VBC 0.595 V at 1.65 V          floor missed at the crossing
+===========  ===========  ===================  ======================================  ===========================
+
+The gate figures are at VCLAMP 1.0 V for 200 MV/A and 1 GV/A.
+The 12/0.75 um run at the crossing also met operating points that did not converge at VCLAMP 1.65 V, so only its 1.0 V figures are given.
+A run of 16/1 um at the crossing was stopped before it finished, after it read 5.18 MΩ per cell with VBC on the rail, and it is not counted.
+16/0.5 um meets the floor but stops at 148 MΩ at slow_hot, because a short device still conducts at the Vc that the follower keeps with its sink off.
+The 8/1 um chain stays, and the crossing at VCLAMP 1.0 V and ss, −40 °C is an open item of the crossings study.
+The next step to try is a follower with a lower threshold or a longer sink, so that the gate can sit lower without MCS leaving saturation, rather than another PMOS size.
+
+10 Mismatch
+===========
+
+This section is filled from the mismatch draw.
+
+11 Area
+=======
+
+The chain block is 117.69 by 19.04 um, 2240.7 um², which is 280.1 um² per cell.
+One cell of the same 8/1 um sizes drawn alone is 355.4 um², and the pseudo_resistor cell of 2/2 um devices is 301.61 um².
+The block generator prints the per-cell figure at every build (``python3 -m cluster_clamp.build --kit sky130 --out build/sky130``), and the areas are the figures of ``signoff run signoff/clamp_sky130.toml``.
+The whole feedback_chain block is 6657.9 um² with the 55 fF capacitor, against 6616.6 um² with 40 fF.
