@@ -134,7 +134,7 @@ The figures of the feedback network come from the pytest runs named with them, a
    * - S1 (Section 2.3)
      - One open-loop pseudo-resistor cell set the 2 MV/A gain. The wide 20/0.5 um cell biased to 2 MΩ held ±10 % only within about ±65 mV across it, read 0.020 and 0.007 times its value at OUT 0.5 V and 3.0 V, and moved by 0.22 and 20.5 times at ss and ff with VBC fixed, while every binding row could still pass.
      - The 2 MV/A path is a 2 MΩ res_xhigh_po resistor with no bias, in parallel with 1.5 pF, switched in at GSEL 00.
-     - In part. The resistor reads 1.99914 MΩ in ngspice against 2 MΩ (tests/test_poly_resistor.py), and the feedback network passes 24.98 nA for 50 mV at GSEL 00 (tests/test_feedback_chain.py). Its value over corners (chain bench) and the 2 MV/A transimpedance at VCLAMP 1.0, 1.65 and 2.3 V (ac bench) are not built yet; the open rows bw_2m and the chain study carry the case.
+     - In part. The resistor reads 1.99914 MΩ in ngspice against 2 MΩ (tests/test_poly_resistor.py), and the feedback network passes 24.98 nA for 50 mV at GSEL 00 (tests/test_feedback_chain.py). The chain bench puts the extracted 2 MΩ path at 2.0013, 2.3044 and 1.7001 MΩ at typical, slow_hot and fast_cold (SKY130 feedback chain study, Section 4). The 2 MV/A transimpedance of the pixel at VCLAMP 1.0, 1.65 and 2.3 V (ac bench) is not built yet; the open row bw_2m carries the case.
    * - S2 (Section 9.2)
      - Phase margin was judged only with 5 pF on OUT, but a deselected pixel drives only an open switch. At 2 MV/A with Rps of 100 kΩ, the estimate put the crossover near 50 MHz and the margin at about 15° to 25°.
      - The loop bench runs every gain with OUT unloaded as well as with 5 pF and reports the worst margin, and Rps is held near 2/gm4.
@@ -153,8 +153,8 @@ The figures of the feedback network come from the pytest runs named with them, a
      - In part. The chain block draws the 8/1 um devices from the description. The 30-sample draws of the chain study and of gain_bias are not built yet; the chain study row carries the case.
    * - S6 (Sections 2.3 and 2.5)
      - The 200 MV/A bandwidth row added the chain's capacitance to Cf. Capacitance to ground takes about C/6 from Cf in a distributed RC line, and the transimpedance peaks once C exceeds about 4·Cf.
-     - Cf lies between a quarter of the chain's capacitance to ground and about 55 fF at the high-capacitance corner, which caps that capacitance near 200 fF. The first cut is 40 fF at 200 MV/A and at 1 GV/A.
-     - In part. feedback_chain holds the 40 fF capacitors, 21.18 um² each. The chain's extracted capacitance, the peaking and bw_200m are not measured yet; the chain study and the bw_200m and noise_200m rows carry the case.
+     - Cf lies between a quarter of the chain's capacitance to ground and about 55 fF at the high-capacitance corner, which caps that capacitance near 200 fF. The first cut was 40 fF at 200 MV/A and at 1 GV/A.
+     - In part. The chain bench measures 161 fF to 188 fF from the chain's path nodes to ground on the extracted block with the well perimeter added, so the 200 MV/A Cf was raised to 55 fF (64 fF to 73 fF as built). The extracted feedback network then peaks by 1.01 to 1.08 times at the three corners and 1.19 times at the crossing, with its −3 dB point at 20.9 kHz or more (SKY130 feedback chain study, Sections 7 and 8). bw_200m and noise_200m on the pixel are not measured yet; those rows carry the case.
    * - S7 (Section 2.2)
      - With Rps near 3/gm4 a quarter-size Cps still left 56° loaded, so the Cps fault would escape, and at 1/gm4 with 3 pF the loaded margin was 41°.
      - Rps is held near 2/gm4, where Cps from 3 pF to 6 pF gives 71° to 90° loaded and a quarter-size Cps falls to 41°.
@@ -163,6 +163,14 @@ The figures of the feedback network come from the pytest runs named with them, a
      - A PMOS switch with its gate at ground has Vsg near |Vtp| when FB sits between 0.5 V and 1.0 V, so it is nearly off there.
      - Every feedback switch is a transmission gate of 2/0.5 um devices, decoded in the gain_switch block from 5 V devices.
      - tests/test_gain_switch.py measures every selected gate below 20 kΩ and every other one above 1 GΩ at FB 0.5, 1.0, 1.65, 2.3 and 3.0 V; the worst conducting gate reads 6.27 kΩ at FB 2.3 V. The ac bench at VCLAMP 1.0 V is not built yet.
+   * - S9 (Section 2.3)
+     - 200 MΩ may be out of reach at VCLAMP 1.0 V at ss, −40 °C, where one 8/1 um cell reached 15.9 MΩ with VBC at the rail.
+     - The first cut is 8/1 um, and the chain study sizes W/L for this crossing and runs the chain bench there.
+     - In part. The extracted chain reaches 6.48 MΩ per cell at the crossing, below both 16 MΩ and 25 MΩ, but its gates sit at 37 mV to 54 mV against 4 UT = 80 mV. Sizes of 16/0.5 and 12/0.75 um were tried, and neither holds both the floor and 200 MΩ at slow_hot (SKY130 feedback chain study, Sections 3, 6 and 9). The crossings row carries the case.
+   * - S11 (Section 7)
+     - Magic's SKY130 extraction carries n-well area capacitance and no perimeter term, so the extracted chain lacks much of its capacitance to ground.
+     - The chain study compares one node with the kit's diode at its bias, and a project script adds each well's perimeter part to every bench on the extracted chain, as a 'tool:' row.
+     - In part. cluster_clamp.extract.wells writes the perimeter diodes from the GDS (tests/test_wells.py checks them in ngspice). Node N4 reads 7.83 fF in Magic against 15.70 fF for the kit's diode at 1.65 V, and the perimeter part adds 90 fF over N1 to N7 at typical (SKY130 feedback chain study, Section 7). The own extractor and SG13G2 are not built yet.
 
 4 Cases from the review of the foundation cells
 ===============================================

@@ -9,7 +9,7 @@ Two commands are needed on a fresh machine.
 | command | what it does |
 | --- | --- |
 | `make` | builds the SKY130 cells, runs the project's ring check and signs off SKY130 |
-| `make test` | runs pytest, builds every configured kit and runs `signoff run` on every configuration |
+| `make test` | runs pytest, builds every configured kit, runs `signoff run` on every configuration and runs the chain bench at the typical corner (`make chain-sky130`), whose post-processing fails when the chain RC model and the extracted feedback network disagree |
 
 The project needs these tools on the path: `signoff` (the sign-off command), Magic, Netgen, KLayout and ngspice, with the SKY130 kit under `$PDK_ROOT`. Python 3.11 needs klayout, numpy, scipy and pytest (`python3 -m pip install klayout numpy scipy pytest`). `.ci/run` installs the Python packages, prints `signoff/pending` and runs `make test`, printing the wall and CPU time of each stage.
 
@@ -46,9 +46,11 @@ The ring check (`python3 -m cluster_clamp.checks.ring --kit sky130 GDS GUARDS`) 
 | cluster_clamp/primitives/ | the drawn primitive cells |
 | cluster_clamp/blocks/ | the chain block, the gain switch and the feedback network |
 | cluster_clamp/checks/ | the ring check |
+| cluster_clamp/extract/ | the well perimeter diodes that Magic's extraction lacks (`make wells-sky130`) and the chain capacitance summary of an extracted netlist |
+| cluster_clamp/sizing/ | the chain RC model |
 | cluster_clamp/netlist.py | the netlister |
 | designs/clamp.toml | the description |
-| benches/ | ngspice decks |
+| benches/ | ngspice decks: the cell swing bench and the chain bench (`signoff sim signoff/clamp_sky130.toml chain`) |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/, tests/cases/, tests/faults/ | pytest, own inputs and planted faults |
-| doc/ | design review table and the pseudo-resistor cell swing study |
+| doc/ | design review table, the pseudo-resistor cell swing study and the SKY130 feedback chain study |
