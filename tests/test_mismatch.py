@@ -208,13 +208,13 @@ def test_bias_is_at_the_chain_current(design_bias):
     assert 0.3 < design_bias.vbc < 1.8
 
 
-def probe_cell(chain, offsets):
+def probe_cell(chain, name, offsets):
     """The lone cell with a source in series with each gate; a positive offset raises |Vt|."""
     single = chain.single()
     pfet, nfet = sky130.MODELS["pfet"], sky130.MODELS["nfet"]
     size = f"W={chain.chain_w:g} L={chain.chain_l:g} nf={chain.chain_fingers}"
     return "\n".join([
-        ".subckt probe A B VBC VDD VSS",
+        f".subckt {name} A B VBC VDD VSS",
         f"XPA A GA S A {pfet} {size}",
         f"VPA GA G {offsets['PA']}",
         f"XPB B GB S B {pfet} {size}",
@@ -223,28 +223,28 @@ def probe_cell(chain, offsets):
         f"VMCS VBC GS {offsets['MCS']}",
         f"XMBI VDD GB2 G G {nfet} W={single.bias_w:g} L={single.bias_l:g} nf=1",
         f"VMBI S GB2 {offsets['MBI']}",
-        ".ends probe",
+        f".ends {name}",
     ])
 
 
 def test_expression_matches_ngspice_sensitivity(tmp_path, design_chain, design_bias):
-    """Each device's threshold moved alone, with the cell held at the chain's current."""
+    """Each device's threshold moved alone, with the cell held at the chain's current, in one deck."""
     parts = mismatch.cell_parts({device: 1.0 for device in design_bias.slopes}, design_bias)
     bench = mismatch.bench_params()
     current = bench["drop"] / bench["target"]
+    cells, body, control = [], [".options reltol=1e-6 abstol=1e-16 vntol=1e-9", "VDD vdd 0 3.3",
+                                f"VCL b 0 {bench['vclamp']}", f"VBC vbc 0 {design_bias.vbc}"], ["op"]
     for device in design_bias.slopes:
-        drops = []
-        for sign in (1, -1):
-            offsets = {name: (sign * OFFSET if name == device else 0) for name in design_bias.slopes}
-            folder = tmp_path / f"{device}{sign}"
-            folder.mkdir()
-            out = simulate(folder, f"{device} threshold step", probe_cell(design_chain, offsets),
-                           [".options reltol=1e-6 abstol=1e-16 vntol=1e-9", "VDD vdd 0 3.3",
-                            f"VCL b 0 {bench['vclamp']}", f"IA 0 a {current}", f"VBC vbc 0 {design_bias.vbc}",
-                            "XP a b vbc vdd 0 probe"],
-                           ["op", "let across = v(a) - v(b)", "print across"])
-            drops.append(printed(out, "across"))
-        sensitivity = abs(math.log(drops[0] / drops[1])) / (2 * OFFSET)
+        for sign, tag in ((1, "up"), (-1, "down")):
+            name = f"{device.lower()}_{tag}"
+            offsets = {other: (sign * OFFSET if other == device else 0) for other in design_bias.slopes}
+            cells.append(probe_cell(design_chain, f"probe_{name}", offsets))
+            body += [f"I{name} 0 a_{name} {current}", f"X{name} a_{name} b vbc vdd 0 probe_{name}"]
+            control += [f"let across_{name} = v(a_{name}) - v(b)", f"print across_{name}"]
+    out = simulate(tmp_path, "threshold steps", "\n".join(cells), body, control)
+    for device in design_bias.slopes:
+        up, down = (printed(out, f"across_{device.lower()}_{tag}") for tag in ("up", "down"))
+        sensitivity = abs(math.log(up / down)) / (2 * OFFSET)
         assert sensitivity == pytest.approx(parts[device], rel=SENSITIVITY_TOLERANCE), device
 
 
