@@ -10,18 +10,18 @@ At 1 GV/A the chain is fed from the tap of a k = 8 poly divider between FB and V
 The study keeps the first-cut chain and raises the 200 MV/A feedback capacitor from 40 fF to 55 fF.
 The chosen values are listed below, as written in designs/clamp.toml.
 
-======================  ===============================  =========================================================
-Part                    Value                            Reason
-======================  ===============================  =========================================================
-Cells N                 8                                16 mV per cell at 1 nA behind the divider (Section 5)
-PA, PB                  pfet_g5v0d10v5, 8/1 um, 2 fingers  reach 200 MΩ at ss and 85 °C (Section 9)
-MBI                     nfet_g5v0d10v5, 1/1 um           follower in an isolated p-well pocket
-MCS                     nfet_g5v0d10v5, 1/2 um           sink on VBC
-Cf, 2 MV/A              1.5 pF (mim_cap_1p5)             unchanged
-Cf, 200 MV/A            55 fF (mim_cap_55f)              above a quarter of the capacitance to ground (Section 7)
-Cf, 1 GV/A              40 fF (mim_cap_40f)              unchanged
-Divider                 8 × 100 kΩ, tap at 1/8           unchanged
-======================  ===============================  =========================================================
+============  =================================  ========================================================
+Part          Value                              Reason
+============  =================================  ========================================================
+Cells N       8                                  16 mV per cell at 1 nA behind the divider (Section 5)
+PA, PB        pfet_g5v0d10v5, 8/1 um, 2 fingers  reach 200 MΩ at ss and 85 °C (Section 9)
+MBI           nfet_g5v0d10v5, 1/1 um             follower in an isolated p-well pocket
+MCS           nfet_g5v0d10v5, 1/2 um             sink on VBC
+Cf, 2 MV/A    1.5 pF (mim_cap_1p5)               unchanged
+Cf, 200 MV/A  55 fF (mim_cap_55f)                above a quarter of the capacitance to ground (Section 7)
+Cf, 1 GV/A    40 fF (mim_cap_40f)                unchanged
+Divider       8 × 100 kΩ, tap at 1/8             unchanged
+============  =================================  ========================================================
 
 2 Bench
 =======
@@ -58,16 +58,16 @@ All figures below are from the extracted netlist unless the schematic is named.
 
 The VBC that sets the chain to 200 MΩ (200 MV/A) and to 125 MΩ (1 GV/A behind the divider) is given below.
 
-=================  ============  ============  ============  ============
-VBC (V)            typical       slow_hot      fast_cold     crossing
-=================  ============  ============  ============  ============
-200 MΩ, 1.0 V      0.7733        0.6668        0.9083        1.0041
-200 MΩ, 1.65 V     0.7652        0.6522        0.9000        0.9726
-200 MΩ, 2.3 V      0.7580        0.6355        0.8962        0.9684
-125 MΩ, 1.0 V      0.7963        0.6945        0.9315        1.0659
-125 MΩ, 1.65 V     0.7890        0.6833        0.9208        0.9937
-125 MΩ, 2.3 V      0.7831        0.6716        0.9169        0.9894
-=================  ============  ============  ============  ============
+==============  =======  ========  =========  ========
+VBC (V)         typical  slow_hot  fast_cold  crossing
+==============  =======  ========  =========  ========
+200 MΩ, 1.0 V   0.7733   0.6668    0.9083     1.0041
+200 MΩ, 1.65 V  0.7652   0.6522    0.9000     0.9726
+200 MΩ, 2.3 V   0.7580   0.6355    0.8962     0.9684
+125 MΩ, 1.0 V   0.7963   0.6945    0.9315     1.0659
+125 MΩ, 1.65 V  0.7890   0.6833    0.9208     0.9937
+125 MΩ, 2.3 V   0.7831   0.6716    0.9169     0.9894
+==============  =======  ========  =========  ========
 
 The VBC for a target moves by 12 mV to 36 mV between VCLAMP 1.0 V and 2.3 V at the three corners, and by 77 mV at the crossing for 125 MΩ, which is why the replica of the gain bias generator is held at VCLAMP.
 The schematic needs the same VBC within 26 mV (slow_hot at 2.3 V) or less.
@@ -82,12 +82,12 @@ Both targets are therefore within reach at every corner and at the crossing, wit
 
 The 2 MΩ path from FB to IN, switch included, and the poly resistor alone are given below at VCLAMP 1.65 V.
 
-=================  ============  ============  ============  ============
-R (MΩ)             typical       slow_hot      fast_cold     crossing
-=================  ============  ============  ============  ============
-path               2.0013        2.3044        1.7001        2.3070
-resistor           1.9984        2.2976        1.6987        2.2979
-=================  ============  ============  ============  ============
+========  =======  ========  =========  ========
+R (MΩ)    typical  slow_hot  fast_cold  crossing
+========  =======  ========  =========  ========
+path      2.0013   2.3044    1.7001     2.3070
+resistor  1.9984   2.2976    1.6987     2.2979
+========  =======  ========  =========  ========
 
 The path moves by +15.1 % and −15.0 % from typical, within the ±20 % expected of high-resistance poly, and by 0.16 % or less between VCLAMP 1.0 V and 2.3 V at any corner.
 The gate switch adds 1.0 kΩ to 9.1 kΩ.
@@ -100,22 +100,22 @@ Steps are taken from the rest point, where no current reaches IN, and compared w
 A step into IN moves FB below VCLAMP.
 The step errors are given below.
 
-==========================  ==========  ==========  ==========  ==========
-Step error (%)              typical     slow_hot    fast_cold   crossing
-==========================  ==========  ==========  ==========  ==========
-1.0 V, 1 nA into IN         +2.79       +0.11       not reached not reached
-1.0 V, 1 nA out of IN       −1.80       −1.64       −6.74       −37.8
-1.0 V, 100 pA into IN       +0.14       +0.09       +1.21       +9.42
-1.0 V, 100 pA out of IN     −0.32       −0.29       −1.30       −8.23
-1.65 V, 1 nA into IN        +0.75       +0.74       +1.02       +0.34
-1.65 V, 1 nA out of IN      −1.11       −2.16       −0.42       −1.42
-1.65 V, 100 pA into IN      −0.00       −0.05       −0.00       −0.33
-1.65 V, 100 pA out of IN    −0.17       −0.03       −0.19       +0.18
-2.3 V, 1 nA into IN         +0.36       +0.93       +0.55       +0.68
-2.3 V, 1 nA out of IN       −1.69       −8.18       −0.79       −1.05
-2.3 V, 100 pA into IN       +0.07       +0.12       −0.11       +0.05
-2.3 V, 100 pA out of IN     −0.31       −0.39       −0.07       −0.28
-==========================  ==========  ==========  ==========  ==========
+========================  =======  ========  ===========  ===========
+Step error (%)            typical  slow_hot  fast_cold    crossing
+========================  =======  ========  ===========  ===========
+1.0 V, 1 nA into IN       +2.79    +0.11     not reached  not reached
+1.0 V, 1 nA out of IN     −1.80    −1.64     −6.74        −37.8
+1.0 V, 100 pA into IN     +0.14    +0.09     +1.21        +9.42
+1.0 V, 100 pA out of IN   −0.32    −0.29     −1.30        −8.23
+1.65 V, 1 nA into IN      +0.75    +0.74     +1.02        +0.34
+1.65 V, 1 nA out of IN    −1.11    −2.16     −0.42        −1.42
+1.65 V, 100 pA into IN    −0.00    −0.05     −0.00        −0.33
+1.65 V, 100 pA out of IN  −0.17    −0.03     −0.19        +0.18
+2.3 V, 1 nA into IN       +0.36    +0.93     +0.55        +0.68
+2.3 V, 1 nA out of IN     −1.69    −8.18     −0.79        −1.05
+2.3 V, 100 pA into IN     +0.07    +0.12     −0.11        +0.05
+2.3 V, 100 pA out of IN   −0.31    −0.39     −0.07        −0.28
+========================  =======  ========  ===========  ===========
 
 At VCLAMP 1.65 V, where the array's gain rows apply their steps, every step is within 2.2 % of the small-signal value, which is the nonlinearity share of the 1 GV/A budget.
 The small-signal transimpedance is 1.0042 GΩ at typical, 1.0083 GΩ at slow_hot and 1.0027 GΩ at fast_cold.
@@ -135,16 +135,16 @@ At typical and VCLAMP 1.65 V it stays within 0.989 to 1.007 of its small-signal 
 The sink MCS needs about 4 UT across it, 103 mV at 27 °C and 80 mV at −40 °C, so every gate node must sit at least that far above ground.
 The lowest gate voltage of the eight cells at rest, with VBC at each gain's target, is given below.
 
-=================  ============  ============  ============  ============
-Lowest gate (V)    typical       slow_hot      fast_cold     crossing
-=================  ============  ============  ============  ============
-200 MV/A, 1.0 V    0.275         0.379         0.145         0.054
-200 MV/A, 1.65 V   0.925         1.029         0.795         0.704
-200 MV/A, 2.3 V    1.575         1.679         1.445         1.354
-1 GV/A, 1.0 V      0.253         0.353         0.128         0.037
-1 GV/A, 1.65 V     0.903         1.003         0.778         0.687
-1 GV/A, 2.3 V      1.552         1.653         1.428         1.337
-=================  ============  ============  ============  ============
+================  =======  ========  =========  ========
+Lowest gate (V)   typical  slow_hot  fast_cold  crossing
+================  =======  ========  =========  ========
+200 MV/A, 1.0 V   0.275    0.379     0.145      0.054
+200 MV/A, 1.65 V  0.925    1.029     0.795      0.704
+200 MV/A, 2.3 V   1.575    1.679     1.445      1.354
+1 GV/A, 1.0 V     0.253    0.353     0.128      0.037
+1 GV/A, 1.65 V    0.903    1.003     0.778      0.687
+1 GV/A, 2.3 V     1.552    1.653     1.428      1.337
+================  =======  ========  =========  ========
 
 The floor holds at every corner and VCLAMP.
 It is missed at the crossing at VCLAMP 1.0 V, where the gates sit at 54 mV (200 MV/A) and 37 mV (1 GV/A) against 80 mV.
@@ -158,19 +158,19 @@ The capacitance of the chain's nodes, summed from the extracted netlist, is give
 The nodes on the resistive path are the eight joined sources S1 to S8 and the seven inner nodes N1 to N7.
 The well perimeter part is the kit diode's, at the node's bias, on N1 to N7.
 
-==================================================  ============  ============  ============
-Capacitance (fF)                                    typical       slow_hot      fast_cold
-==================================================  ============  ============  ============
-path nodes to ground, Magic                         85.2          85.2          85.2
-well perimeter added on N1 to N7                    90.2          103.0         76.1
-path nodes to ground, total                         175.4         188.3         161.3
-path nodes to the gate nodes, Magic                 41.5          41.5          41.5
-gate nodes to ground, Magic                         46.8          46.8          46.8
-across one cell, Magic                              0.83          0.83          0.83
-Cf as built, 200 MV/A (FB to IN at 1 MHz)           64.1          72.8          56.2
-Cf as built, 1 GV/A                                 56.3          63.6          49.6
-Cf left at 1 kHz, 200 MV/A                          30.9          36.7          26.1
-==================================================  ============  ============  ============
+=========================================  =======  ========  =========
+Capacitance (fF)                           typical  slow_hot  fast_cold
+=========================================  =======  ========  =========
+path nodes to ground, Magic                85.2     85.2      85.2
+well perimeter added on N1 to N7           90.2     103.0     76.1
+path nodes to ground, total                175.4    188.3     161.3
+path nodes to the gate nodes, Magic        41.5     41.5      41.5
+gate nodes to ground, Magic                46.8     46.8      46.8
+across one cell, Magic                     0.83     0.83      0.83
+Cf as built, 200 MV/A (FB to IN at 1 MHz)  64.1     72.8      56.2
+Cf as built, 1 GV/A                        56.3     63.6      49.6
+Cf left at 1 kHz, 200 MV/A                 30.9     36.7      26.1
+=========================================  =======  ========  =========
 
 Magic's figures do not move with the corner, because its capacitance file has one value per layer pair.
 At VCLAMP 1.0 V the added perimeter part is 98.3 fF at typical and 112.8 fF at slow_hot, and 108.5 fF at the crossing.
@@ -191,13 +191,13 @@ The deep n-well pockets are carried the other way: Magic's 120 aF/um² is under 
 The capacitance from IN to ground at each gain, with FB held, is given below.
 It holds the paths not selected, the B-end well and IN's wiring, and adds to the electrode's 5 pF at the op-amp input.
 
-=================  ============  ============  ============  ============
-C at IN (fF)       typical       slow_hot      fast_cold     schematic, typical
-=================  ============  ============  ============  ============
-2 MV/A             220.9         241.4         201.5         69.3
-200 MV/A           244.2         267.2         221.4         90.1
-1 GV/A             227.2         249.8         205.1         97.5
-=================  ============  ============  ============  ============
+============  =======  ========  =========  ==================
+C at IN (fF)  typical  slow_hot  fast_cold  schematic, typical
+============  =======  ========  =========  ==================
+2 MV/A        220.9    241.4     201.5      69.3
+200 MV/A      244.2    267.2     221.4      90.1
+1 GV/A        227.2    249.8     205.1      97.5
+============  =======  ========  =========  ==================
 
 8 Transfer and the RC model
 ===========================
@@ -205,20 +205,20 @@ C at IN (fF)       typical       slow_hot      fast_cold     schematic, typical
 The transfer from IN current to FB at VCLAMP 1.65 V is given below, extracted against schematic.
 The phase is that of the transimpedance against its DC value.
 
-=====================  ============  ============  ============  ============  ============  ============
-Figure                 typical       slow_hot      fast_cold     sch. typical  sch. slow_hot sch. fast_cold
-=====================  ============  ============  ============  ============  ============  ============
-2 MV/A, −3 dB (kHz)    51.1          39.7          67.6          53.3          41.3          70.8
-2 MV/A, 10 kHz         −11.0°        −14.0°        −8.4°         −10.6°        −13.5°        −8.0°
-2 MV/A, 100 kHz        −62.8°        −67.9°        −55.9°        −61.8°        −67.1°        −54.5°
-200 MV/A, −3 dB (kHz)  24.5          21.4          28.1          14.7          12.7          17.1
-200 MV/A, 10 kHz       −25.7°        −30.4°        −21.5°        −34.2°        −38.2°        −30.3°
-200 MV/A, 100 kHz      −91.2°        −91.1°        −91.4°        −81.7°        −82.9°        −80.4°
-200 MV/A, peaking      1.025         1.012         1.039         1.000         1.000         1.000
-1 GV/A, −3 dB (kHz)    3.04          2.67          3.47          3.39          2.92          3.98
-1 GV/A, 10 kHz         −74.0°        −75.9°        −71.7°        −71.2°        −73.7°        −68.3°
-1 GV/A, 100 kHz        −90.1°        −90.1°        −90.1°        −88.0°        −88.3°        −87.7°
-=====================  ============  ============  ============  ============  ============  ============
+=====================  =======  ========  =========  ============  =============  ==============
+Figure                 typical  slow_hot  fast_cold  sch. typical  sch. slow_hot  sch. fast_cold
+=====================  =======  ========  =========  ============  =============  ==============
+2 MV/A, −3 dB (kHz)    51.1     39.7      67.6       53.3          41.3           70.8
+2 MV/A, 10 kHz         −11.0°   −14.0°    −8.4°      −10.6°        −13.5°         −8.0°
+2 MV/A, 100 kHz        −62.8°   −67.9°    −55.9°     −61.8°        −67.1°         −54.5°
+200 MV/A, −3 dB (kHz)  24.5     21.4      28.1       14.7          12.7           17.1
+200 MV/A, 10 kHz       −25.7°   −30.4°    −21.5°     −34.2°        −38.2°         −30.3°
+200 MV/A, 100 kHz      −91.2°   −91.1°    −91.4°     −81.7°        −82.9°         −80.4°
+200 MV/A, peaking      1.025    1.012     1.039      1.000         1.000          1.000
+1 GV/A, −3 dB (kHz)    3.04     2.67      3.47       3.39          2.92           3.98
+1 GV/A, 10 kHz         −74.0°   −75.9°    −71.7°     −71.2°        −73.7°         −68.3°
+1 GV/A, 100 kHz        −90.1°   −90.1°    −90.1°     −88.0°        −88.3°         −87.7°
+=====================  =======  ========  =========  ============  =============  ==============
 
 The 200 MV/A bandwidth is 20.9 kHz or more at every corner, VCLAMP and the crossing, against the 10 kHz of the bw_200m row.
 The extracted chain is faster than its schematic because capacitance to ground takes from Cf.
@@ -228,16 +228,16 @@ The first-cut 40 fF MIM peaked by 1.13 to 1.31 times on the same extracted netwo
 The chain RC model (cluster_clamp.sizing.chain_rc) treats the 200 MV/A path as a ladder of eight equal sections with the measured resistance, the total capacitance to ground spread over the inner nodes, the capacitance across each cell, the built Cf across the path and 2.9 kΩ of switch.
 It is compared with the bench at 200 MV/A and VCLAMP 1.65 V, within 20 % on the −3 dB frequency and 10° on the phase.
 
-=================  ==============  ==============  ==============  ==============
-Figure             typical         slow_hot        fast_cold       crossing
-=================  ==============  ==============  ==============  ==============
-−3 dB, bench       24.50 kHz       21.40 kHz       28.09 kHz       21.13 kHz
-−3 dB, model       24.81 kHz       21.49 kHz       28.61 kHz       21.37 kHz
-10 kHz, bench      −25.7°          −30.4°          −21.5°          −30.7°
-10 kHz, model      −25.6°          −30.4°          −21.3°          −30.5°
-100 kHz, bench     −91.2°          −91.1°          −91.4°          −91.0°
-100 kHz, model     −91.7°          −91.4°          −92.0°          −91.4°
-=================  ==============  ==============  ==============  ==============
+==============  =========  =========  =========  =========
+Figure          typical    slow_hot   fast_cold  crossing
+==============  =========  =========  =========  =========
+−3 dB, bench    24.50 kHz  21.40 kHz  28.09 kHz  21.13 kHz
+−3 dB, model    24.81 kHz  21.49 kHz  28.61 kHz  21.37 kHz
+10 kHz, bench   −25.7°     −30.4°     −21.5°     −30.7°
+10 kHz, model   −25.6°     −30.4°     −21.3°     −30.5°
+100 kHz, bench  −91.2°     −91.1°     −91.4°     −91.0°
+100 kHz, model  −91.7°     −91.4°     −92.0°     −91.4°
+==============  =========  =========  =========  =========
 
 The model takes the capacitance of the path nodes only and leaves out the gate nodes, and it agrees within 1.9 % and 0.6°.
 tests/test_chain_caps.py holds it to the typical run recorded in tests/cases/chain_typical_figures.txt and fails it when the bench's −3 dB frequency or Cf is doubled or halved or the phase changes sign.
@@ -248,13 +248,13 @@ tests/test_chain_caps.py holds it to the typical run recorded in tests/cases/cha
 The crossing of Section 6 asks for a lower Vc at the same resistance, which a wider or shorter device gives, while the 200 MΩ target at slow_hot asks for a device that still turns off at the smallest Vc that the follower leaves.
 Each size below was built, and the chain bench was run at the crossing and at the three corners on the extracted netlist with the 55 fF Cf.
 
-===========  ===========  ===================  ======================================  ===========================
-PA, PB (um)  Gate area    Gates at crossing    200 MΩ at slow_hot                      Result
-===========  ===========  ===================  ======================================  ===========================
-8/1          8 um²        54 mV, 37 mV         reached, VBC 0.652 V at 1.65 V          floor missed at the crossing
-16/0.5       8 um²        155 mV, 138 mV       not reached, at most 148 MΩ at 1.65 V   ceiling missed at slow_hot
-12/0.75      9 um²        76 mV, 59 mV         reached, VBC 0.595 V at 1.65 V          floor missed at the crossing
-===========  ===========  ===================  ======================================  ===========================
+===========  =========  =================  =====================================  ============================
+PA, PB (um)  Gate area  Gates at crossing  200 MΩ at slow_hot                     Result
+===========  =========  =================  =====================================  ============================
+8/1          8 um²      54 mV, 37 mV       reached, VBC 0.652 V at 1.65 V         floor missed at the crossing
+16/0.5       8 um²      155 mV, 138 mV     not reached, at most 148 MΩ at 1.65 V  ceiling missed at slow_hot
+12/0.75      9 um²      76 mV, 59 mV       reached, VBC 0.595 V at 1.65 V         floor missed at the crossing
+===========  =========  =================  =====================================  ============================
 
 The gate figures are at VCLAMP 1.0 V for 200 MV/A and 1 GV/A.
 The 12/0.75 um run at the crossing also met operating points that did not converge at VCLAMP 1.65 V, so only its 1.0 V figures are given.
@@ -266,7 +266,61 @@ The next step to try is a follower with a lower threshold or a longer sink, so t
 10 Mismatch
 ===========
 
-This section is filled from the mismatch draw.
+The bench benches/chain_mismatch.sp holds a replica of four pseudo_resistor_chain blocks from VCLAMP + 125 mV to VCLAMP (1.65 V) and one feedback_chain at 1 GV/A.
+The servo is a search: VBC is swept, and the point where the replica carries 4 × 125 mV / 125 MΩ is taken on the logarithm of its current.
+The pixel gets that VBC, IN is held at VCLAMP, and FB is searched until 1 nA leaves or enters IN.
+The bench prints the gain error of each step against 1 GV/A, the replica's VBC and its slope, and the resistance of each of the eight pixel cells.
+cluster_clamp.sizing.mismatch reads the kit's local mismatch terms at run time (12 mV·um for pfet_g5v0d10v5 and 8.2 mV·um for nfet_g5v0d10v5 on delvto, and the xhigh poly body and head terms), takes each device's gm/ID from an ngspice operating point of one cell at 1 nA and 15.6 mV, and predicts σ of ln R.
+The follower's and the sink's threshold errors move Vc and so both chain devices, the sink's through n·UT·dI/I.
+From a draw it takes the cell's σ about the mean of the eight cells of each sample, so that the common VBC shift of the servo cancels, and it judges the draw against the prediction with 0.1 % chi-square bounds, which catch a factor of 2.
+tests/test_mismatch.py holds the expression to ngspice's own sensitivity to a 1 mV threshold step of each device within 10 %.
+
+The draws were run at typical with fixed seeds 1 to N and 30 valid samples taken in seed order.
+signoff voids a sample when ngspice stops on an overflow in the xhigh resistor's body expression at a gmin step, which happened in 1 of 31, 3 of 33 and 2 of 34 samples for the three attempts, and the script lists the void runs.
+The commands were:
+
+.. code-block:: sh
+
+   signoff sim signoff/clamp_sky130.toml chain_mismatch --corner typical --out build/mismatch/nominal
+   signoff sim signoff/clamp_sky130.toml chain_mismatch --corner typical --samples 34 --out build/mismatch/samples
+   python3 -m cluster_clamp.sizing.mismatch --kit sky130 --nominal build/mismatch/nominal/spec/chain_mismatch/typical \
+       --samples build/mismatch/samples/spec/chain_mismatch --count 30
+
+Attempts 1 and 2 were run on a copy of the description with the sizes below, and are not committed.
+Without mismatch, the replica sets VBC at 0.7914 V, the gain reads +0.66 % out of IN and +1.81 % into IN, and the cells read 15.53 MΩ to 15.73 MΩ.
+The +0.66 % is the 1 GV/A switch's resistance in series with the 800 kΩ divider.
+The results are given below, drawn against predicted.
+
+==================================  =============  =============  =============
+Figure                              Attempt 0      Attempt 1      Attempt 2
+==================================  =============  =============  =============
+PA, PB (um)                         8/1            24/3           8/1
+MBI, follower (um)                  1/1            7/7            4/4
+MCS, sink (um)                      1/2            4/12           3/8
+σ ln R, PA (%)                      4.14           1.44           4.15
+σ ln R, PB (%)                      4.57           1.60           4.57
+σ ln R, MBI (%)                     16.84          2.52           4.21
+σ ln R, MCS (%)                     11.91          2.20           3.28
+σ per cell, drawn (predicted)       22.0 (21.5) %  4.15 (3.98) %  9.06 (8.16) %
+σ pixel chain, drawn (predicted)    8.20 (7.61) %  1.72 (1.41) %  3.14 (2.89) %
+σ replica, drawn (predicted)        3.70 (3.81) %  0.68 (0.70) %  1.61 (1.44) %
+σ divider ratio, drawn (predicted)  0.90 (0.92) %  0.94 (0.92) %  0.92 (0.92) %
+σ gain out of IN, drawn             8.91 %         1.89 %         2.79 %
+σ gain into IN, drawn               9.09 %         1.95 %         2.92 %
+chain block                         2240.7 um²     8646.1 um²     3651.7 um²
+feedback_chain                      6657.9 um²     17630 um²      9340.6 um²
+==================================  =============  =============  =============
+
+The targets of the split are 5 % per cell, 1.8 % for the pixel chain and 0.9 % for the replica.
+The first cut misses all three by four times or more, and the follower MBI, 1/1 um, is the largest part.
+The 8/1 um chain devices alone give 6.2 % per cell, so the split cannot be met by the follower and the sink alone.
+Attempt 1 meets every target, but its feedback network alone is 1.9 times the 9200 um² of the pixel_area row,.
+Attempt 2, with only the follower and the sink grown, cuts the gain's σ by three times and still misses the split, and its feedback network is already 9340.6 um².
+No attempt meets both the split and the pixel area, so the first cut stays in designs/clamp.toml, and the mismatch targets stay open in the chain study row of signoff/pending with these figures.
+With the first cut the 1 GV/A gain would read 2 % + 3 × 9.1 % = 29 % at 3σ before the servo's offset, against 10 %.
+The draw leaves out the servo amplifier, whose offset the gain_bias block adds.
+The next steps to try are a feedback_chain placed in less area, so that larger followers and sinks fit, and a trim of the 1 GV/A gain in the gain bias generator, since the chain's σ is set by gate area that the pixel cannot hold.
+A 16/2, 8/8 and 4/16 um cell is predicted at 4.6 % per cell and 1.6 % per chain with a chain block of 7861 um², and no draw was run for it.
 
 11 Area
 =======

@@ -150,7 +150,7 @@ The figures of the feedback network come from the pytest runs named with them, a
    * - S5 (Section 2.4)
      - With σ = 3 % for the chains and 0.8 % for the servo, the 1 GV/A gain reached 11.3 % at 3σ, and 2/2 um cells (7 % each) against a one-chain replica gave 10.5 % from mismatch alone.
      - The σ of the gain is split as 1.8 % for the pixel chain (cells of at most 5 %), 0.9 % for a replica of four chains and 0.8 % for the servo, 8.6 % in all. The chain devices are 8/1 um, twice the gate area of 2/2 um.
-     - In part. The chain block draws the 8/1 um devices from the description. The 30-sample draws of the chain study and of gain_bias are not built yet; the chain study row carries the case.
+     - Not met. The chain study's 30-sample draw of the extracted first cut gives 22.0 % per cell, 8.20 % for the pixel chain and 3.70 % for the replica, with the 1/1 um follower as the largest part, and the kit's matching terms predict 21.5 %, 7.61 % and 3.81 %. Cells of 24/3, 7/7 and 4/12 um meet the split (4.15 %, 1.72 % and 0.68 %) in a feedback network of 17630 um², over the 9200 um² pixel (SKY130 feedback chain study, Section 10). The chain study row carries the case, and the draw with gain_bias is not built yet.
    * - S6 (Sections 2.3 and 2.5)
      - The 200 MV/A bandwidth row added the chain's capacitance to Cf. Capacitance to ground takes about C/6 from Cf in a distributed RC line, and the transimpedance peaks once C exceeds about 4·Cf.
      - Cf lies between a quarter of the chain's capacitance to ground and about 55 fF at the high-capacitance corner, which caps that capacitance near 200 fF. The first cut was 40 fF at 200 MV/A and at 1 GV/A.
@@ -160,7 +160,7 @@ The figures of the feedback network come from the pytest runs named with them, a
      - Rps is held near 2/gm4, where Cps from 3 pF to 6 pF gives 71° to 90° loaded and a quarter-size Cps falls to 41°.
      - Not built yet. The pm rows and the pole_split_quarter fault carry the case.
    * - S8 (Section 2.3)
-     - A PMOS switch with its gate at ground has Vsg near |Vtp| when FB sits between 0.5 V and 1.0 V, so it is nearly off there.
+     - A PMOS switch with its gate at ground has Vsg near \|Vtp\| when FB sits between 0.5 V and 1.0 V, so it is nearly off there.
      - Every feedback switch is a transmission gate of 2/0.5 um devices, decoded in the gain_switch block from 5 V devices.
      - tests/test_gain_switch.py measures every selected gate below 20 kΩ and every other one above 1 GΩ at FB 0.5, 1.0, 1.65, 2.3 and 3.0 V; the worst conducting gate reads 6.27 kΩ at FB 2.3 V. The ac bench at VCLAMP 1.0 V is not built yet.
    * - S9 (Section 2.3)

@@ -47,10 +47,10 @@ The ring check (`python3 -m cluster_clamp.checks.ring --kit sky130 GDS GUARDS`) 
 | cluster_clamp/blocks/ | the chain block, the gain switch and the feedback network |
 | cluster_clamp/checks/ | the ring check |
 | cluster_clamp/extract/ | the well perimeter diodes that Magic's extraction lacks (`make wells-sky130`) and the chain capacitance summary of an extracted netlist |
-| cluster_clamp/sizing/ | the chain RC model |
+| cluster_clamp/sizing/ | the chain RC model and the chain mismatch prediction from the kit's matching terms |
 | cluster_clamp/netlist.py | the netlister |
 | designs/clamp.toml | the description |
-| benches/ | ngspice decks: the cell swing bench and the chain bench (`signoff sim signoff/clamp_sky130.toml chain`) |
+| benches/ | ngspice decks: the cell swing bench, the chain bench (`signoff sim signoff/clamp_sky130.toml chain`) and the chain mismatch bench (`chain_mismatch`, run with `--samples` outside CI) |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/, tests/cases/, tests/faults/ | pytest, own inputs and planted faults |
 | doc/ | design review table, the pseudo-resistor cell swing study and the SKY130 feedback chain study |
