@@ -56,6 +56,23 @@ All figures below are from the extracted netlist unless the schematic is named.
 3 Bias of the chain
 ===================
 
+The chain's resistance against VBC at VCLAMP 1.65 V is given below, from the scan of each run.
+
+=========  ===========  ===========  ===========
+VBC (V)    typical      slow_hot     fast_cold
+=========  ===========  ===========  ===========
+3.0        112.2 kΩ     132.4 kΩ     92.2 kΩ
+2.0        139.7 kΩ     160.8 kΩ     118.7 kΩ
+1.5        222.5 kΩ     234.7 kΩ     220.9 kΩ
+1.2        739.4 kΩ     565.8 kΩ     1.529 MΩ
+1.0        4.512 MΩ     2.055 MΩ     26.39 MΩ
+0.9        17.37 MΩ     5.498 MΩ     200.1 MΩ
+0.8        100.8 MΩ     20.08 MΩ     2.548 GΩ
+0.7        683.0 MΩ     95.99 MΩ     17.06 GΩ
+0.6        2.449 GΩ     399.4 MΩ     30.42 GΩ
+=========  ===========  ===========  ===========
+
+Near the targets the resistance moves by a factor of 4 to 13 for 100 mV of VBC, so VBC must come from the servo, not from a fixed bias.
 The VBC that sets the chain to 200 MΩ (200 MV/A) and to 125 MΩ (1 GV/A behind the divider) is given below.
 
 ==============  =======  ========  =========  ========
@@ -146,6 +163,7 @@ Lowest gate (V)   typical  slow_hot  fast_cold  crossing
 1 GV/A, 2.3 V     1.552    1.653     1.428      1.337
 ================  =======  ========  =========  ========
 
+The eight gates of a chain lie within 0.25 mV of each other in every run, the end cells highest, and the run logs hold all eight.
 The floor holds at every corner and VCLAMP.
 It is missed at the crossing at VCLAMP 1.0 V, where the gates sit at 54 mV (200 MV/A) and 37 mV (1 GV/A) against 80 mV.
 The servo still sets the chain to its target there, but the cells cannot follow a signal that lowers the chain, which is why the steps of Section 5 fail at the crossing.
