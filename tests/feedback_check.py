@@ -48,8 +48,7 @@ JOINED_WITHIN     = 0.1
 OPEN_BEYOND       = 0.5
 
 # ---- testbench -----------------------------------------------------------------
-# VBC sits near the chain's 200 MOhm bias at tt, so that the chain barely loads the divider tap.
-SUPPLY = {"VDD": 3.3, "VSS": 0.0, "VCLAMP": 1.65, "IN": 1.65, "FB": 1.7, "VBC": 0.65}
+SUPPLY = {"VDD": 3.3, "VSS": 0.0, "VCLAMP": 1.65, "IN": 1.65, "FB": 1.7, "VBC": 0.8}
 CURRENT = "I(FB)"
 
 
