@@ -33,7 +33,7 @@ The cells built so far are listed below.
 | mim_cap_6p, mim_cap_40f, mim_cap_55f, mim_cap_1p5 | 6 pF pole-splitting capacitor and the 40 fF, 55 fF and 1.5 pF feedback capacitors, equal cap_mim_m3_1 pieces on one met3 plate under one met4 sheet, nothing below met3 | signoff drc, lvs and pex; 6 pF value in ngspice |
 | pseudo_resistor_chain | eight pseudo-resistor cells in series from A to B as one block: neighbouring cells share the n-well of their node (nine n-wells), the sinks sit between the wells, the followers in pockets of one deep n-well on VDD | signoff drc, lvs and pex; ring check; terminal test; ngspice against eight lone cells |
 | gain_switch | transmission gates on the FB side of each feedback path and their decode from GSEL1 and GSEL0, 5 V devices | signoff drc, lvs and pex; ring check; terminal test; switches in ngspice at each GSEL setting |
-| feedback_chain | the feedback network from FB to IN: the 2 MOhm path with 1.5 pF, the chain with 40 fF, the chain behind the divider with 40 fF from FB, and the gain switch, placed round one routing channel | signoff drc, lvs and pex; ring check; devices and paths at each GSEL setting in ngspice |
+| feedback_chain | the feedback network from FB to IN: the 2 MOhm path with 1.5 pF, the chain with 55 fF, the chain behind the divider with 40 fF from FB, and the gain switch, placed round one routing channel | signoff drc, lvs and pex; ring check; devices and paths at each GSEL setting in ngspice |
 
 The ring check (`python3 -m cluster_clamp.checks.ring --kit sky130 GDS GUARDS`) confirms that every device area that the description marks as guarded is enclosed by its own closed ring of tap, contacts and li1 on the named net. A ring whose net also carries the name of another net fails, because the two nets are shorted. A cell that draws device diffusion but marks no area as guarded fails; a cell with no diffusion and no guarded area (the capacitors and poly resistors) has nothing for the check to judge, and the check says so. signoff judges DRC and LVS and does not judge rings.
 
