@@ -142,6 +142,7 @@ At the crossing at VCLAMP 1.0 V the gates have no room below them (Section 6), a
 
 With no current into IN, FB rests 3.2 mV (1.0 V), 7.5 mV (1.65 V) and 11.8 mV (2.3 V) above VCLAMP at typical, and up to 13.9 mV at slow_hot.
 This is junction leakage of 3 pA to 14 pA through 1 GΩ, and it is an output offset, not a clamp error.
+On the schematic at typical, the sweeps at VCLAMP 1.65 V and 2.3 V settled 249 mV and 348 mV from VCLAMP with no current into IN, a DC state that went astray in a netlist with no junctions, so the schematic's step figures are not used, and the bench's own guards do not catch such a state in the sweep.
 
 R(V) across the whole 1 GV/A path, taken from the rest point, is printed at 0.1 V steps from −1 V to +1 V in the run log of each corner.
 At typical and VCLAMP 1.65 V it stays within 0.989 to 1.007 of its small-signal value (``make chain-sky130``, which runs the bench at typical).
