@@ -22,9 +22,9 @@ $(KITS:%=rings-%): rings-%: build-%
 	  $(PYTHON) -m cluster_clamp.checks.ring --kit $$0 build/$$0/gds/$$(basename $$guards .json).gds $$guards || status=1; \
 	done; exit $$status' $*
 
-# Well perimeter diodes for benches on the extracted chain, the cell placed as xdut.
+# Well perimeter diodes for the chain bench on the extracted feedback_chain, placed as xdut.
 $(KITS:%=wells-%): wells-%: build-%
-	$(STAGE) wells-$* bash -c 'mkdir -p build/$$0/wells && for cell in feedback_chain pseudo_resistor_chain; do \
+	$(STAGE) wells-$* bash -c 'mkdir -p build/$$0/wells && for cell in feedback_chain; do \
 	  $(PYTHON) -m cluster_clamp.extract.wells --kit $$0 --instance xdut --out build/$$0/wells/$$cell.spice \
 	    build/$$0/gds/$$cell.gds build/$$0/guards/$$cell.json build/$$0/spice/$$cell.spice || exit 1; \
 	done' $*

@@ -31,7 +31,7 @@ The current that reaches IN is read in a 0 V source, so the transimpedance is 1/
 The chain's resistance is the small-signal value at 1 Hz with the 200 MV/A path selected.
 VBC is scanned down from the rail in 0.1 V steps and the 200 MΩ and 125 MΩ points are found by regula falsi on ln R.
 Every figure is taken at VCLAMP 1.0, 1.65 and 2.3 V.
-The bench stops with an error when the scan is not monotonic or the 200 MV/A path reads more than 1 % from 200 MΩ at the VBC found for it, because a DC solution that went astray was seen once in development.
+The bench stops with an error when the scan is not monotonic or the 200 MV/A path reads more than 1 % from 200 MΩ at the VBC found for it, because an earlier version of the bench settled on a DC solution that went astray.
 
 The extracted netlist is Magic's, with parasitics "c".
 Magic carries the area of each n-well and of each deep n-well pocket at 120 aF/um² and no perimeter term.
@@ -259,7 +259,7 @@ Figure          typical    slow_hot   fast_cold  crossing
 ==============  =========  =========  =========  =========
 
 The model takes the capacitance of the path nodes only and leaves out the gate nodes, and it agrees within 1.9 % and 0.6°.
-tests/test_chain_caps.py holds it to the typical run recorded in tests/cases/chain_typical_figures.txt and fails it when the bench's −3 dB frequency or Cf is doubled or halved or the phase changes sign.
+tests/test_chain_caps.py holds it to the typical run recorded in tests/cases/chain_typical_figures.txt and fails it when the bench's −3 dB frequency is doubled or halved, its Cf is doubled, its phase changes sign or one of its figures is printed twice.
 
 9 Chain sizes tried for the crossing
 ====================================

@@ -111,6 +111,12 @@ def test_model_catches_a_factor_of_two_or_a_swapped_sign(name, scale):
     assert not held
 
 
+def test_figure_printed_twice_fails():
+    logged = figures((CASES / "chain_typical_figures.txt").read_text() + "f3db_200m_v1p65_khz = 24.5011\n")
+    with pytest.raises(CapsError, match="more than once"):
+        model_check(recorded_caps(logged), logged, 8)
+
+
 def test_missing_bench_figure_fails():
     logged = recorded()
     del logged["ph100k_200m_v1p65"]

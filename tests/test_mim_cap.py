@@ -24,8 +24,9 @@ CASES = [
     (40e-15,   3.0,      2,    2,       2.085,  2.085),
     (6e-12,    60.0,     1,    2,       27.065, 54.965),
     (1.5e-12,  30.0,     1,    1,       27.235, 27.235),
+    (55e-15,   30.0,     1,    1,       5.095,  5.095),
 ]
-IDS = ["6p", "40f", "40f_small_side", "6p_60um", "1p5"]
+IDS = ["6p", "40f", "40f_small_side", "6p_60um", "1p5", "55f"]
 
 
 @pytest.fixture(scope="module", params=CASES, ids=IDS)
@@ -208,8 +209,8 @@ def test_kit_without_mim():
 
 
 # ---- second opinion: ngspice on the kit model --------------------------------
-def test_value_in_ngspice(tmp_path):
-    value = 6e-12
+@pytest.mark.parametrize("value", [6e-12, 55e-15], ids=["6p", "55f"])
+def test_value_in_ngspice(tmp_path, value):
     cell = MimCap(value, name="c_sim").subckt(sky130)
     stdout = simulate(tmp_path, "capacitance of the written value", cell.text(), ["V1 t 0 dc 0 ac 1", "X1 t 0 c_sim"],
                       ["ac lin 1 1e6 1e6", "let farads = mag(i(v1)) / (2 * pi * 1e6)", "print farads"])

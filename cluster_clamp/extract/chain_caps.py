@@ -4,15 +4,12 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
 
 from ..blocks.feedback_chain import INSTANCES
 from ..description import DescriptionError, read
-from ..sizing.chain_rc import ModelError, compare
-
-FIGURE = re.compile(r"^\s*([A-Za-z][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
+from ..sizing.chain_rc import FIGURE, ModelError, compare
 
 
 class CapsError(ValueError):
@@ -117,17 +114,26 @@ def summary(caps, cells, prefix, end_a, end_b, ground="VSS"):
 # ---- figures of the deck ------------------------------------------------------
 
 def figures(text):
-    """{name: value} of the 'name = number' lines of a run log."""
+    """{name: value} of the 'name = number' lines of a run log; a name printed twice maps to None."""
     found = {}
     for line in text.splitlines():
         match = FIGURE.match(line)
         if not match:
             continue
         try:
-            found[match.group(1)] = float(match.group(2))
+            value = float(match.group(2))
         except ValueError:
             continue
+        found[match.group(1)] = None if match.group(1) in found else value
     return found
+
+
+def logged_figure(logged, name):
+    if name not in logged:
+        raise CapsError(f"the run log holds no {name} line")
+    if logged[name] is None:
+        raise CapsError(f"the run log prints {name} more than once")
+    return logged[name]
 
 
 def chain_cells(description, cell):
@@ -151,9 +157,7 @@ def model_check(found, logged, cells):
     """Lines that hold the chain RC model to the bench, and whether it holds."""
     figures = {"c_ground_ff": found["c_ground_ff"], "c_across_ff": found["c_across_ff"]}
     for name, printed in COMPARED.items():
-        if printed not in logged:
-            raise CapsError(f"the run log holds no {printed} line")
-        figures[name] = logged[printed]
+        figures[name] = logged_figure(logged, printed)
     lines, held = [], True
     for name, bench, model, off, limit, ok in compare(figures, ["200m"], cells=cells):
         lines.append(f"rc_{name} = {model:.4f}")
@@ -187,13 +191,12 @@ def main(argv=None):
         if "extracted by" not in text:
             print("note: a schematic netlist carries no wiring capacitance; the chain capacitances are not printed")
             return 0
-        if "c_wells_added_ff" not in logged:
-            raise CapsError(f"{log} holds no c_wells_added_ff line")
+        added = logged_figure(logged, "c_wells_added_ff")
         found = summary(capacitors(text, args.cell), cells, f"x{instance.lower()}_", nets["A"].lower(), nets["B"])
     except (OSError, CapsError, DescriptionError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
-    found["c_ground_ff"] = found["c_ground_magic_ff"] + logged["c_wells_added_ff"]
+    found["c_ground_ff"] = found["c_ground_magic_ff"] + added
     for name, value in found.items():
         print(f"{name} = {value:.4f}")
     try:
