@@ -6,6 +6,9 @@ import dataclasses
 from .contacts import cut_array, mcon_pad
 from .drawing import Box, snap_up
 
+# Width of the met1 strip up each source and drain column.
+COLUMN_METAL = 0.26
+
 
 @dataclasses.dataclass
 class Transistor:
@@ -35,15 +38,32 @@ def check_size(kit, w, l, fingers):
             raise ValueError(f"{name} {value} um is off the {kit.GRID} um grid")
 
 
+def column_width(kit):
+    """Source and drain columns are a whole number of two grid steps wide, so that their centres stay on the grid."""
+    rules = kit.RULES
+    return snap_up(max(rules["licon.11"] + rules["licon.1"] + rules["licon.5c"], rules["poly.7"]), 2 * kit.GRID)
+
+
+def draw_column(drawing, centre, y, finger):
+    """licon, li1, mcon and met1 up a source or drain column of a finger at y; returns the met1 strip."""
+    rules = drawing.kit.RULES
+    half = rules["licon.1"] / 2
+    inside = Box(centre - half, y + rules["licon.5c"], centre + half, y + finger - rules["licon.5c"])
+    cuts = cut_array(drawing, "licon", inside, rules["licon.1"], rules["licon.2"])
+    low, high = min(c.bottom for c in cuts), max(c.top for c in cuts)
+    strip = drawing.rect("li1", Box(centre - half, low - rules["li.5"], centre + half, high + rules["li.5"]))
+    mcons = cut_array(drawing, "mcon", strip, rules["ct.1"], rules["ct.2"])
+    low, high = min(c.bottom for c in mcons), max(c.top for c in mcons)
+    return drawing.rect("met1", Box(centre - COLUMN_METAL / 2, low - rules["m1.5"], centre + COLUMN_METAL / 2, high + rules["m1.5"]))
+
+
 def draw_mos(drawing, kind, w, l, fingers, x, y):
     """A transistor whose diffusion starts at (x, y); gates run up, gate contacts sit below."""
     kit = drawing.kit
     rules = kit.RULES
     check_size(kit, w, l, fingers)
     finger = round(w / fingers, 6)
-    # Columns are a whole number of two grid steps wide, so that their centres stay on the grid.
-    column = max(rules["licon.11"] + rules["licon.1"] + rules["licon.5c"], rules["poly.7"])
-    column = snap_up(column, 2 * kit.GRID)
+    column = column_width(kit)
     length = (fingers + 1) * column + fingers * l
     diff = drawing.rect("diff", Box(x, y, x + length, y + finger))
 
@@ -67,17 +87,7 @@ def draw_mos(drawing, kind, w, l, fingers, x, y):
     gate = mcon_pad(drawing, pad_x, (head_bottom + head_top) / 2, horizontal=True)
 
     # source and drain columns
-    columns = []
-    half = rules["licon.1"] / 2
-    for k in range(fingers + 1):
-        centre = x + column / 2 + k * (l + column)
-        inside = Box(centre - half, y + rules["licon.5c"], centre + half, y + finger - rules["licon.5c"])
-        cuts = cut_array(drawing, "licon", inside, rules["licon.1"], rules["licon.2"])
-        low, high = min(c.bottom for c in cuts), max(c.top for c in cuts)
-        strip = drawing.rect("li1", Box(centre - half, low - rules["li.5"], centre + half, high + rules["li.5"]))
-        mcons = cut_array(drawing, "mcon", strip, rules["ct.1"], rules["ct.2"])
-        low, high = min(c.bottom for c in mcons), max(c.top for c in mcons)
-        columns.append(drawing.rect("met1", Box(centre - 0.13, low - rules["m1.5"], centre + 0.13, high + rules["m1.5"])))
+    columns = [draw_column(drawing, x + column / 2 + k * (l + column), y, finger) for k in range(fingers + 1)]
 
     # implants
     implant = "psdm" if kind == "pfet" else "nsdm"

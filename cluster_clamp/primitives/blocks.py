@@ -113,13 +113,12 @@ def device_block(parent, mos, ring_net):
     return Block(drawing, pins, shapes, [Guard(mos.name, kind, ring_net, drawn.extent)])
 
 
-def isolated_block(parent, mos, well_net):
-    """An nfet in an isolated p-well: ptap ring on its body, deep n-well, n-well ring tied to well_net."""
-    kit = parent.kit
-    rules = kit.RULES
-    drawing = parent.child(mos.name)
-    drawn = draw_mos(drawing, mos.kind, mos.w, mos.l, mos.fingers, 0, 0)
-    inner = guard_ring(drawing, drawn.extent, "ptap")
+def isolation(drawing, inner):
+    """n-well ring, its ntap ring and the deep n-well round a ptap ring, which becomes an isolated p-well.
+
+    Returns the ntap ring and the outlines of the n-well and the deep n-well.
+    """
+    rules = drawing.kit.RULES
     hole = inner.outer.grown(rules["difftap.11"])
     tap_inside = rules["difftap.20"] - rules["difftap.11"]
     outer = guard_ring(drawing, hole.grown(tap_inside), "ntap", clearance=0)
@@ -129,6 +128,15 @@ def isolated_block(parent, mos, well_net):
                  Box(nwell.left, hole.bottom, hole.left, hole.top), Box(hole.right, hole.bottom, nwell.right, hole.top)):
         drawing.rect("nwell", side)
     dnwell = drawing.rect("dnwell", hole.grown(rules["nwell.6"]))
+    return outer, nwell, dnwell
+
+
+def isolated_block(parent, mos, well_net):
+    """An nfet in an isolated p-well: ptap ring on its body, deep n-well, n-well ring tied to well_net."""
+    drawing = parent.child(mos.name)
+    drawn = draw_mos(drawing, mos.kind, mos.w, mos.l, mos.fingers, 0, 0)
+    inner = guard_ring(drawing, drawn.extent, "ptap")
+    outer, nwell, dnwell = isolation(drawing, inner)
     pins = device_pins(mos, drawn)
     pins += [(mos.b, ring_tie(drawing, inner)), (well_net, ring_tie(drawing, outer))]
     shapes = {"nwell": [nwell], "dnwell": [dnwell], "ntap": [outer.outer]}
