@@ -7,6 +7,8 @@ import tomllib
 from .blocks.feedback_chain import PARTS, FeedbackChain
 from .blocks.gain_switch import GainSwitch
 from .blocks.pseudo_resistor_chain import PseudoResistorChain
+from .primitives.current_mirror import CurrentMirror
+from .primitives.diff_pair import DiffPair
 from .primitives.guard_ring import GuardRing
 from .primitives.mim_array import MimArray
 from .primitives.mim_cap import MimCap
@@ -24,6 +26,8 @@ PRIMITIVES = {
     "pseudo_resistor_chain": PseudoResistorChain,
     "gain_switch": GainSwitch,
     "feedback_chain": FeedbackChain,
+    "diff_pair": DiffPair,
+    "current_mirror": CurrentMirror,
 }
 
 
@@ -58,8 +62,8 @@ def cell_from(name, entry):
             value = pairs(name, key, value)
         if wanted is float and isinstance(value, int) and not isinstance(value, bool):
             value = float(value)
-        if not isinstance(value, wanted) or isinstance(value, bool):
-            kind_name = {float: "a number", int: "a whole number", str: "a string"}.get(wanted, wanted.__name__)
+        if not isinstance(value, wanted) or (isinstance(value, bool) and wanted is not bool):
+            kind_name = {float: "a number", int: "a whole number", str: "a string", bool: "true or false"}.get(wanted, wanted.__name__)
             raise DescriptionError(f"cell {name}: {key} must be {kind_name}, not {value!r}")
         values[key] = value
     return cls(name=name, **values)

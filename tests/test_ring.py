@@ -123,7 +123,7 @@ def test_rings_reach_their_names_through_met3(tmp_path, monkeypatch):
     assert "unnamed net" in results(gds, guards)["CH well_A"][1]
 
 
-@pytest.mark.parametrize("cell", ["guard_ring", "pseudo_resistor"])
+@pytest.mark.parametrize("cell", ["guard_ring", "pseudo_resistor", "diff_pair", "current_mirror_load", "current_mirror_bias"])
 def test_built_cells_pass(tmp_path, cell):
     gds, guards = built(tmp_path, cell)
     found = check(KIT, gds, guards_of(guards), cell)
@@ -143,13 +143,20 @@ def test_command_line_on_built_cell(tmp_path, capsys):
 
 # ---- broken rings -----------------------------------------------------------
 
-def test_cut_ring_is_not_closed(tmp_path):
-    gds, guards = built(tmp_path, "guard_ring")
-    outer, inner = ring_round(gds, area_of(guards_of(guards), "cell"))
+def cut_side(tmp_path, cell, what, side):
+    """A built cell with a contact pitch cut out of the middle of one side of the ring round a guard."""
+    gds, guards = built(tmp_path, cell)
+    outer, inner = ring_round(gds, area_of(guards_of(guards), what))
     middle = (inner.bottom + inner.top) / 2
-    gap = Box(inner.right - 0.05, middle - PITCH / 2, outer.right + 0.05, middle + PITCH / 2)
-    broken = cut(gds, [gap], ["tap", "licon", KIT.RING_CONDUCTOR], tmp_path / "cut.gds")
+    if side == "right":
+        gap = Box(inner.right - 0.05, middle - PITCH / 2, outer.right + 0.05, middle + PITCH / 2)
+    else:
+        gap = Box(outer.left - 0.05, middle - PITCH / 2, inner.left + 0.05, middle + PITCH / 2)
+    return cut(gds, [gap], ["tap", "licon", KIT.RING_CONDUCTOR], tmp_path / "cut.gds"), guards
 
+
+def test_cut_ring_is_not_closed(tmp_path):
+    broken, guards = cut_side(tmp_path, "guard_ring", "cell", "right")
     found = results(broken, guards_of(guards))
     assert found["M1"][0]
     assert not found["cell"][0]
@@ -175,6 +182,15 @@ def test_removed_ring_is_caught(tmp_path):
     assert found["MCS"] == (False, "the ring round MCS also encloses PA: no ring of its own")
     assert found["cell"] == (True, "ptap ring on VSS")
     assert all(found[what][0] for what in ("PA", "PB", "MBI", "MBI well"))
+
+
+def test_cut_pair_well_ring(tmp_path):
+    """The isolated p-well of the pair loses a stretch of its ntap ring on VDD."""
+    broken, guards = cut_side(tmp_path, "diff_pair", "well", "left")
+    found = results(broken, guards_of(guards))
+    assert found["rows"] == (True, "ptap ring on CS")
+    assert found["well"][0] is False and found["well"][1].startswith("the ring round well also encloses")
+    assert found["cell"] == (True, "ptap ring on VSS")
 
 
 def test_wrong_kind(tmp_path):

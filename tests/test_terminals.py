@@ -57,11 +57,46 @@ CIRCUITS = {
         "MPTTAP":    ("pfet", ("CHA",    "G1B",    "TAP",    "VDD")),
     },
 }
+
+
+def fingers(name, count, kind, nets):
+    return {f"{name}_{k}": (kind, nets) for k in range(1, count + 1)}
+
+
+# Matched cells write one line a finger; the dummies are numbered row by row, left to right.
+CIRCUITS["diff_pair"] = {
+    **fingers("MA", 4, "nfet", ("DA", "GA", "CS", "CS")),
+    **fingers("MB", 4, "nfet", ("DB", "GB", "CS", "CS")),
+    "MDUM_1": ("nfet", ("DA", "DUM", "DA", "CS")), "MDUM_2": ("nfet", ("DA", "DUM", "DA", "CS")),
+    "MDUM_3": ("nfet", ("DB", "DUM", "DB", "CS")), "MDUM_4": ("nfet", ("DB", "DUM", "DB", "CS")),
+}
+CIRCUITS["diff_pair_min"] = {
+    **fingers("MA", 2, "nfet", ("DA", "GA", "CS", "VSS")),
+    **fingers("MB", 2, "nfet", ("DB", "GB", "CS", "VSS")),
+    **fingers("MDUM", 2, "nfet", ("DA", "DUM", "DA", "VSS")),
+}
+CIRCUITS["current_mirror_bias"] = {
+    **fingers("MB", 2, "nfet", ("G", "G", "VSS", "VSS")),
+    **fingers("M6", 12, "nfet", ("D6", "G", "VSS", "VSS")),
+    **fingers("M5", 8, "nfet", ("D5", "G", "VSS", "VSS")),
+    **fingers("MDUM", 2, "nfet", ("VSS", "VSS", "VSS", "VSS")),
+}
+CIRCUITS["current_mirror_load"] = {
+    **fingers("M3", 4, "pfet", ("G", "G", "VDD", "VDD")),
+    **fingers("M2", 4, "pfet", ("D2", "G", "VDD", "VDD")),
+    **fingers("MDUM", 2, "pfet", ("VDD", "VDD", "VDD", "VDD")),
+}
+MATCHED = ("diff_pair", "diff_pair_min", "current_mirror_bias", "current_mirror_load")
+
 PORTS = {
     "pseudo_resistor": ("A", "B", "VBC", "VDD", "VSS"),
     "guard_ring":      ("D", "G", "S", "VSS"),
     "gain_switch":     ("FB", "R2M", "CHA", "DTOP", "TAP", "GSEL1", "GSEL0", "VDD", "VSS"),
     "pseudo_resistor_chain": ("A", "B", "VBC", "VDD", "VSS"),
+    "diff_pair":             ("DA", "DB", "GA", "GB", "CS", "DUM", "VDD", "VSS"),
+    "diff_pair_min":         ("DA", "DB", "GA", "GB", "CS", "DUM", "VSS"),
+    "current_mirror_bias":   ("G", "D6", "D5", "VSS"),
+    "current_mirror_load":   ("G", "D2", "VDD", "VSS"),
 }
 
 
@@ -113,6 +148,8 @@ def netlists(tmp_path_factory):
 
 
 def cell_circuit(cell):
+    if cell.name in MATCHED:
+        return cell.name
     return {PseudoResistor: "pseudo_resistor", GuardRing: "guard_ring", GainSwitch: "gain_switch",
             PseudoResistorChain: "pseudo_resistor_chain"}.get(type(cell))
 
@@ -131,7 +168,7 @@ def transistor_cells():
 # ---- terminals -----------------------------------------------------------------
 def test_every_transistor_cell_is_pinned(netlists):
     names = transistor_cells()
-    assert {"pseudo_resistor", "pseudo_resistor_min", "guard_ring", "pseudo_resistor_chain", "gain_switch"} <= set(names)
+    assert {"pseudo_resistor", "pseudo_resistor_min", "guard_ring", "pseudo_resistor_chain", "gain_switch", *MATCHED} <= set(names)
     assert set(names) <= set(netlists), "cells with no circuit to pin them: " + ", ".join(sorted(set(names) - set(netlists)))
 
 
@@ -175,6 +212,21 @@ def test_swapped_switch_gates_are_refused(netlists):
     assert mismatches(swapped, "gain_switch", CIRCUITS["gain_switch"]) == [
         "MNT2M sits on R2M S200M FB VSS, not R2M S2M FB VSS",
         "MNT200M sits on CHA S2M FB VSS, not CHA S200M FB VSS"]
+
+
+def test_pair_finger_on_the_wrong_gate_is_refused(netlists):
+    text = netlists["diff_pair"]
+    line = next(line for line in text.splitlines() if line.startswith("XMB_3 "))
+    crossed = text.replace(line, line.replace(" GB ", " GA "))
+    assert mismatches(crossed, "diff_pair", CIRCUITS["diff_pair"]) == ["MB_3 sits on DB GA CS CS, not DB GB CS CS"]
+
+
+def test_mirror_dummy_off_its_rail_is_refused(netlists):
+    text = netlists["current_mirror_bias"]
+    line = next(line for line in text.splitlines() if line.startswith("XMDUM_2 "))
+    loose = text.replace(line, line.replace("XMDUM_2 VSS VSS", "XMDUM_2 VSS G"))
+    assert mismatches(loose, "current_mirror_bias", CIRCUITS["current_mirror_bias"]) == [
+        "MDUM_2 sits on VSS G VSS VSS, not VSS VSS VSS VSS"]
 
 
 def test_missing_and_extra_devices_are_refused(netlists):

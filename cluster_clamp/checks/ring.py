@@ -115,9 +115,9 @@ def inside_point(polygon):
 
 # ---- connectivity -----------------------------------------------------------
 
-def extract(kit, layout, cell):
-    """Nets through the kit's ring stack from the tap up, named by the labels on its conductors."""
-    stack = kit.RING_STACK
+def extract(kit, layout, cell, stack=None):
+    """Nets through a stack of layers, the kit's ring stack from the tap up unless named, named by the labels on its conductors."""
+    stack = stack or kit.RING_STACK
     network = db.LayoutToNetlist(db.RecursiveShapeIterator(layout, cell, []))
     layers = {name: network.make_layer(layout.layer(*kit.LAYERS[name]), name) for name in stack}
     for name in stack:
