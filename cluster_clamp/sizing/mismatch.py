@@ -451,10 +451,11 @@ def draw(nominal, samples, cells):
                 len(runs), seeds)
 
 
-def sample_runs(folder, count, cells):
-    """The first count sample folders of a signoff output folder that hold a valid run, by seed.
+def valid_samples(folder, count, read, error=MismatchError):
+    """The first count sample folders of a signoff output folder that read without error, by seed.
 
-    Returns the folders taken and, for each void run before the last one taken, its reason.
+    Returns (folder, what read gave) for each taken and, for each void run before the
+    last one taken, its reason.
     """
     found = []
     for path in Path(folder).glob("*_sample_*"):
@@ -466,14 +467,18 @@ def sample_runs(folder, count, cells):
         if len(taken) == count:
             break
         try:
-            figures(path, cells)
-        except MismatchError as error:
-            void.append((path.name, str(error).splitlines()[0]))
-            continue
-        taken.append(path)
+            taken.append((path, read(path)))
+        except error as problem:
+            void.append((path.name, str(problem).splitlines()[0]))
     if len(taken) < count:
-        raise MismatchError(f"{folder}: {len(taken)} valid sample runs, not {count}")
+        raise error(f"{folder}: {len(taken)} valid sample runs, not {count}")
     return taken, void
+
+
+def sample_runs(folder, count, cells):
+    """The first count sample folders that hold a valid run, by seed, and the void ones before the last taken."""
+    taken, void = valid_samples(folder, count, lambda path: figures(path, cells))
+    return [path for path, _ in taken], void
 
 
 def agrees(predicted, drawn, freedom):
