@@ -34,6 +34,10 @@ The cells built so far are listed below.
 | pseudo_resistor_chain | eight pseudo-resistor cells in series from A to B as one block: neighbouring cells share the n-well of their node (nine n-wells), the sinks sit between the wells, the followers in pockets of one deep n-well on VDD | signoff drc, lvs and pex; ring check; terminal test; ngspice against eight lone cells |
 | gain_switch | transmission gates on the FB side of each feedback path and their decode from GSEL1 and GSEL0, 5 V devices | signoff drc, lvs and pex; ring check; terminal test; switches in ngspice at each GSEL setting |
 | feedback_chain | the feedback network from FB to IN: the 2 MOhm path with 1.5 pF, the chain with 55 fF, the chain behind the divider with 40 fF from FB, and the gain switch, placed round one routing channel | signoff drc, lvs and pex; ring check; devices and paths at each GSEL setting in ngspice |
+| diff_pair | the op-amp's input pair, two nfet_g5v0d10v5 of 60/2 um in four fingers each, ABBA over BAAB with a dummy at both ends of each row, in an isolated p-well tied to the common source | signoff drc, lvs and pex; ring check; finger order read back from the GDS; terminal test; balance and steering in ngspice |
+| diff_pair_min | the same generator with 1.4/0.5 um fingers, the narrowest that hold its three tracks, in one row on the substrate, so that DRC judges its tightest spacing | signoff drc, lvs and pex; ring check; finger order read back from the GDS; terminal test |
+| current_mirror_load | the PMOS load M3 (diode) and M2, 30/5 um each as two units of two fingers, M3 M2 M2 M3 with dummies, in an n-well ring on VDD | signoff drc, lvs and pex; ring check; finger order read back from the GDS; terminal test; ratio in ngspice |
+| current_mirror_bias | the bias mirror MB (diode), M6 and M5 at 1 : 6 : 4 in units of 4/3 um, symmetric about the diode, dummies at both ends | signoff drc, lvs and pex; ring check; finger order read back from the GDS; terminal test; ratio in ngspice |
 
 The ring check (`python3 -m cluster_clamp.checks.ring --kit sky130 GDS GUARDS`) confirms that every device area that the description marks as guarded is enclosed by its own closed ring of tap, contacts and li1 on the named net. A ring whose net also carries the name of another net fails, because the two nets are shorted. A cell that draws device diffusion but marks no area as guarded fails; a cell with no diffusion and no guarded area (the capacitors and poly resistors) has nothing for the check to judge, and the check says so. signoff judges DRC and LVS and does not judge rings.
 
@@ -42,15 +46,15 @@ The ring check (`python3 -m cluster_clamp.checks.ring --kit sky130 GDS GUARDS`) 
 | path | contents |
 | --- | --- |
 | cluster_clamp/kits/ | layers, rules and device names of each kit |
-| cluster_clamp/geometry/ | MOS, contact, tap-ring and routing generators |
-| cluster_clamp/primitives/ | the drawn primitive cells |
+| cluster_clamp/geometry/ | MOS, finger-row, contact, tap-ring and routing generators |
+| cluster_clamp/primitives/ | the drawn primitive cells, and the common-centroid finger orders of the pair and mirrors |
 | cluster_clamp/blocks/ | the chain block, the gain switch and the feedback network |
 | cluster_clamp/checks/ | the ring check |
 | cluster_clamp/extract/ | the well perimeter diodes that Magic's extraction lacks (`make wells-sky130`) and the chain capacitance summary of an extracted netlist |
-| cluster_clamp/sizing/ | the chain RC model and the chain mismatch prediction from the kit's matching terms |
+| cluster_clamp/sizing/ | the chain RC model, the chain mismatch prediction from the kit's matching terms, and the mirror ratio and pair offset study against Pelgrom's law (`python3 -m cluster_clamp.sizing.matching`) |
 | cluster_clamp/netlist.py | the netlister |
 | designs/clamp.toml | the description |
-| benches/ | ngspice decks: the cell swing bench, the chain bench (`signoff sim signoff/clamp_sky130.toml chain`) and the chain mismatch bench (`chain_mismatch`, run with `--samples` outside CI) |
+| benches/ | ngspice decks: the cell swing bench, the chain bench (`signoff sim signoff/clamp_sky130.toml chain`), the chain mismatch bench (`chain_mismatch`, run with `--samples` outside CI), the matching bench of the pair and mirrors (`matching`, outside CI) and the finger-line comparison (`finger_lines`) |
 | signoff/ | sign-off configurations, locked limits and the pending list |
 | tests/, tests/cases/, tests/faults/ | pytest, own inputs and planted faults |
-| doc/ | design review table, the pseudo-resistor cell swing study and the SKY130 feedback chain study |
+| doc/ | design review table, the pseudo-resistor cell swing study, the SKY130 feedback chain study and the SKY130 matched primitives |
