@@ -7,7 +7,7 @@ from ..geometry.drawing import Drawing
 from ..geometry.mos import check_size
 from .blocks import Primitive
 from .centroid import Finger, Row, palindrome, row_columns
-from .matched import finger_devices, finger_subckt, ringed
+from .matched import finger_devices, ringed
 
 RAILS = {"nfet": "VSS", "pfet": "VDD"}
 
@@ -64,10 +64,7 @@ class CurrentMirror(Primitive):
 
     def devices(self):
         rows, _ = self.plan()
-        return finger_devices(rows, self.kind, round(self.unit_w / 2, 6), self.l, [self.rail], self.drains())
-
-    def subckt(self, kit):
-        return finger_subckt(self, kit)
+        return finger_devices(rows, self.kind, round(self.unit_w / 2, 6), self.l, self.rail, self.drains())
 
     def guards(self):
         if self.kind == "pfet":

@@ -7,7 +7,7 @@ from ..geometry.drawing import Drawing
 from ..geometry.mos import check_size
 from .blocks import Primitive
 from .centroid import Finger, Row, pair_orders, row_columns
-from .matched import finger_devices, finger_subckt, ringed
+from .matched import finger_devices, ringed
 
 DEVICES = {"A": "MA", "B": "MB"}
 DRAINS = {"MA": "DA", "MB": "DB"}
@@ -57,10 +57,7 @@ class DiffPair(Primitive):
 
     def devices(self):
         rows, _ = self.plan()
-        return finger_devices(rows, "nfet", self.finger(), self.l, [self.body] * len(rows), DRAINS)
-
-    def subckt(self, kit):
-        return finger_subckt(self, kit)
+        return finger_devices(rows, "nfet", self.finger(), self.l, self.body, DRAINS)
 
     def guards(self):
         if self.isolated:

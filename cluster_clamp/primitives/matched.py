@@ -4,7 +4,6 @@
 from ..geometry.contacts import met2_pin
 from ..geometry.fingers import MatchedRows
 from ..geometry.tap import draw_ring, guard_ring, ring_tie
-from ..netlist import Subckt
 from .blocks import Block, Guard, Mos, isolation, surround
 
 
@@ -12,13 +11,14 @@ def pin_at(drawing, net, pad):
     return met2_pin(drawing, net, (pad.left + pad.right) / 2, (pad.bottom + pad.top) / 2)
 
 
-def finger_devices(rows, kind, finger, l, bodies, drains):
+def finger_devices(rows, kind, finger, l, body, drains):
     """One kit device a finger, named after its device and its count so far; dummies are MDUM_k.
 
-    drains is {device: drain net}; a finger's drain and source follow the columns beside it.
+    One line a finger bins and simulates as Magic extracts the drawing. drains is
+    {device: drain net}; a finger's drain and source follow the columns beside it.
     """
     found, counts = [], {}
-    for row, body in zip(rows, bodies):
+    for row in rows:
         for index, gate in enumerate(row.fingers):
             left, right = row.columns[index], row.columns[index + 1]
             if gate.device is None:
@@ -28,14 +28,6 @@ def finger_devices(rows, kind, finger, l, bodies, drains):
                 net = right if left == drain else left
             counts[name] = counts.get(name, 0) + 1
             found.append(Mos(f"{name}_{counts[name]}", kind, finger, l, 1, drain, gate.net, net, body))
-    return found
-
-
-def finger_subckt(cell, kit):
-    """The cell's subcircuit, one line a finger, so that it bins and simulates as Magic extracts the drawing."""
-    found = Subckt(cell.name, list(cell.ports))
-    for mos in cell.devices():
-        mos.line(found, kit)
     return found
 
 
