@@ -38,7 +38,7 @@ $(KITS:%=chain-%): chain-%: wells-%
 	$(STAGE) chain-$* signoff sim signoff/clamp_$*.toml chain --corner typical
 
 test:
-	$(STAGE) pytest $(PYTHON) -m pytest -q
+	$(STAGE) pytest $(PYTHON) -m pytest -q -rxX
 	$(MAKE) $(KITS:%=signoff-%)
 	$(MAKE) $(KITS:%=chain-%)
 
