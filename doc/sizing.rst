@@ -222,6 +222,8 @@ The loop model is compared with ngspice ac on the same linearized circuit, writt
 At slow_hot on SKY130 (2 MV/A, 5 pF) and on SG13G2 (200 MV/A, unloaded) the two loop gains agree within 0.1 % at every frequency and the margins within 0.2° (tests/test_loop.py).
 The double injection is also compared with the return ratio of a transconductor and divider worked by hand.
 
+KF and AF, fitted on a 4/2 um device at IC = 1, and VAL are compared with ngspice .noise and .op of an 8/3 um device at IC = 0.5 on both kits, within a factor of 1.5 at 10 Hz and within 30 % (tests/test_ekv.py).
+
 The chain bias model is compared with an ngspice operating point of one cell at the EKV Vc, at typical.
 The cell reads 37.4 MΩ on SKY130 and 29.2 MΩ on SG13G2 against the 25 MΩ that the model sets, and the follower carries 49.0 nA and 1.17 nA against 50.4 nA and 0.53 nA.
 The EKV fits leave Vth of the chain PMOS about 17 mV low in deep weak inversion on SKY130, and the SG13G2 follower sits near IC = 0.003, below the fit window, where the model gives half of ngspice's current.
@@ -234,3 +236,4 @@ The row cluster_clamp:sizing:ekv_gmid stays in signoff/pending, because the Vdsa
 The pixel area estimate misses 9200 um² on both kits until the feedback network is packed.
 The chain's bias current is an estimate within a factor of 1.6 of ngspice on SKY130.
 The network values on SG13G2 are SKY130's, and the 2 MΩ resistor's capacitance is an estimate.
+The device capacitances of the loop model (two thirds of the channel scaled by IC/(IC + 1), and the overlap) are not compared with ngspice, and the pixel's loop bench is the judge of the margins.

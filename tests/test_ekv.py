@@ -176,3 +176,25 @@ def test_fit_rms_errors_stay_small():
             for key, corner in data[role].items():
                 if isinstance(corner, dict):
                     assert max(corner["id_rms_pct"]) < 7.0, (kit, role, key)
+
+
+# ---- flicker noise and output conductance against a second device ---------------
+@pytest.mark.parametrize("kit", KITS)
+@pytest.mark.parametrize("role", ekv.ROLES)
+def test_flicker_and_gds_of_another_size(kit, role, tmp_path):
+    # The fit's noise comes from a 4/2 um device at IC = 1; an 8/3 um device at IC = 0.5 is read at 10 Hz.
+    device = ekv.load(ekv.fit_path(kit), kit).device(role, "tt", 27)
+    sim = spice.simulation(kit)
+    w, l, ic = 8.0, 3.0, 0.5
+    vgs = device.along("vth", l) + ekv.overdrive(ic, device.along("n0", l), device.ut, device.iccrit(l))
+    sign = 1 if role == "nfet" else -1
+    body = [f"vg g 0 {sign * vgs:.6f} ac 1", f"vd d 0 {sign * 1.65:g}", "lchoke d dn 1e6",
+            sim.instance("mn", role, "dn", "g", "0", "0", w, l)]
+    control = ["op", f"print {sim.operating('mn', role, 'id')}", f"print {sim.operating('mn', role, 'gds')}",
+               "noise v(dn) vg lin 1 10 10", "setplot noise1", "wrdata noise.txt inoise_spectrum"]
+    text = spice.run(sim, tmp_path, "flicker noise of a second size", "tt", 27.0, body, control)
+    current = abs(spice.printed(text, sim.operating("mn", role, "id")))
+    gds = abs(spice.printed(text, sim.operating("mn", role, "gds")))
+    density = float((tmp_path / "noise.txt").read_text().split()[1]) ** 2
+    assert abs(math.log(device.flicker(w, l, 10.0) / density)) < math.log(1.5), (device.flicker(w, l, 10.0), density)
+    assert device.gds(current, l) == pytest.approx(gds, rel=0.3)
