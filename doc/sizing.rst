@@ -90,7 +90,7 @@ supply, 2 MV/A    tail + M5 + chain, worst VCLAMP      ≤ 16 uA         12.54 u
 supply, 200 MV/A  the same                             ≤ 16 uA         12.54 uA (ss, −40 °C)  holds
 supply, 1 GV/A    the same                             ≤ 16 uA         13.40 uA (ss, −40 °C)  holds
 supply, tail × 2  the same, tail at twice its width    > 16 uA         16.46 uA (ff, 85 °C)   caught
-pixel area        op-amp, network, small parts         ≤ 9200 um²      10200.7 um²            misses
+pixel area        op-amp, network, small parts         ≤ 9200 um²      9403.8 um²             misses
 ================  ===================================  ==============  =====================  =======
 
 The same for SG13G2 is given below.
@@ -106,7 +106,7 @@ supply, 2 MV/A      ≤ 16 uA     11.37 uA (fast_cold)  holds
 supply, 200 MV/A    ≤ 16 uA     11.37 uA (fast_cold)  holds
 supply, 1 GV/A      ≤ 16 uA     11.38 uA (fast_cold)  holds
 supply, tail × 2    > 16 uA     17.29 uA (slow_hot)   caught
-pixel area          ≤ 9200 um²  9892.1 um²            misses
+pixel area          ≤ 9200 um²  9457.9 um²            misses
 ==================  ==========  ====================  ==========
 
 The SKY130 budgets at every corner are given below (V, uA and um²).
@@ -147,10 +147,10 @@ On SKY130 the chain takes 0.13 uA to 3.2 uA, most at −40 °C, and on SG13G2 un
 The tail fault at twice its width is caught with 0.46 uA to spare on SKY130 (ff, 85 °C) and 1.29 uA on SG13G2.
 
 The pixel area is an estimate.
-The op-amp's gate area is multiplied by 3.5, the ratio of area to gate area of the three drawn SKY130 matched cells (2358.3 um² for 672 um² of gate), which gives 3243 um² on SKY130 and 2934 um² on SG13G2.
-Cps is a lid over the op-amp (1250 um² and 2500 um² at 2 fF/um² and 1.5 fF/um²), so the op-amp's area counts.
+The op-amp's gate area is multiplied by 2.68, the ratio of area to gate area of the three drawn SKY130 matched cells (2358.3 um² for 879 um² of gate, dummies included, read from their description), which gives 2446 um² on SKY130 and 2213 um² on SG13G2.
+Cps is a lid over the op-amp (1250 um² and 2500 um² at 2 fF/um² and 1.5 fF/um²), so the larger of the two counts: the op-amp on SKY130 and Cps on SG13G2.
 The feedback network is taken as drawn today on SKY130, 6657.9 um², on both kits, with 300 um² for Rps, Rph and the row switch.
-Both kits miss 9200 um² by the feedback network's excess over its 5400 um² share, and would hold it at about 8943 um² (SKY130) and 8634 um² (SG13G2) with the network at its share.
+Both kits miss 9200 um² by the feedback network's excess over its 5400 um² share, and would hold it at about 8146 um² (SKY130) and 8200 um² (SG13G2) with the network at its share.
 
 5 Loop model
 ============

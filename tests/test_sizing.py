@@ -105,15 +105,31 @@ def test_pixel_area_budget(sized, kit):
     assert opamp.worst_budget(opamp.budgets(sizes, inputs, fit), "pixel_area").holds
 
 
+def test_matched_gate_areas_by_hand():
+    # Finger plans: the pair 12 fingers of 15/2 um, the load 10 of 7.5/5 um, the bias mirror 24 of 2/3 um, dummies included.
+    from cluster_clamp.description import read
+    cells, _ = read(DESCRIPTION)
+    assert opamp.gate_area(cells["diff_pair"]) == pytest.approx(12 * 15 * 2)
+    assert opamp.gate_area(cells["current_mirror_load"]) == pytest.approx(10 * 7.5 * 5)
+    assert opamp.gate_area(cells["current_mirror_bias"]) == pytest.approx(24 * 2 * 3)
+
+
 def test_pixel_area_by_hand(sized):
     sizes = sized["sky130"][2]
-    factor = (982.3 + 811.9 + 564.1) / (2 * 60 * 2 + 4 * 15 * 2 + 6 * 7.5 * 5 + 13 * 2 * 3)
+    factor = (982.3 + 811.9 + 564.1) / (360 + 375 + 144)
+    assert opamp.layout_factor() == pytest.approx(factor)
     gates = 2 * sizes.m1[0] * sizes.m1[1] + 2 * sizes.m3[0] * sizes.m3[1] + sizes.m4[0] * sizes.m4[1] \
         + sizes.m5[0] * sizes.m5[1] + sizes.m6[0] * sizes.m6[1]
     area = opamp.pixel_area(sizes)
     assert area["opamp"] == pytest.approx(gates * factor)
     assert area["cps"] == pytest.approx(sizes.cps / 2e-15)
     assert area["total"] == pytest.approx(max(gates * factor, sizes.cps / 2e-15) + 6657.9 + 300)
+
+
+def test_missing_matched_cell_fails(tmp_path):
+    path = description_with(tmp_path, "[cell.current_mirror_bias]", "[cell.current_mirror_bias_old]")
+    with pytest.raises(opamp.SizingError, match="lacks the matched cells current_mirror_bias"):
+        opamp.layout_factor(path)
 
 
 def test_headroom_by_hand(sized):

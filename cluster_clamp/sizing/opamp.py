@@ -8,6 +8,7 @@ import sys
 import tomllib
 from pathlib import Path
 
+from .. import description
 from . import ekv, loop, spice
 
 ROOT = Path(__file__).resolve().parents[2]
@@ -266,19 +267,26 @@ def supply(sizes, inputs, fit, corner, tail_factor=1.0):
     return found
 
 
-# Areas of the drawn SKY130 cells (signoff's CELL.area_um2 of the landed cells), against which the op-amp's
-# area is estimated from its gate area, and the feedback network as drawn today.
-DRAWN_MATCHED = {"diff_pair": (982.3, 2 * 60 * 2 + 4 * 15 * 2), "current_mirror_load": (811.9, 6 * 7.5 * 5),
-                 "current_mirror_bias": (564.1, 13 * 2 * 3)}
+# Areas of the drawn SKY130 matched cells (signoff's CELL.area_um2 of the landed cells), against whose
+# gate area the op-amp's area is estimated, and the feedback network as drawn today.
+DRAWN_MATCHED = {"diff_pair": 982.3, "current_mirror_load": 811.9, "current_mirror_bias": 564.1}
 FEEDBACK_NETWORK_AREA = 6657.9
 SMALL_PARTS_AREA = 300.0
 MIM_DENSITY = {"sky130": 2.0e-15, "sg13g2": 1.5e-15}        # F/um2, cap_mim_m3_1 and cmim
 
 
-def layout_factor():
-    area = sum(value[0] for value in DRAWN_MATCHED.values())
-    gate = sum(value[1] for value in DRAWN_MATCHED.values())
-    return area / gate
+def gate_area(cell):
+    """um2 of gate of every device line a cell writes, dummies included."""
+    return sum(device.w * device.l for device in cell.devices())
+
+
+def layout_factor(path=DESCRIPTION):
+    """Area over gate area of the drawn matched cells, from their description."""
+    cells, _ = description.read(path)
+    missing = [name for name in DRAWN_MATCHED if name not in cells]
+    if missing:
+        raise SizingError(f"{path} lacks the matched cells {', '.join(missing)}")
+    return sum(DRAWN_MATCHED.values()) / sum(gate_area(cells[name]) for name in DRAWN_MATCHED)
 
 
 def pixel_area(sizes):
