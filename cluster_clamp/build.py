@@ -23,6 +23,9 @@ def build(description_path, kit_name, out, only=None):
     made = {}
     for name, cell in cells.items():
         subckt = cell.subckt(kit)
+        if not hasattr(cell, "draw"):
+            made[name] = (subckt, None, None)
+            continue
         drawing, guards = cell.draw(kit)
         drawing.cell.flatten(True)
         placed = {(guard.what, guard.kind, guard.net): guard.area for guard in guards}
@@ -39,6 +42,9 @@ def build(description_path, kit_name, out, only=None):
         (out / folder).mkdir(parents=True, exist_ok=True)
     for name, (subckt, drawing, entries) in made.items():
         netlist.write(subckt, out / "spice" / f"{name}.spice", f"{name} for {kit.NAME}")
+        if drawing is None:
+            print(f"built {name} for {kit.NAME}: schematic only, no layout yet")
+            continue
         drawing.write(out / "gds" / f"{name}.gds")
         (out / "guards" / f"{name}.json").write_text(json.dumps({"cell": name, "kit": kit.NAME, "guards": entries}, indent=1) + "\n")
         print(f"built {name} for {kit.NAME}")

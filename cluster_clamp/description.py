@@ -4,8 +4,11 @@
 import dataclasses
 import tomllib
 
-from .blocks.feedback_chain import PARTS, FeedbackChain
+from .blocks.clamp_pixel import ClampPixel
+from .blocks.feedback_chain import FeedbackChain
+from .blocks.gain_bias import GainBias
 from .blocks.gain_switch import GainSwitch
+from .blocks.opamp import Opamp
 from .blocks.pseudo_resistor_chain import PseudoResistorChain
 from .primitives.current_mirror import CurrentMirror
 from .primitives.diff_pair import DiffPair
@@ -28,6 +31,9 @@ PRIMITIVES = {
     "feedback_chain": FeedbackChain,
     "diff_pair": DiffPair,
     "current_mirror": CurrentMirror,
+    "opamp": Opamp,
+    "gain_bias": GainBias,
+    "clamp_pixel": ClampPixel,
 }
 
 
@@ -88,18 +94,21 @@ def read(path):
     return {name: resolved(name, cell, built) for name, cell in built.items()}, kits
 
 
-def resolved(name, cell, cells):
+def resolved(name, cell, cells, seen=()):
     """A block with each part it names looked up among the cells, or the cell as it is."""
-    if not isinstance(cell, FeedbackChain):
+    wanted = getattr(cell, "PARTS", None)
+    if wanted is None:
         return cell
+    if name in seen:
+        raise DescriptionError(f"cell {name}: its parts lead back to itself through {' -> '.join(seen)}")
     kinds = {cls: kind for kind, cls in PRIMITIVES.items()}
     parts = {}
-    for field, kind in PARTS.items():
+    for field, kind in wanted.items():
         part_name = getattr(cell, field)
         if part_name not in cells:
             raise DescriptionError(f"cell {name}: {field} names the cell '{part_name}', which the description lacks")
         found = kinds[type(cells[part_name])]
         if found != kind:
             raise DescriptionError(f"cell {name}: {field} must name a {kind} cell, and '{part_name}' is a {found}")
-        parts[field] = cells[part_name]
+        parts[field] = resolved(part_name, cells[part_name], cells, (*seen, name))
     return dataclasses.replace(cell, parts=parts)

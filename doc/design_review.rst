@@ -7,7 +7,7 @@ Design review
 
 The tables below record each finding of the design review of the plan and each case of a second review, with the failing case, its severity, the fix taken and the test or run that covers it.
 The findings keep the numbers R1 to R17 of the design review of the plan, and each fix is described in the plan at the section given with it.
-Only the SKY130 foundation cells and the SKY130 feedback network are built so far, so most rows name the bench or test that will cover them once their block exists.
+Only the SKY130 foundation cells, the feedback network and the pixel's schematic are built so far, so many rows name the bench or test that will cover them once their block exists.
 
 2 Findings of the plan review
 =============================
@@ -27,7 +27,7 @@ The findings of the design review of the plan are listed below, each with the se
      - Sensing FB at OUT behind Rph removes the phantom zero, and pm_2m fell from 41.3° to 36.5°.
      - serious
      - The feedback is taken at DRV ahead of Rph, and the Tian probe sits between DRV and FB.
-     - Not built yet. The pm rows of the loop bench, with the probe at DRV and FB, will cover it.
+     - On the schematic. The loop bench opens the pixel between DRV and FB with a Tian probe, and the pm rows hold at every gain, VCLAMP and corner (SKY130 pixel schematic, Section 6). The rows stay open until the pixel is extracted.
    * - R2 (Section 2.3)
      - At 2 MV/A the chain needs Vc of up to 1.26 V, so at VCLAMP 1.0 V its gates would sit at or below ground.
      - serious
@@ -52,12 +52,12 @@ The findings of the design review of the plan are listed below, each with the se
      - At ss and 85 °C M1 left saturation at 2.27 V, for 44.9 mV of clamp error at VCLAMP 2.30 V.
      - serious
      - M2 and M3 are 30/5 um, the balance condition is a tested sizing rule, M6 runs in weak inversion, and headroom is worked at 85 °C and −40 °C.
-     - Not built yet. The clamp_error rows at slow_hot and a sizing test of the balance condition will cover it.
+     - On the schematic. The clamp_error rows hold at slow_hot over VCLAMP 1.0 V to 2.3 V with the 30-sample draw (SKY130 pixel schematic, Section 5), and tests/test_pixel_blocks.py holds the balance condition in the op-amp's cells. The rows stay open until the pixel is extracted.
    * - R7 (Sections 2.2 and 9.3)
      - Without Cf the 2 MV/A margin was 13° to 51°, and with Rps at 200 kΩ the Cps/4 fault still left 50° or more.
      - serious
      - Cf stays in circuit at 2 MV/A, Rps is near 100 kΩ with Cps of 3 pF to 4.5 pF, and the sizing code prints the margin at Cps/4.
-     - Not built yet. The pm rows and the Cps fault entry will cover it.
+     - On the schematic. The pm rows hold with Cf in circuit at 2 MV/A, and the pole_split_quarter fault (Cps at 0.625 pF) fails pm_2m in every sign-off run.
    * - R8 (Section 9.1)
      - 45 minutes on 8 cores fits 60 minutes on 2 cores only if at most 40 CPU-minutes run in parallel.
      - serious
@@ -138,11 +138,11 @@ The figures of the feedback network come from the pytest runs named with them, a
    * - S2 (Section 9.2)
      - Phase margin was judged only with 5 pF on OUT, but a deselected pixel drives only an open switch. At 2 MV/A with Rps of 100 kΩ, the estimate put the crossover near 50 MHz and the margin at about 15° to 25°.
      - The loop bench runs every gain with OUT unloaded as well as with 5 pF and reports the worst margin, and Rps is held near 2/gm4.
-     - Not built yet. The pm rows carry the case.
+     - On the schematic. The unloaded margins are 68.9° or more at every gain and corner, and the least of each gain is set with 5 pF on OUT (SKY130 pixel schematic, Section 6).
    * - S3 (Section 2.4)
      - The mismatch draw for the 1 GV/A limit left out the servo amplifier offset. A 3 mV offset shifts every gain by 6 % at a ΔV of 50 mV.
      - ΔV is the chain's full drop at the largest signal (125 mV), and the 30-sample draw is repeated with the whole gain_bias and one pixel, systematic error plus 3σ within 10 %.
-     - Not built yet. The gain_bias row and the chain study carry the case.
+     - Not met. gain_bias exists as a schematic with dV at 125 mV, and the draw with it and one pixel gives systematic plus 3σ of 27.4 % at typical and 36.7 % at fast_cold, with a servo share of 0.94 % (SKY130 pixel schematic, Section 9). The gain_bias and chain study rows carry the case.
    * - S4 (Sections 2.3 and 3)
      - Cells drawn one by one need two n-wells and a deep n-well each, and a deep n-well must stay 4.5 um from every n-well on a chain node and 6.3 um from the next deep n-well, so the chain was about twice the size it needs.
      - The chain is one block, pseudo_resistor_chain. PB of cell k and PA of cell k + 1 share the n-well of node k, so eight cells use nine n-wells, and the eight followers sit in pockets of one deep n-well on VDD, between n-well strips. The sinks sit between the wells.
@@ -150,11 +150,11 @@ The figures of the feedback network come from the pytest runs named with them, a
    * - S5 (Section 2.4)
      - With σ = 3 % for the chains and 0.8 % for the servo, the 1 GV/A gain reached 11.3 % at 3σ, and 2/2 um cells (7 % each) against a one-chain replica gave 10.5 % from mismatch alone.
      - The σ of the gain is split as 1.8 % for the pixel chain (cells of at most 5 %), 0.9 % for a replica of four chains and 0.8 % for the servo, 8.6 % in all. The chain devices are 8/1 um, twice the gate area of 2/2 um.
-     - Not met. The chain study's 30-sample draw of the extracted first cut gives 22.0 % per cell, 8.20 % for the pixel chain and 3.70 % for the replica, with the 1/1 um follower as the largest part, and the kit's matching terms predict 21.5 %, 7.61 % and 3.81 %. Cells of 24/3, 7/7 and 4/12 um meet the split (4.15 %, 1.72 % and 0.68 %) in a feedback network of 17630 um², over the 9200 um² pixel (SKY130 feedback chain study, Section 10). The chain study row carries the case, and the draw with gain_bias is not built yet.
+     - Not met. The chain study's 30-sample draw of the extracted first cut gives 22.0 % per cell, 8.20 % for the pixel chain and 3.70 % for the replica, with the 1/1 um follower as the largest part, and the kit's matching terms predict 21.5 %, 7.61 % and 3.81 %. Cells of 24/3, 7/7 and 4/12 um meet the split (4.15 %, 1.72 % and 0.68 %) in a feedback network of 17630 um², over the 9200 um² pixel (SKY130 feedback chain study, Section 10). The draw with gain_bias and one pixel gives 6.0 % for the pixel chain and 3.8 % for the replica at typical (SKY130 pixel schematic, Section 9). The chain study row carries the case.
    * - S6 (Sections 2.3 and 2.5)
      - The 200 MV/A bandwidth row added the chain's capacitance to Cf. Capacitance to ground takes about C/6 from Cf in a distributed RC line, and the transimpedance peaks once C exceeds about 4·Cf.
      - Cf lies between a quarter of the chain's capacitance to ground and about 55 fF at the high-capacitance corner, which caps that capacitance near 200 fF. The first cut was 40 fF at 200 MV/A and at 1 GV/A.
-     - In part. The chain bench measures 161 fF to 188 fF from the chain's path nodes to ground on the extracted block with the well perimeter added, so the 200 MV/A Cf was raised to 55 fF (64 fF to 73 fF as built). The extracted feedback network then peaks by 1.01 to 1.08 times at the three corners and 1.19 times at the crossing, with its −3 dB point at 20.9 kHz or more (SKY130 feedback chain study, Sections 7 and 8). bw_200m and noise_200m on the pixel are not measured yet; those rows carry the case.
+     - In part. The chain bench measures 161 fF to 188 fF from the chain's path nodes to ground on the extracted block with the well perimeter added, so the 200 MV/A Cf was raised to 55 fF (64 fF to 73 fF as built). The extracted feedback network then peaks by 1.01 to 1.08 times at the three corners and 1.19 times at the crossing, with its −3 dB point at 20.9 kHz or more (SKY130 feedback chain study, Sections 7 and 8). On the pixel schematic bw_200m reads 10.3 kHz or more with no peaking and noise_200m holds (SKY130 pixel schematic, Sections 7 and 8); both rows stay open until the pixel is extracted.
    * - S7 (Section 2.2)
      - With Rps near 3/gm4 a quarter-size Cps still left 56° loaded, so the Cps fault would escape, and at 1/gm4 with 3 pF the loaded margin was 41°.
      - Rps is held near 2/gm4, where Cps from 3 pF to 6 pF gives 71° to 90° loaded and a quarter-size Cps falls to 41°.

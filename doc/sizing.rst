@@ -26,8 +26,8 @@ Rps        in series with Cps   45.8 kΩ         53.6 kΩ
 Rph        phantom zero         4 kΩ            4 kΩ
 =========  ===================  ==============  ==============  ==========
 
-The drawn SKY130 matched cells (diff_pair, current_mirror_load and current_mirror_bias) keep their first-cut sizes.
-The op-amp block takes the sized values when it is built from them.
+The SKY130 op-amp block is built from these sizes: opamp_pair, opamp_load and opamp_tail in designs/clamp.toml hold them, and a test holds the description to the ``[sized.sky130]`` table.
+The matched cells of the matching study (diff_pair, current_mirror_load and current_mirror_bias) keep their first-cut sizes.
 
 2 EKV fit
 =========

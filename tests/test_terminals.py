@@ -86,7 +86,15 @@ CIRCUITS["current_mirror_load"] = {
     **fingers("M2", 4, "pfet", ("D2", "G", "VDD", "VDD")),
     **fingers("MDUM", 2, "pfet", ("VDD", "VDD", "VDD", "VDD")),
 }
-MATCHED = ("diff_pair", "diff_pair_min", "current_mirror_bias", "current_mirror_load")
+CIRCUITS["opamp_pair"] = CIRCUITS["diff_pair"]
+CIRCUITS["opamp_load"] = CIRCUITS["current_mirror_load"]
+# The op-amp's tail has no diode: its gates G come from VBN.
+CIRCUITS["opamp_tail"] = {
+    **fingers("M6", 12, "nfet", ("D6", "G", "VSS", "VSS")),
+    **fingers("M5", 8, "nfet", ("D5", "G", "VSS", "VSS")),
+    **fingers("MDUM", 2, "nfet", ("VSS", "VSS", "VSS", "VSS")),
+}
+MATCHED = ("diff_pair", "diff_pair_min", "current_mirror_bias", "current_mirror_load", "opamp_pair", "opamp_load", "opamp_tail")
 
 PORTS = {
     "pseudo_resistor": ("A", "B", "VBC", "VDD", "VSS"),
@@ -97,6 +105,9 @@ PORTS = {
     "diff_pair_min":         ("DA", "DB", "GA", "GB", "CS", "DUM", "VSS"),
     "current_mirror_bias":   ("G", "D6", "D5", "VSS"),
     "current_mirror_load":   ("G", "D2", "VDD", "VSS"),
+    "opamp_pair":            ("DA", "DB", "GA", "GB", "CS", "DUM", "VDD", "VSS"),
+    "opamp_load":            ("G", "D2", "VDD", "VSS"),
+    "opamp_tail":            ("G", "D6", "D5", "VSS"),
 }
 
 

@@ -51,6 +51,7 @@ class FeedbackChain:
     name: str = "feedback_chain"
     ports = ("FB", "IN", "VCLAMP", "VBC", "VDD", "VSS", "GSEL1", "GSEL0")
     parts: dict = dataclasses.field(default=None, compare=False, repr=False)
+    PARTS = PARTS
 
     def part(self, field):
         if not self.parts or field not in self.parts:

@@ -18,21 +18,24 @@ class CurrentMirror(Primitive):
 
     A unit is two fingers round one drain column, unit_w wide in all. The first of
     units is the diode, with its drain on the gates G; each other device Mx has
-    its drain on Dx. Sources, bodies and dummies sit on the rail: VSS for nfets,
-    VDD for pfets, whose n-well ring has an outer ptap ring on VSS.
+    its drain on Dx. With diode false every device is an output and G is fed from
+    outside. Sources, bodies and dummies sit on the rail: VSS for nfets, VDD for
+    pfets, whose n-well ring has an outer ptap ring on VSS.
     """
 
     kind: str = "nfet"
     unit_w: float = 4.0
     l: float = 3.0
     units: tuple = (("MB", 1), ("M6", 6), ("M5", 4))
+    diode: bool = True
     name: str = "current_mirror"
 
     def check(self):
         if self.kind not in RAILS:
             raise ValueError(f"{self.name}: kind must be nfet or pfet, not {self.kind!r}")
         if len(self.units) < 2:
-            raise ValueError(f"{self.name}: a mirror needs a diode and at least one output")
+            needed = "a diode and at least one output" if self.diode else "at least two outputs"
+            raise ValueError(f"{self.name}: a mirror needs {needed}")
         for device, _ in self.units:
             if len(device) < 2 or not device.startswith("M") or not device[1:].isalnum():
                 raise ValueError(f"{self.name}: device names start with M and go on in letters or digits, not {device!r}")
@@ -43,8 +46,9 @@ class CurrentMirror(Primitive):
 
     def drains(self):
         self.check()
-        found = {self.units[0][0]: "G"}
-        found.update({device: f"D{device[1:]}" for device, _ in self.units[1:]})
+        outputs = self.units[1:] if self.diode else self.units
+        found = {self.units[0][0]: "G"} if self.diode else {}
+        found.update({device: f"D{device[1:]}" for device, _ in outputs})
         if len(set(found.values())) != len(found):
             raise ValueError(f"{self.name}: two devices would share the drain net {sorted(found.values())}")
         return found
