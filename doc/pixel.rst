@@ -295,7 +295,7 @@ Figure                  typical    slow_hot   fast_cold
 ======================  =========  =========  =========
 
 The −3 dB bandwidth of each gain and VCLAMP is given below, in kHz.
-``bw_2m_khz`` and ``bw_253.5511, 53.5538, 53.569641.4742, 41.4808, 41.501371.284, 71.2731, 71.2911
+``bw_2m_khz`` and ``bw_200m_khz``, the figures of the bw_2m and bw_200m rows, are printed once for each VCLAMP, at 1.0, 1.65 and 2.3 V in that order, and signoff holds each value to 10 kHz.
 
 ======================  ===========================  ===========================  ===========================
 Figure                  typical                      slow_hot                     fast_cold
@@ -332,15 +332,15 @@ Figure               typical  slow_hot  fast_cold
 The least 200 MV/A bandwidth is 10.45 kHz, at slow_hot and VCLAMP 1.65 V, 4.5 % above the limit.
 At 200 MV/A the bandwidth at VCLAMP 1.0 V reads about 7 % above that at 1.65 V and 2.3 V at every corner.
 The chain's devices sit a few microvolts from Vds = 0, and the kit's charge model changes with the sign of their Vds, which differs between these ops.
-The typical point at VCLAMP 1.0 V reads 13.62 kHz when the looser tolerances of the dc bench give the other sign, so the 200 MV/A bandwidth carries about 7 % of model uncertainty.
-The transimpedance at 200 MV/A and 1 GV/A follows the chain's bias from the gain bias generator on the bench: 238 MΩ and 1.195 GΩ at slow_hot, 176 MΩ and 884 MΩ at fast_cold, at VCLAMP 1.65 V.
+In a run of an earlier build of the same circuit, the typical point at VCLAMP 1.0 V read 13.62 kHz when the looser tolerances of the dc bench gave the other sign, so the 200 MV/A bandwidth carries about 7 % of model uncertainty.
+The transimpedance at 200 MV/A and 1 GV/A follows the chain's bias from the gain bias generator on the bench: 233.9 MΩ and 1.177 GΩ at slow_hot, 171.5 MΩ and 864.9 MΩ at fast_cold, at VCLAMP 1.65 V, mostly the xhigh corner of dV (Section 3).
 
 8 Output noise
 ==============
 
 
 The noise bench, benches/noise.sp, holds the same pixel, electrode and load at 200 MV/A and runs ngspice .noise at OUT with the test current source on IN as the input, from 1 Hz to 10 kHz at 20 points a decade.
-``vn_200m_mv``, the f0.280608 0.333767  0.219217
+``vn_200m_mv``, the figure of the noise_200m row, is ngspice's integrated output noise at VCLAMP 1.65 V.
 The bench also integrates the spectrum itself and stops unless the two agree within 2 %, unless every point of the spectrum is a positive number, and unless the noise run's own transimpedance at 1 Hz lies within a factor of two of 200 MV/A.
 A fully-on nfet_g5v0d10v5 has negative thermal noise in the kit, so these checks also stop the bench when such a device leaves a nan.
 ``vn_rs_200m_*`` is the part of RS, and ``vn_pixel_200m_*`` the square root of the total less the squares of the RS and REL parts, which holds the pixel and the gain bias generator.
@@ -363,7 +363,7 @@ Figure                      typical   slow_hot  fast_cold
 ``vn_pixel_200m_v2p3_mv``   0.151509  0.173872  0.122179
 ==========================  ========  ========  =========
 
-The noise_200m row holds with 0.22 mV to spare at its worst corner, slow_hot.
+The noise_200m row holds with 0.23 mV to spare at its worst corner, slow_hot.
 
 8.1 Against a hand sum
 ----------------------
