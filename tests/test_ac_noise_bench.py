@@ -106,6 +106,7 @@ def stand_in(tmp_path, monkeypatch):
     cells.mkdir(parents=True)
     (cells / "gain_bias.spice").write_text(GAIN_BIAS)
     monkeypatch.setattr(bench_deck, "ROOT", root)
+    monkeypatch.setattr(bench_deck, "SPICE", cells)
 
     def run(bench, pixel, params):
         shutil.copy(ROOT / "benches" / f"{bench}.sp", root / "benches")
@@ -239,7 +240,7 @@ def test_pixel_bandwidth_outside_the_sweep_fails(tmp_path):
 # ===========================================================================
 def opamp_noise(folder):
     """Frequency and input-referred density of the op-amp alone, as a follower on VCLAMP 1.65 V."""
-    cells = ROOT / "build" / "sky130" / "spice"
+    cells = bench_deck.schematics()
     body = [".param vdd=3.3", f".include {cells / 'clamp_pixel.spice'}", f".include {cells / 'gain_bias.spice'}",
             "VDD   vdd    0 {vdd}", "VIN   vclamp 0 1.65 ac 1", "VG1   gsel1  0 0",
             "IBIAS vdd    vbn 1u", "IREF  vdd    iref 4n", "IDV   vdd    idv 1u",
