@@ -94,13 +94,14 @@ def read(path):
     return {name: resolved(name, cell, built) for name, cell in built.items()}, kits
 
 
-def resolved(name, cell, cells, seen=()):
-    """A block with each part it names looked up among the cells, or the cell as it is."""
+def resolved(name, cell, cells):
+    """A block with each part it names looked up among the cells, or the cell as it is.
+
+    A part is a cell of another kind than its block, so the look-up cannot loop.
+    """
     wanted = getattr(cell, "PARTS", None)
     if wanted is None:
         return cell
-    if name in seen:
-        raise DescriptionError(f"cell {name}: its parts lead back to itself through {' -> '.join(seen)}")
     kinds = {cls: kind for kind, cls in PRIMITIVES.items()}
     parts = {}
     for field, kind in wanted.items():
@@ -110,5 +111,5 @@ def resolved(name, cell, cells, seen=()):
         found = kinds[type(cells[part_name])]
         if found != kind:
             raise DescriptionError(f"cell {name}: {field} must name a {kind} cell, and '{part_name}' is a {found}")
-        parts[field] = resolved(part_name, cells[part_name], cells, (*seen, name))
+        parts[field] = resolved(part_name, cells[part_name], cells)
     return dataclasses.replace(cell, parts=parts)

@@ -23,17 +23,16 @@ def schematics():
         SPICE = out / "spice"
     return SPICE
 
-# Typical corner of the specification: tt, 3.3 V, 27 C.
-TYPICAL = ("tt", 3.3, 27)
 
+def run(folder, bench, cells, params=None, timeout=900):
+    """Standard output of ngspice on benches/BENCH.sp at the typical corner, its title dropped, after the cells.
 
-def run(folder, bench, cells, corner=TYPICAL, params=None, timeout=900):
-    """Standard output of ngspice on benches/BENCH.sp, its title dropped, after the kit's models and the cells.
-
+    The kit's library is loaded at tt with nominal resistors and capacitors, so
+    the runs stand for the typical corner only (tt, 3.3 V, 27 C).
     cells are names of schematics in schematics(). params are .param
     lines placed after the deck's own, so they override them.
     """
-    process, vdd, temp = corner
+    process, vdd, temp = "tt", 3.3, 27
     sim = spice.simulation("sky130")
     folder = Path(folder)
     folder.mkdir(parents=True, exist_ok=True)

@@ -302,3 +302,13 @@ def test_servo_of_the_wrong_sense_runs_away(built, tmp_path):
     swapped = text.replace("XMOA VBC SA", "XMOA NM SA").replace("XMOB NM SB", "XMOB VBC SB")
     drops, taps = servo(built, tmp_path, 3.3, swapped)
     assert max(abs(drop - tap) for drop, tap in zip(drops, taps)) > 20, drops
+
+
+def test_mirror_without_diode_needs_two_outputs():
+    from cluster_clamp.primitives.current_mirror import CurrentMirror
+
+    alone = CurrentMirror(kind="nfet", units=(("M6", 6),), diode=False, name="tail")
+    with pytest.raises(ValueError, match="tail: a mirror needs at least two outputs"):
+        alone.ports
+    pair = CurrentMirror(kind="nfet", units=(("M6", 6), ("M5", 4)), diode=False, name="tail")
+    assert pair.ports == ("G", "D6", "D5", "VSS")

@@ -5,7 +5,7 @@ import dataclasses
 
 from ..netlist import Subckt
 from ..primitives.blocks import Mos
-from .opamp import part_of, place
+from .parts import part_of, place
 
 PARTS = {
     "opamp":   "opamp",
@@ -45,7 +45,7 @@ class ClampPixel:
 
     def subckt(self, kit):
         cell = Subckt(self.name, list(self.ports))
-        place(self, cell, kit, INSTANCES, {})
+        place(self, cell, kit, INSTANCES)
         for mos in self.devices():
             mos.line(cell, kit)
         return cell

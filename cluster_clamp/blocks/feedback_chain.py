@@ -6,6 +6,7 @@ import dataclasses
 from ..geometry.drawing import Drawing
 from ..netlist import Subckt
 from .assembly import assemble, import_part, part_net
+from .parts import part_of, place
 
 # Instance name, part field, and the block's nets on the part's ports.
 INSTANCES = [
@@ -54,22 +55,11 @@ class FeedbackChain:
     PARTS = PARTS
 
     def part(self, field):
-        if not self.parts or field not in self.parts:
-            raise ValueError(f"{self.name}: part {field} ({getattr(self, field)}) is not resolved from the description")
-        return self.parts[field]
+        return part_of(self, field)
 
     def subckt(self, kit):
         cell = Subckt(self.name, list(self.ports))
-        made = {}
-        for instance, field, nets in INSTANCES:
-            part = self.part(field)
-            if part.name not in made:
-                made[part.name] = part.subckt(kit)
-            sub = made[part.name]
-            if set(sub.ports) != set(nets):
-                raise ValueError(f"{self.name}: {instance} maps the ports {sorted(nets)} onto {sub.name}, "
-                                 f"whose ports are {sub.ports}")
-            cell.instance(instance, sub, [nets[port] for port in sub.ports])
+        place(self, cell, kit, INSTANCES)
         return cell
 
     def guards(self):

@@ -5,7 +5,7 @@ import dataclasses
 
 from ..netlist import Subckt
 from ..primitives.blocks import Mos
-from .opamp import part_of, part_subckt
+from .parts import part_of, place
 
 PARTS = {
     "replica": "pseudo_resistor_chain",
@@ -98,23 +98,12 @@ class GainBias:
 
     def subckt(self, kit):
         cell = Subckt(self.name, list(self.ports))
-        made = {}
-        chain = part_subckt(self, "replica", kit, made)
-        unit = part_subckt(self, "unit", kit, made)
-        hold = part_subckt(self, "hold", kit, made)
-        for want, sub in (({"A", "B", "VBC", "VDD", "VSS"}, chain), ({"A", "B", "VSS"}, unit), ({"T", "B"}, hold)):
-            if set(sub.ports) != want:
-                raise ValueError(f"{self.name}: the part {sub.name} has the ports {list(sub.ports)}, not {sorted(want)}")
-
-        nets = {"A": "IREF_PR", "B": "VCLAMP", "VBC": "VBC", "VDD": "VDD", "VSS": "VSS"}
-        for k in range(self.replicas):
-            cell.instance(f"REP{k + 1}", chain, [nets[port] for port in chain.ports])
+        replica = {"A": "IREF_PR", "B": "VCLAMP", "VBC": "VBC", "VDD": "VDD", "VSS": "VSS"}
         string = self.string()
-        for k in range(self.units):
-            nets = {"A": string[k + 1], "B": string[k], "VSS": "VSS"}
-            cell.instance(f"RDV{k + 1}", unit, [nets[port] for port in unit.ports])
-        nets = {"T": "VBC", "B": "VSS"}
-        cell.instance("CHOLD", hold, [nets[port] for port in hold.ports])
+        instances = [(f"REP{k + 1}", "replica", replica) for k in range(self.replicas)]
+        instances += [(f"RDV{k + 1}", "unit", {"A": string[k + 1], "B": string[k], "VSS": "VSS"}) for k in range(self.units)]
+        instances.append(("CHOLD", "hold", {"T": "VBC", "B": "VSS"}))
+        place(self, cell, kit, instances)
         for mos in self.devices():
             mos.line(cell, kit)
         return cell

@@ -5,6 +5,7 @@ import dataclasses
 
 from ..netlist import Subckt
 from ..primitives.blocks import Mos
+from .parts import part_of, place
 
 # Part field: the primitive its cell must be.
 PARTS = {
@@ -27,29 +28,6 @@ INSTANCES = [
     ("RPS",  "rps",  {"A": "Z", "B": "DRV", "VSS": "VSS"}),
     ("RPH",  "rph",  {"A": "DRV", "B": "OUT", "VSS": "VSS"}),
 ]
-
-
-def part_subckt(block, field, kit, made):
-    part = block.part(field)
-    if part.name not in made:
-        made[part.name] = part.subckt(kit)
-    return made[part.name]
-
-
-def place(block, cell, kit, instances, made):
-    """Each part as an instance, its ports mapped by name; a part whose ports differ is an error."""
-    for instance, field, nets in instances:
-        sub = part_subckt(block, field, kit, made)
-        if set(sub.ports) != set(nets):
-            raise ValueError(f"{block.name}: {instance} maps the ports {sorted(nets)} onto {sub.name}, "
-                             f"whose ports are {list(sub.ports)}")
-        cell.instance(instance, sub, [nets[port] for port in sub.ports])
-
-
-def part_of(block, field):
-    if not block.parts or field not in block.parts:
-        raise ValueError(f"{block.name}: part {field} ({getattr(block, field)}) is not resolved from the description")
-    return block.parts[field]
 
 
 @dataclasses.dataclass(frozen=True)
@@ -85,7 +63,7 @@ class Opamp:
 
     def subckt(self, kit):
         cell = Subckt(self.name, list(self.ports))
-        place(self, cell, kit, INSTANCES, {})
+        place(self, cell, kit, INSTANCES)
         for mos in self.devices():
             mos.line(cell, kit)
         return cell
