@@ -8,9 +8,12 @@ dc: clamp error and supply current of the pixel over VCLAMP
 * default 50 iterations the gmin stepping that follows can settle on a false
 * solution at slow_hot, which 200 avoid.
 .options itl2=200
-* Mismatch draws sweep VCLAMP at its ends and middle only, where the offset
-* and the headroom show; the nominal run takes 0.1 V steps.
+* Mismatch draws and the supply and temperature extremes sweep VCLAMP at its
+* ends and middle only, where the offset and the headroom show. The 0.1 V
+* sweep runs once, without mismatch at the typical supply of 3.3 V, which no
+* extreme and no other corner shares; the datasheet takes its curve there.
 .csparam drawn = {MC_MM_SWITCH}
+.csparam typical_supply = {abs(vdd - 3.3) < 1e-6}
 
 * ===========================================================================
 * Supplies, bias and gain select
@@ -52,10 +55,13 @@ set rail = "$&supply"
 * the false solution overflows the xhigh body's expression: from the other
 * end, then in 0.1 V steps from each end, then with the fixed gmin ladder and
 * with source stepping. A run whose every try strays is void.
-set step = 0.1
-if drawn > 0
-  set step = 0.65
+set step = 0.65
+if drawn = 0
+  if typical_supply > 0
+    set step = 0.1
+  end
 end
+echo "VCLAMP swept in $step V steps"
 foreach gain 2m 200m 1g
   if $gain = 2m
     alter vg1 dc = 0

@@ -10,7 +10,7 @@ from cluster_clamp.blocks.pseudo_resistor_chain import PseudoResistorChain
 from cluster_clamp.build import build
 from cluster_clamp.description import read
 from cluster_clamp.kits import sky130
-from cluster_clamp.primitives.blocks import Primitive
+from cluster_clamp.primitives.guarded import Primitive
 from cluster_clamp.primitives.guard_ring import GuardRing
 from cluster_clamp.primitives.pseudo_resistor import PseudoResistor
 from ngspice_deck import printed, simulate

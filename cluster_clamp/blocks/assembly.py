@@ -6,7 +6,7 @@ import dataclasses
 import klayout.db as db
 
 from ..geometry.drawing import Box, snap, snap_up
-from ..primitives.blocks import Guard
+from ..primitives.guarded import Guard
 
 # Routing between the parts: met3 risers (met4 from a MIM top plate) and met2 tracks.
 RISER_WIDTH = 0.33

@@ -4,7 +4,7 @@
 import dataclasses
 
 from ..netlist import Subckt
-from ..primitives.blocks import Mos
+from ..primitives.guarded import Mos
 from .parts import part_of, place
 
 PARTS = {

@@ -4,7 +4,7 @@
 import dataclasses
 
 from ..geometry.drawing import Drawing
-from ..primitives.blocks import Mos, Primitive
+from ..primitives.guarded import Mos, Primitive
 from .paired_rows import paired_cell, paired_rows
 
 # Transmission gates: name, the two sides, the nets on the nfet and pfet gates.

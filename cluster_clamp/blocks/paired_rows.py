@@ -5,7 +5,7 @@ from ..geometry.channel import draw_channel, height, pack
 from ..geometry.drawing import Box, snap_up
 from ..geometry.mos import draw_mos
 from ..geometry.tap import TAP_WIDTH, Ring, draw_ring, guard_ring, ring_tie
-from ..primitives.blocks import Block, Guard, device_pins, surround
+from ..primitives.guarded import Block, Guard, device_pins, surround
 
 # Clearance from a row's highest (or lowest) met1 to the channel's tracks.
 CHANNEL_MARGIN = 0.5

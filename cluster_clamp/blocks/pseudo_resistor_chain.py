@@ -7,7 +7,7 @@ from ..geometry.drawing import Box, Drawing
 from ..geometry.mos import draw_mos
 from ..geometry.channel import clashes, draw_channel, height, pack
 from ..geometry.tap import TAP_WIDTH, draw_ring, guard_ring, ring_tie
-from ..primitives.blocks import Block, Guard, Primitive, device_block, device_pins, gap, surround, well_block
+from ..primitives.guarded import Block, Guard, Primitive, device_block, device_pins, gap, surround, well_block
 from ..primitives.pseudo_resistor import PseudoResistor
 
 # Clearance from the rows' met1 to the channel's tracks.

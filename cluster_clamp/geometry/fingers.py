@@ -183,8 +183,9 @@ class MatchedRows:
                 if column_net != net:
                     continue
                 x = (strip.left + strip.right) / 2
+                # The riser overlaps its column by two grid steps, so that the two merge.
                 if self.place == "above":
-                    self.drawing.rect("met1", Box(strip.left, strip.top - 0.01, strip.right, y))
+                    self.drawing.rect("met1", Box(strip.left, strip.top - 2 * kit.GRID, strip.right, y))
                 via_pad(self.drawing, x, y)
                 xs.append(x)
             found.append(Track(net, y, min(xs) - OVERHANG, max(xs) + OVERHANG))

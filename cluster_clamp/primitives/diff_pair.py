@@ -5,7 +5,7 @@ import dataclasses
 
 from ..geometry.drawing import Drawing
 from ..geometry.mos import check_size
-from .blocks import Primitive
+from .guarded import Primitive
 from .centroid import Finger, Row, pair_orders, row_columns
 from .matched import finger_devices, ringed
 

@@ -4,7 +4,7 @@
 import dataclasses
 
 from ..geometry.drawing import Drawing
-from .blocks import Mos, Primitive, device_block, row_cell
+from .guarded import Mos, Primitive, device_block, row_cell
 
 
 @dataclasses.dataclass(frozen=True)

@@ -4,7 +4,7 @@
 from ..geometry.contacts import met2_pin
 from ..geometry.fingers import MatchedRows
 from ..geometry.tap import draw_ring, guard_ring, ring_tie
-from .blocks import Block, Guard, Mos, isolation, surround
+from .guarded import Block, Guard, Mos, isolation, surround
 
 
 def pin_at(drawing, net, pad):

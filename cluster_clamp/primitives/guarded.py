@@ -1,5 +1,5 @@
 # ---------------------------------------------------------------------------
-# primitives/blocks.py: guarded device blocks and the row they sit in
+# primitives/guarded.py: guarded device blocks and the row they sit in
 # ---------------------------------------------------------------------------
 import dataclasses
 
