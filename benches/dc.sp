@@ -64,20 +64,20 @@ end
 echo "VCLAMP swept in $step V steps"
 foreach gain 2m 200m 1g
   if $gain = 2m
-    alter vg1 dc = 0
-    alter vg0 dc = 0
+    set level1 = 0
+    set level0 = 0
     set error_name = clamp_error_2m_mv
     set idd_name = idd_2m_ua
   end
   if $gain = 200m
-    alter vg1 dc = 0
-    alter vg0 dc = $rail
+    set level1 = 0
+    set level0 = $rail
     set error_name = clamp_error_200m_mv
     set idd_name = idd_200m_ua
   end
   if $gain = 1g
-    alter vg1 dc = $rail
-    alter vg0 dc = 0
+    set level1 = $rail
+    set level0 = 0
     set error_name = clamp_error_1g_mv
     set idd_name = idd_1g_ua
   end
@@ -98,6 +98,9 @@ foreach gain 2m 200m 1g
       if $try > 1
         reset
       end
+      * reset re-reads the deck and drops every alter, so each try sets the gain again.
+      alter vg1 dc = $level1
+      alter vg0 dc = $level0
       let downward = ($try = 2) + ($try = 4)
       if $gain = 200m
         let downward = 1 - downward
@@ -128,6 +131,12 @@ foreach gain 2m 200m 1g
   option gminsteps=1
   if $straying = 1
     echo "error: every sweep at $gain settled on a false solution beyond the rails"
+    quit 1
+  end
+  let select1 = vecmax(abs(v(gsel1) - $level1))
+  let select0 = vecmax(abs(v(gsel0) - $level0))
+  if select1 + select0 > 1e-6
+    echo "error: the sweep printed under $gain ran with GSEL1 or GSEL0 at another level"
     quit 1
   end
   let error = abs(v(in) - v(vclamp)) * 1e3
