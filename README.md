@@ -11,7 +11,7 @@ Two commands are needed on a fresh machine.
 | `make` | builds the SKY130 cells, runs the project's ring check and signs off SKY130 |
 | `make test` | runs pytest, builds every configured kit, runs `signoff run` on every configuration and runs the chain bench at the typical corner (`make chain-sky130`), whose post-processing fails when the chain RC model and the extracted feedback network disagree |
 
-The project needs these tools on the path: `signoff` (the sign-off command), Magic, Netgen, KLayout and ngspice, with the SKY130 and IHP SG13G2 kits under `$PDK_ROOT` (the sizing tests simulate both). Python 3.11 needs klayout, numpy, scipy and pytest (`python3 -m pip install klayout numpy scipy pytest`). `.ci/run` installs the Python packages, prints `signoff/pending` and runs `make test`, printing the wall and CPU time of each stage. pytest prints the listed misses, the test cases that fail today and stay in as expected failures, with their reasons.
+The project needs these tools on the path: `signoff` (the sign-off command), Magic, Netgen, KLayout and ngspice, with the SKY130 and IHP SG13G2 kits under `$PDK_ROOT` (the sizing tests simulate both). Python 3.11 or newer needs klayout, numpy, scipy and pytest. `.ci/run` installs them into a virtual environment outside the tree (a system Python may refuse pip under PEP 668), puts it first on the path, prints `signoff/pending` and runs `make test`, printing the wall and CPU time of each stage. pytest prints the listed misses, the test cases that fail today and stay in as expected failures, with their reasons.
 
 ## Sign-off
 
