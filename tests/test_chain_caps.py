@@ -1,12 +1,14 @@
 # ---------------------------------------------------------------------------
 # test_chain_caps.py: chain capacitance from an extracted netlist
 # ---------------------------------------------------------------------------
+import dataclasses
 from pathlib import Path
 
 import pytest
 
 from cluster_clamp.extract import chain_caps
-from cluster_clamp.extract.chain_caps import CapsError, capacitors, figures, model_check, summary
+from cluster_clamp.extract.chain_caps import CapsError, bench_figures, capacitors, figures, model_check, summary
+from cluster_clamp.sizing.chain_rc import F3DB_TOLERANCE, SWITCH, bench_path, judge
 
 CASES = Path(__file__).parent / "cases"
 
@@ -100,15 +102,43 @@ def test_model_holds_the_recorded_run():
     logged = recorded()
     lines, held = model_check(recorded_caps(logged), logged, 8)
     assert held, lines
+    for gain in ("200m", "1g"):
+        assert any(line.startswith(f"rc_f3db_{gain}_khz = ") for line in lines)
+    assert any(line.startswith("note: z_1g reads 1.0042e+09 ohm on the bench") for line in lines)
 
 
 @pytest.mark.parametrize("name, scale", [("f3db_200m_v1p65_khz", 2.0), ("f3db_200m_v1p65_khz", 0.5),
-                                         ("ph10k_200m_v1p65", -1.0), ("cf_built_200m_v1p65_ff", 2.0)])
+                                         ("ph10k_200m_v1p65", -1.0), ("cf_built_200m_v1p65_ff", 2.0),
+                                         ("f3db_1g_v1p65_khz", 2.0), ("f3db_1g_v1p65_khz", 0.5),
+                                         ("ph10k_1g_v1p65", -1.0), ("cf_built_1g_v1p65_ff", 2.0)])
 def test_model_catches_a_factor_of_two_or_a_swapped_sign(name, scale):
     logged = recorded()
     logged[name] *= scale
     _, held = model_check(recorded_caps(logged), logged, 8)
     assert not held
+
+
+@pytest.mark.parametrize("gain", ["200m", "1g"])
+@pytest.mark.parametrize("step, ok", [(F3DB_TOLERANCE + 0.005, False), (F3DB_TOLERANCE - 0.005, True),
+                                      (-F3DB_TOLERANCE - 0.005, False), (-F3DB_TOLERANCE + 0.005, True)],
+                         ids=["high_past", "high_within", "low_past", "low_within"])
+def test_recorded_bandwidth_just_past_the_limit(gain, step, ok):
+    logged = recorded()
+    model = bench_path(bench_figures(recorded_caps(logged), logged), gain, 8, SWITCH).f3db() / 1e3
+    logged[f"f3db_{gain}_v1p65_khz"] = model * (1 + step)
+    _, held = model_check(recorded_caps(logged), logged, 8)
+    assert held is ok
+
+
+def test_cf200m_counted_twice_fails_the_recorded_run():
+    # The bench's 3.04 kHz at 1 GV/A against the old construction's 2.65 kHz
+    logged = recorded()
+    values = bench_figures(recorded_caps(logged), logged)
+    counted_twice = dataclasses.replace(bench_path(values, "1g", 8, SWITCH), cf_chain=values["cf_200m_ff"] * 1e-15)
+    found = {name: (bench, model, ok) for name, bench, model, _, _, ok in judge(counted_twice, values, "1g")}
+    bench, model, ok = found["f3db_1g_khz"]
+    assert bench == pytest.approx(3.04, abs=0.005) and model == pytest.approx(2.65, abs=0.005)
+    assert ok is False
 
 
 def test_figure_printed_twice_fails():
@@ -117,10 +147,11 @@ def test_figure_printed_twice_fails():
         model_check(recorded_caps(logged), logged, 8)
 
 
-def test_missing_bench_figure_fails():
+@pytest.mark.parametrize("name", ["ph100k_200m_v1p65", "ph100k_1g_v1p65", "cf_built_1g_v1p65_ff", "z_1g_v1p65"])
+def test_missing_bench_figure_fails(name):
     logged = recorded()
-    del logged["ph100k_200m_v1p65"]
-    with pytest.raises(CapsError, match="ph100k_200m_v1p65"):
+    del logged[name]
+    with pytest.raises(CapsError, match=name):
         model_check(recorded_caps(logged), logged, 8)
 
 

@@ -9,7 +9,8 @@ import numpy as np
 import pytest
 
 from cluster_clamp.sizing.chain_rc import (F3DB_TOLERANCE, PHASE_TOLERANCE, SWITCH, Electrode, FeedbackPath,
-                                           ModelError, compare, largest_cf, main, path_for, read_figures)
+                                           ModelError, bench_path, compare, judge, largest_cf, main, path_for,
+                                           read_figures)
 from ngspice_deck import printed, simulate
 
 CASES = Path(__file__).resolve().parent / "cases"
@@ -288,7 +289,7 @@ def test_largest_cf_out_of_reach():
 
 # ---- comparison with a bench -----------------------------------------------------
 def figures():
-    return read_figures(CASES / "chain_rc_figures.txt")
+    return read_figures(CASES / "chain_rc_typical.txt")
 
 
 def predicted():
@@ -299,20 +300,45 @@ def verdicts(values):
     return {name: ok for name, _, _, _, _, ok in compare(values, ("200m", "1g"))}
 
 
-def test_case_passes():
+def test_typical_run_passes_at_both_gains():
     assert all(verdicts(figures()).values())
-    assert main(["--compare", str(CASES / "chain_rc_figures.txt")]) == 0
+    assert main(["--compare", str(CASES / "chain_rc_typical.txt")]) == 0
 
 
+@pytest.mark.xfail(strict=True, reason="the case's 1 GV/A figures were set on the model that counted CF200M "
+                                       "twice, and its f3db_1g lies 9.8 % under the model")
+def test_case_passes():
+    assert all(verdicts(read_figures(CASES / "chain_rc_figures.txt")).values())
+
+
+def test_cf200m_counted_twice_fails():
+    # The old construction added CF200M across the chain on top of the built Cf, which holds it already.
+    values = figures()
+    counted_once = bench_path(values, "1g", 8, SWITCH)
+    counted_twice = dataclasses.replace(counted_once, cf_chain=values["cf_200m_ff"] * 1e-15)
+    old = {name: (model, off, ok) for name, _, model, off, _, ok in judge(counted_twice, values, "1g")}
+    new = {name: (model, off, ok) for name, _, model, off, _, ok in judge(counted_once, values, "1g")}
+    assert old["f3db_1g_khz"][0] == pytest.approx(2.65, abs=0.01)
+    assert 0.05 < old["f3db_1g_khz"][1] < 0.20 and old["f3db_1g_khz"][2] is False
+    assert new["f3db_1g_khz"][0] == pytest.approx(3.06, abs=0.01)
+    assert abs(new["f3db_1g_khz"][1]) < 0.01 and new["f3db_1g_khz"][2] is True
+
+
+def test_tolerance_is_five_percent():
+    assert F3DB_TOLERANCE == 0.05
+
+
+@pytest.mark.parametrize("gain, other", [("200m", "1g"), ("1g", "200m")])
 @pytest.mark.parametrize("factor, ok", [(1 + F3DB_TOLERANCE + 0.005, False), (1 + F3DB_TOLERANCE - 0.005, True),
                                         (1 - F3DB_TOLERANCE - 0.005, False), (1 - F3DB_TOLERANCE + 0.005, True),
                                         (2.0, False), (0.5, False)],
                          ids=["high_past", "high_within", "low_past", "low_within", "double", "half"])
-def test_f3db_tolerance(factor, ok):
+def test_f3db_tolerance(gain, other, factor, ok):
     model = predicted()
-    values = {**figures(), "f3db_200m_khz": model["f3db_200m_khz"] * factor, "f3db_1g_khz": model["f3db_1g_khz"]}
+    values = {**figures(), f"f3db_{gain}_khz": model[f"f3db_{gain}_khz"] * factor,
+              f"f3db_{other}_khz": model[f"f3db_{other}_khz"]}
     found = verdicts(values)
-    assert found["f3db_200m_khz"] is ok and found["f3db_1g_khz"]
+    assert found[f"f3db_{gain}_khz"] is ok and found[f"f3db_{other}_khz"]
 
 
 @pytest.mark.parametrize("shift, ok", [(PHASE_TOLERANCE + 0.5, False), (PHASE_TOLERANCE - 0.5, True),

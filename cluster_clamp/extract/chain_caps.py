@@ -9,7 +9,7 @@ from pathlib import Path
 
 from ..blocks.feedback_chain import INSTANCES
 from ..description import DescriptionError, read
-from ..sizing.chain_rc import FIGURE, ModelError, compare
+from ..sizing.chain_rc import FIGURE, SWITCH, ModelError, bench_path, compare
 
 
 class CapsError(ValueError):
@@ -143,27 +143,46 @@ def chain_cells(description, cell):
     return cells[cell].part("chain").cells
 
 
-# The RC model is held to the bench at 200 MV/A and VCLAMP 1.65 V.
+# The RC model is held to the bench at both chain gains and VCLAMP 1.65 V.
 COMPARED = {
     "r_chain_200m_ohm": "z_200m_v1p65",
     "cf_200m_ff":       "cf_built_200m_v1p65_ff",
     "f3db_200m_khz":    "f3db_200m_v1p65_khz",
     "ph10k_200m_deg":   "ph10k_200m_v1p65",
     "ph100k_200m_deg":  "ph100k_200m_v1p65",
+    "cf_1g_ff":         "cf_built_1g_v1p65_ff",
+    "f3db_1g_khz":      "f3db_1g_v1p65_khz",
+    "ph10k_1g_deg":     "ph10k_1g_v1p65",
+    "ph100k_1g_deg":    "ph100k_1g_v1p65",
 }
+GAINS = ("200m", "1g")
+
+# The bench sets VBC for 125 MOhm within 0.01 % before it measures 1 GV/A,
+# and prints the divider and chain together only, as z_1g.
+CHAIN_1G = 125e6
+
+
+def bench_figures(found, logged):
+    """The figures of the run under the RC model's names."""
+    figures = {"c_ground_ff": found["c_ground_ff"], "c_across_ff": found["c_across_ff"],
+               "r_chain_1g_ohm": CHAIN_1G}
+    for name, printed in COMPARED.items():
+        figures[name] = logged_figure(logged, printed)
+    return figures
 
 
 def model_check(found, logged, cells):
     """Lines that hold the chain RC model to the bench, and whether it holds."""
-    figures = {"c_ground_ff": found["c_ground_ff"], "c_across_ff": found["c_across_ff"]}
-    for name, printed in COMPARED.items():
-        figures[name] = logged_figure(logged, printed)
+    figures = bench_figures(found, logged)
     lines, held = [], True
-    for name, bench, model, off, limit, ok in compare(figures, ["200m"], cells=cells):
+    for name, bench, model, off, limit, ok in compare(figures, GAINS, cells=cells):
         lines.append(f"rc_{name} = {model:.4f}")
         lines.append(f"note: {name} reads {bench:.4g} on the bench and {model:.4g} in the RC model, "
                      f"{off:+.3g} against a limit of {limit:g}")
         held = held and ok
+    model = abs(bench_path(figures, "1g", cells, SWITCH).dc())
+    lines.append(f"note: z_1g reads {logged_figure(logged, 'z_1g_v1p65'):.5g} ohm on the bench and "
+                 f"{model:.5g} ohm in the RC model, with the chain at {CHAIN_1G:g} ohm")
     return lines, held
 
 

@@ -28,7 +28,7 @@ ELECTRODE_CEL = 5e-12
 ELECTRODE_REL = 1.5e15
 
 # Comparison with a bench
-F3DB_TOLERANCE  = 0.20          # relative to the model
+F3DB_TOLERANCE  = 0.05          # relative to the model
 PHASE_TOLERANCE = 10.0          # degrees
 PHASE_FREQUENCIES = (10e3, 100e3)
 BETA_FREQUENCIES  = (10e3, 100e3, 1e6)
@@ -372,37 +372,41 @@ def figure(figures, name, zero=True):
 
 def bench_path(figures, gain, cells, rswitch):
     """The path that the bench's capacitances describe."""
-    values = dict(r=figure(figures, f"r_chain_{gain}_ohm", zero=False), cells=cells,
-                  cground=figure(figures, "c_ground_ff") * 1e-15,
-                  cacross=figure(figures, "c_across_ff") * 1e-15,
-                  cf=figure(figures, f"cf_{gain}_ff") * 1e-15, rswitch=rswitch)
-    if gain == "1g":
-        # CF200M is wired across the chain at every gain, so it spans the chain at 1 GV/A too.
-        values["cf_chain"] = figure(figures, "cf_200m_ff") * 1e-15
-    return path_for(gain, **values)
+    # The bench reads the built Cf from FB to IN at 1 MHz. At 1 GV/A that
+    # figure already holds CF200M through the divider's tap, so CF200M is not
+    # added across the chain a second time.
+    return path_for(gain, r=figure(figures, f"r_chain_{gain}_ohm", zero=False), cells=cells,
+                    cground=figure(figures, "c_ground_ff") * 1e-15,
+                    cacross=figure(figures, "c_across_ff") * 1e-15,
+                    cf=figure(figures, f"cf_{gain}_ff") * 1e-15, rswitch=rswitch)
 
 
 def wrapped(degrees):
     return (degrees + 180.0) % 360.0 - 180.0
 
 
+def judge(path, figures, gain):
+    """(name, bench, model, off, limit, ok) of each figure of one gain against a path."""
+    bench = figure(figures, f"f3db_{gain}_khz", zero=False)
+    model = path.f3db() / 1e3
+    off = bench / model - 1
+    results = [(f"f3db_{gain}_khz", bench, model, off, F3DB_TOLERANCE, abs(off) <= F3DB_TOLERANCE)]
+    for frequency in PHASE_FREQUENCIES:
+        name = f"ph{label(frequency)}_{gain}_deg"
+        if name not in figures:
+            raise ModelError(f"the bench figures lack {name}")
+        bench = figures[name]
+        model = path.phase(frequency)
+        off = wrapped(bench - model)
+        results.append((name, bench, model, off, PHASE_TOLERANCE, abs(off) <= PHASE_TOLERANCE))
+    return results
+
+
 def compare(figures, gains, cells=8, rswitch=SWITCH):
     """(name, bench, model, off, limit, ok) of every compared figure."""
     results = []
     for gain in gains:
-        path = bench_path(figures, gain, cells, rswitch)
-        bench = figure(figures, f"f3db_{gain}_khz", zero=False)
-        model = path.f3db() / 1e3
-        off = bench / model - 1
-        results.append((f"f3db_{gain}_khz", bench, model, off, F3DB_TOLERANCE, abs(off) <= F3DB_TOLERANCE))
-        for frequency in PHASE_FREQUENCIES:
-            name = f"ph{label(frequency)}_{gain}_deg"
-            if name not in figures:
-                raise ModelError(f"the bench figures lack {name}")
-            bench = figures[name]
-            model = path.phase(frequency)
-            off = wrapped(bench - model)
-            results.append((name, bench, model, off, PHASE_TOLERANCE, abs(off) <= PHASE_TOLERANCE))
+        results += judge(bench_path(figures, gain, cells, rswitch), figures, gain)
     return results
 
 
