@@ -344,3 +344,99 @@ def test_agreement_bounds():
     assert mismatch.agrees(1.0, high * 0.999, 29) and not mismatch.agrees(1.0, high * 1.001, 29)
     assert not mismatch.agrees(1.0, 2.0, 29) and not mismatch.agrees(2.0, 1.0, 29)
     assert not mismatch.agrees(1.0, 0.8, 210) and not mismatch.agrees(0.8, 1.0, 210)
+
+
+# ---- void samples against the draw ----------------------------------------------
+OVERFLOW = "Error: 1e175, 2 out of range for ^\n"
+PARAMS = ".param vclamp = 1.65\n.param drop   = 0.125\n.param target = 125e6\n.param step   = 1e-9\n"
+
+
+def void_folder(root, seed, text):
+    folder = root / f"typical_sample_{seed}"
+    folder.mkdir()
+    (folder / "run.log").write_text(text)
+    (folder / "run.sp").write_text(f"* run\n{PARAMS}.option seed={seed}\n.end\n")
+    return folder
+
+
+def searches(vbc, gain_out_pct=None, gain_in_pct=None):
+    """The lines of the servo search and the FB searches up to the first missing one, at 1 nA and 1 GV/A."""
+    lines = ["Note: Starting dynamic gmin stepping", f"vbc                 =  {vbc:.6e}"]
+    if gain_out_pct is not None:
+        lines += [f"fb_zero             =  {1.65:.6e}", f"fb_out              =  {1.65 + 1 + gain_out_pct / 100:.9e}"]
+    if gain_in_pct is not None:
+        lines.append(f"fb_in               =  {1.65 - 1 - gain_in_pct / 100:.9e}")
+    return "\n".join(lines) + "\n"
+
+
+def void_draw(root, voids):
+    """Valid runs at seeds 1, 3 and 5 around void runs given as {seed: log text}."""
+    for seed, vbc, gain in ((1, 0.801, 2.0), (3, 0.795, -3.0), (5, 0.799, 1.0)):
+        run_folder(root, f"typical_sample_{seed}", sample(vbc, 0, [0.01 * seed] * 8, gain), seed)
+    for seed, text in voids.items():
+        void_folder(root, seed, text)
+    taken, void = mismatch.sample_runs(root, 3, 8)
+    assert [path.name for path in taken] == ["typical_sample_1", "typical_sample_3", "typical_sample_5"]
+    return mismatch.void_report(root, taken, void, 8)
+
+
+def judged(lines, seed):
+    start = lines.index(next(line for line in lines if line.startswith(f"  void typical_sample_{seed}:")))
+    return lines[start + 1:start + 4]
+
+
+@pytest.mark.parametrize("high, low", [(2, 4), (4, 2)], ids=["high_first", "low_first"])
+def test_void_beyond_largest_and_least(tmp_path, high, low):
+    lines = void_draw(tmp_path, {high: searches(0.803, 4.0) + OVERFLOW, low: searches(0.790, -5.0, 6.0) + OVERFLOW})
+    assert judged(lines, high) == [
+        "    replica VBC 0.80300 V: beyond the largest of the draw, 0.80100 V",
+        "    gain out of IN +4.00 %: beyond the largest of the draw, +2.00 %",
+        "    gain into IN: cannot be judged, the run printed no figure for it before it stopped"]
+    assert judged(lines, low) == [
+        "    replica VBC 0.79000 V: beyond the least of the draw, 0.79500 V",
+        "    gain out of IN -5.00 %: beyond the least of the draw, -3.00 %",
+        "    gain into IN +6.00 %: beyond the largest of the draw, +3.00 %"]
+    assert lines[-1] == "  2 void runs: 2 with a figure beyond the draw's extremes, 1 with a figure that cannot be judged"
+
+
+def test_void_inside_the_draw(tmp_path):
+    lines = void_draw(tmp_path, {4: searches(0.797, 1.5, -1.5) + OVERFLOW})
+    assert judged(lines, 4) == [
+        "    replica VBC 0.79700 V: inside the draw, 0.79500 V to 0.80100 V",
+        "    gain out of IN +1.50 %: inside the draw, -3.00 % to +2.00 %",
+        "    gain into IN -1.50 %: inside the draw, -2.00 % to +3.00 %"]
+    assert lines[-1] == "  1 void runs: 0 with a figure beyond the draw's extremes, 0 with a figure that cannot be judged"
+
+
+def test_void_with_no_figure(tmp_path):
+    lines = void_draw(tmp_path, {2: "Note: Starting dynamic gmin stepping\n" + OVERFLOW})
+    assert lines[0].startswith("  void typical_sample_2: ") and "error" in lines[0]
+    assert all("cannot be judged" in line for line in judged(lines, 2))
+    assert lines[-1] == "  1 void runs: 0 with a figure beyond the draw's extremes, 1 with a figure that cannot be judged"
+
+
+def test_void_figures_after_the_error_are_left_out(tmp_path):
+    text = searches(0.797) + OVERFLOW + searches(0.797, 9.0, 9.0).split("\n", 2)[2]
+    lines = void_draw(tmp_path, {2: text})
+    assert judged(lines, 2)[0].startswith("    replica VBC 0.79700 V: inside the draw")
+    assert all("cannot be judged" in line for line in judged(lines, 2)[1:])
+
+
+@pytest.mark.parametrize("text, message", [
+    (searches(0.797).replace("7.970000e-01", "7.97e-01x") + OVERFLOW, "vbc does not read as a number"),
+    (searches(0.797, 1.0) + "fb_out = 2.7\n" + OVERFLOW, "fb_out is printed 2 times"),
+], ids=["garbled", "twice"])
+def test_garbled_void_log_fails(tmp_path, text, message):
+    with pytest.raises(MismatchError, match=message):
+        void_draw(tmp_path, {2: text})
+
+
+def test_void_run_without_its_deck_fails(tmp_path):
+    folder = void_folder(tmp_path, 2, searches(0.797, 1.0) + OVERFLOW)
+    (folder / "run.sp").unlink()
+    with pytest.raises(MismatchError, match="cannot read"):
+        mismatch.void_figures(folder)
+
+
+def test_no_void_runs(tmp_path):
+    assert void_draw(tmp_path, {}) == ["  no void runs before the last sample taken"]

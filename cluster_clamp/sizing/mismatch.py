@@ -25,6 +25,9 @@ BOLTZMANN_OVER_Q = 8.617333e-5
 # Chains in parallel in the gain-bias replica.
 REPLICA_CHAINS = 4
 
+# 1 GV/A divider ratio, as the bench's gain figures take it
+DIVIDER_RATIO = 8
+
 BENCH = Path(__file__).resolve().parents[2] / "benches" / "chain_mismatch.sp"
 BENCH_PARAMS = ("vclamp", "drop", "target", "step")
 
@@ -481,6 +484,96 @@ def sample_runs(folder, count, cells):
     return [path for path, _ in taken], void
 
 
+# ===========================================================================
+# Void samples against the draw
+# ===========================================================================
+# Figures that a void run can print before ngspice stops: the servo's VBC and
+# the FB points of the gain searches. Lines after the first error line are
+# left out, because ngspice goes on with the last good plot after a failed
+# analysis, and a search after it reads stale data.
+EARLY = ("vbc", "fb_zero", "fb_out", "fb_in")
+ERROR_LINE = re.compile(r"^.*error.*$", re.MULTILINE | re.IGNORECASE)
+
+# Judged figures, their unit and printed format
+JUDGED = (("replica VBC", "V", "{:.5f}"), ("gain out of IN", "%", "{:+.2f}"), ("gain into IN", "%", "{:+.2f}"))
+
+
+def early_figures(folder):
+    """The figures of EARLY that a run printed before its first error line; a garbled one fails."""
+    log = Path(folder, "run.log")
+    text = read_text(log)
+    error = ERROR_LINE.search(text)
+    before = text[:error.start()] if error else text
+    found = {}
+    for name in EARLY:
+        lines = re.findall(rf"^\s*{name}\s*=(.*)$", before, re.MULTILINE)
+        if len(lines) > 1:
+            raise MismatchError(f"{log}: {name} is printed {len(lines)} times before the error")
+        if lines:
+            value = lines[0].strip()
+            if not re.fullmatch(NUMBER, value):
+                raise MismatchError(f"{log}: {name} does not read as a number: {value!r}")
+            found[name] = float(value)
+    return found
+
+
+def void_figures(folder):
+    """VBC and the gain errors in % of a void run, each where the figures it needs were printed."""
+    values = early_figures(folder)
+    found = {}
+    if "vbc" in values:
+        found["replica VBC"] = values["vbc"]
+    searches = {"gain out of IN": ("fb_out", "fb_zero"), "gain into IN": ("fb_zero", "fb_in")}
+    for name, (high, low) in searches.items():
+        if high in values and low in values:
+            params = bench_params(Path(folder, "run.sp"))
+            gain = (values[high] - values[low]) / params["step"]
+            found[name] = 100 * (gain / (DIVIDER_RATIO * params["target"]) - 1)
+    return found
+
+
+def taken_figures(folder, cells):
+    """The judged figures of a valid run, as the bench printed them."""
+    values, _ = figures(folder, cells)
+    return {"replica VBC": values["vbc"], "gain out of IN": values["gain_out_err_pct"],
+            "gain into IN": values["gain_in_err_pct"]}
+
+
+def void_report(folder, taken, void, cells):
+    """Lines that say whether each void run's figures lie beyond the extremes of the valid samples."""
+    if not void:
+        return ["  no void runs before the last sample taken"]
+    draw_values = [taken_figures(path, cells) for path in taken]
+    lines, beyond, unjudged = [], 0, 0
+    for name, reason in void:
+        found = void_figures(Path(folder, name))
+        lines.append(f"  void {name}: {reason}")
+        outside = unknown = False
+        for figure, unit, style in JUDGED:
+            if figure not in found:
+                unknown = True
+                lines.append(f"    {figure}: cannot be judged, the run printed no figure for it before it stopped")
+                continue
+            value = found[figure]
+            least = min(values[figure] for values in draw_values)
+            largest = max(values[figure] for values in draw_values)
+            shown = f"{style.format(value)} {unit}"
+            if value > largest:
+                outside = True
+                lines.append(f"    {figure} {shown}: beyond the largest of the draw, {style.format(largest)} {unit}")
+            elif value < least:
+                outside = True
+                lines.append(f"    {figure} {shown}: beyond the least of the draw, {style.format(least)} {unit}")
+            else:
+                lines.append(f"    {figure} {shown}: inside the draw, {style.format(least)} {unit} to "
+                             f"{style.format(largest)} {unit}")
+        beyond += outside
+        unjudged += unknown
+    lines.append(f"  {len(void)} void runs: {beyond} with a figure beyond the draw's extremes, "
+                 f"{unjudged} with a figure that cannot be judged")
+    return lines
+
+
 def agrees(predicted, drawn, freedom):
     """Whether a drawn sigma fits a predicted one, at the 0.1 % tails of chi-square."""
     from scipy.stats import chi2
@@ -545,7 +638,7 @@ def main(argv=None):
         coefficients = matching(args.kit)
         operating = bias(cell, args.kit)
         prediction = predict(cell, coefficients, operating, kit, divider)
-        drawn, void = None, []
+        drawn = None
         if args.nominal or args.samples:
             if not (args.nominal and args.samples):
                 raise MismatchError("a draw needs both the nominal run folder and the samples' folder")
@@ -554,7 +647,8 @@ def main(argv=None):
         sizes = (f"chain {cell.chain_w:g}/{cell.chain_l:g} um x{cell.chain_fingers}, follower {cell.bias_w:g}/{cell.bias_l:g} um, "
                  f"sink {cell.sink_w:g}/{cell.sink_l:g} um")
         text, failed = report(args.cell, prediction, operating, sizes, drawn)
-        text += "".join(f"\n  void {name}: {reason}" for name, reason in void)
+        if drawn:
+            text += "".join(f"\n{line}" for line in void_report(args.samples, taken, void, cell.cells))
     except (UnknownKit, MismatchError, description.DescriptionError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 2
