@@ -244,22 +244,46 @@ The extracted chain is faster than its schematic because capacitance to ground t
 The peaking at 200 MV/A is largest at VCLAMP 1.0 V: 1.045 at typical, 1.080 at fast_cold and 1.185 at the crossing.
 The first-cut 40 fF MIM peaked by 1.13 to 1.31 times on the same extracted network.
 
-The chain RC model (cluster_clamp.sizing.chain_rc) treats the 200 MV/A path as a ladder of eight equal sections with the measured resistance, the total capacitance to ground spread over the inner nodes, the capacitance across each cell, the built Cf across the path and 2.9 kΩ of switch.
-It is compared with the bench at 200 MV/A and VCLAMP 1.65 V, within 20 % on the −3 dB frequency and 10° on the phase.
+The chain RC model (cluster_clamp.sizing.chain_rc) treats each chain path as a ladder of eight equal sections with the measured resistance, the total capacitance to ground spread over the inner nodes, the capacitance across each cell, the built Cf across the path and 2.9 kΩ of switch.
+At 1 GV/A the ladder sits behind the k = 8 divider, fed from the tap through a second switch, with the chain at the bench's 125 MΩ target and the built Cf from the divider top to IN.
+The bench reads that built Cf from FB to IN at 1 MHz, so it already holds CF200M through the tap, and the model counts CF200M there only.
+An earlier model added CF200M across the chain a second time and gave 2.65 kHz against the bench's 3.04 kHz at typical, which its 20 % tolerance let pass (design review, L3).
 
-==============  =========  =========  =========  =========
-Figure          typical    slow_hot   fast_cold  crossing
-==============  =========  =========  =========  =========
-−3 dB, bench    24.50 kHz  21.40 kHz  28.09 kHz  21.13 kHz
-−3 dB, model    24.81 kHz  21.49 kHz  28.61 kHz  21.37 kHz
-10 kHz, bench   −25.7°     −30.4°     −21.5°     −30.7°
-10 kHz, model   −25.6°     −30.4°     −21.3°     −30.5°
-100 kHz, bench  −91.2°     −91.1°     −91.4°     −91.0°
-100 kHz, model  −91.7°     −91.4°     −92.0°     −91.4°
-==============  =========  =========  =========  =========
+The chain bench's post step compares the model with the bench at both gains and VCLAMP 1.65 V, within 5 % on the −3 dB frequency and 10° on the phase, and fails the run when a figure is outside.
+The figures below are from the post steps of these runs, each in its own folder, after ``make build-sky130 wells-sky130``.
 
-The model takes the capacitance of the path nodes only and leaves out the gate nodes, and it agrees within 1.9 % and 0.6°.
-tests/test_chain_caps.py holds it to the typical run recorded in tests/cases/chain_typical_figures.txt and fails it when the bench's −3 dB frequency is doubled or halved, its Cf is doubled, its phase changes sign or one of its figures is printed twice.
+.. code-block:: sh
+
+   signoff sim signoff/clamp_sky130.toml chain --corner typical -j 1 --out build/chain_study/rc_typical
+   signoff sim signoff/clamp_sky130.toml chain --corner slow_hot -j 1 --out build/chain_study/rc_slow_hot
+   signoff sim signoff/clamp_sky130.toml chain --corner fast_cold -j 1 --out build/chain_study/rc_fast_cold
+   signoff sim signoff/clamp_sky130.toml chain --corner slow_hot --at temp=-40 -j 1 --out build/chain_study/rc_crossing
+
+The row with CF200M counted twice is the earlier construction, worked from the same figures.
+
+===================================  =========  =========  =========  =========
+Figure                               typical    slow_hot   fast_cold  crossing
+===================================  =========  =========  =========  =========
+200 MV/A, −3 dB, bench               24.50 kHz  21.40 kHz  28.09 kHz  21.13 kHz
+200 MV/A, −3 dB, model               24.81 kHz  21.49 kHz  28.61 kHz  21.37 kHz
+200 MV/A, 10 kHz, bench              −25.7°     −30.4°     −21.5°     −30.7°
+200 MV/A, 10 kHz, model              −25.6°     −30.4°     −21.3°     −30.5°
+200 MV/A, 100 kHz, bench             −91.2°     −91.1°     −91.4°     −91.0°
+200 MV/A, 100 kHz, model             −91.7°     −91.4°     −92.0°     −91.4°
+1 GV/A, −3 dB, bench                 3.036 kHz  2.666 kHz  3.467 kHz  2.659 kHz
+1 GV/A, −3 dB, model                 3.058 kHz  2.696 kHz  3.488 kHz  2.700 kHz
+1 GV/A, −3 dB, CF200M counted twice  2.649 kHz  2.335 kHz  3.021 kHz  2.339 kHz
+1 GV/A, 10 kHz, bench                −74.0°     −75.9°     −71.7°     −75.9°
+1 GV/A, 10 kHz, model                −73.8°     −75.8°     −71.6°     −75.7°
+1 GV/A, 100 kHz, bench               −90.1°     −90.1°     −90.1°     −90.1°
+1 GV/A, 100 kHz, model               −90.3°     −90.3°     −90.2°     −90.3°
+===================================  =========  =========  =========  =========
+
+The model takes the capacitance of the path nodes only and leaves out the gate nodes, and it agrees within 1.8 % and 0.6° at both gains, every corner and the crossing.
+With CF200M counted twice the bench lies 13.7 % to 14.7 % above the model at 1 GV/A, which the 5 % check fails at every corner.
+The model keeps the switch at 2.9 kΩ and the divider at its drawn values at every corner, and its DC transimpedance at 1 GV/A is 1.0044 GΩ against the bench's 1.0027 GΩ to 1.0108 GΩ.
+tests/test_chain_caps.py holds the model to the typical run recorded in tests/cases/chain_typical_figures.txt at both gains.
+It fails the model when a −3 dB frequency lies 5.5 % off, is doubled or halved, a built Cf is doubled, a phase changes sign, a figure is missing or printed twice, or CF200M is counted twice.
 
 9 Chain sizes tried for the crossing
 ====================================
@@ -295,7 +319,12 @@ From a draw it takes the cell's σ about the mean of the eight cells of each sam
 tests/test_mismatch.py holds the expression to ngspice's own sensitivity to a 1 mV threshold step of each device within 10 %.
 
 The draws were run at typical with fixed seeds 1 to N and 30 valid samples taken in seed order.
-signoff voids a sample when ngspice stops on an overflow in the xhigh resistor's body expression at a gmin step, which happened in 1 of 31, 3 of 33 and 2 of 34 samples for the three attempts, and the script lists the void runs.
+signoff voids a sample when ngspice stops on an overflow in the xhigh resistor's body expression at a gmin step, which happened in 1 of 31, 3 of 33 and 2 of 34 samples for the three attempts.
+The script lists the void runs before the last sample taken and says, for each, whether the replica's VBC and the gain out of and into IN lie beyond the largest or the least of the valid samples.
+It works them from the servo and FB searches that the run printed before ngspice's first error line, and says that a figure cannot be judged when the run printed nothing for it.
+A void sample beyond the extremes is shown but does not fail the script, because one more sample lies outside 30 others with a chance of 2 in 31.
+The draws of the three attempts were made before the script judged void samples, and their run folders are not kept, so their void samples are not judged.
+A draw of the first cut at typical with seeds 1 to 34 on the present tree, made with the commands below, voided no sample, and its first 30 samples gave 20.5 % per cell, 8.03 % for the pixel chain and 3.52 % for the replica.
 The commands were:
 
 .. code-block:: sh
