@@ -120,15 +120,20 @@ foreach gain 2m 200m 1g
         * gmin stepping, so a try that strays is repeated with another stepping
         * rather than from another start. keepopinfo keeps the op of each ac as
         * op1 and op2. A stepping that falls back on the transient op can leave
-        * CEL uncharged, which the electrode check catches.
+        * CEL uncharged, which the electrode check catches. The last try is the
+        * transient op alone, run for 10 ms, twenty times RS·CEL, so that CEL
+        * charges.
         set straying = 1
-        foreach try 1 2 3
+        foreach try 1 2 3 4
           if $straying = 1
             if $try = 2
               option gminsteps=20
             end
             if $try = 3
               option gminsteps=0
+            end
+            if $try = 4
+              optran 0 0 0 10u 10m 0
             end
             destroy all
             alter vprobe acmag = 1
@@ -176,6 +181,7 @@ foreach gain 2m 200m 1g
           end
         end
         option gminsteps=1
+        optran 1 1 1 100n 10u 0
         if $straying = 1
           echo "error: every operating point at $case settled on a false solution"
           quit 1

@@ -198,6 +198,6 @@ def test_loop_still_above_unity_at_the_top_fails(tmp_path):
 def test_operating_point_beyond_the_rails_fails_after_every_try(tmp_path):
     code, text = run_stand_in(tmp_path, stand_in(1000, 1e3, 8e5, tap=5.0), {"only_gain": "2m", "only_vclamp": 1.0, "only_load": 1})
     assert code == 1
-    assert len(re.findall(r"^  try \d at _2m_v1p0_5pf strays", text, re.MULTILINE)) == 3
+    assert len(re.findall(r"^  try \d at _2m_v1p0_5pf strays", text, re.MULTILINE)) == 4
     assert re.search(r"^error: every operating point at _2m_v1p0_5pf settled on a false solution", text, re.MULTILINE)
     assert not [name for name in figures(text) if name.startswith("pm_")]

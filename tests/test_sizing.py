@@ -159,8 +159,24 @@ def test_chosen_cps_is_the_smallest_that_holds(sized):
         inputs, fit, sizes = sized[kit]
         wanted = opamp.PM_MIN + inputs.pm_margin_deg
         assert opamp.worst(opamp.margins(sizes, inputs, fit))[1][0] >= wanted
+        assert sizes.cps >= inputs.cps_min_pf * 1e-12 - 1e-18
         smaller = sizes.cps - inputs.cps_step_pf * 1e-12
-        assert opamp.worst(opamp.margins(sizes, inputs, fit, cps=smaller))[1][0] < wanted
+        if smaller >= inputs.cps_min_pf * 1e-12 - 1e-18:
+            assert opamp.worst(opamp.margins(sizes, inputs, fit, cps=smaller))[1][0] < wanted, kit
+
+
+@pytest.mark.parametrize("floor, chosen", [(0.25, 2.5), (2.4, 2.5), (2.5, 2.5), (2.6, 2.75), (4.5, 4.5)])
+def test_cps_floor_rounds_up_to_the_grid(sized, floor, chosen):
+    inputs, fit, sizes = sized["sky130"]
+    trial = dataclasses.replace(inputs, rps_gm4=2.0, cps_min_pf=floor)
+    base = dataclasses.replace(sizes, rps=45840.0)
+    assert opamp.choose_cps(base, trial, fit) == pytest.approx(chosen * 1e-12)
+
+
+def test_cps_floor_past_the_largest_fails(sized):
+    inputs, fit, sizes = sized["sky130"]
+    with pytest.raises(opamp.SizingError, match="no Cps up to"):
+        opamp.choose_cps(sizes, dataclasses.replace(inputs, cps_min_pf=8.25), fit)
 
 
 def test_quarter_cps_falls_below_45_degrees(sized):

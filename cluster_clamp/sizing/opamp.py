@@ -59,6 +59,7 @@ class Inputs:
     rps_gm4: float
     pm_margin_deg: float
     cps_step_pf: float
+    cps_min_pf: float
     cps_max_pf: float
     load_pf: float
     unloaded_pf: float
@@ -477,10 +478,11 @@ def worst(found):
 
 
 def choose_cps(sizes, inputs, fit):
-    """The smallest Cps on the step grid whose least margin over corners, gains and loads is 45 degrees plus the stated margin."""
+    """The smallest Cps on the step grid, from cps_min_pf up, whose least margin over corners, gains and loads is 45 degrees plus the stated margin."""
     step = inputs.cps_step_pf
     count = int(round(inputs.cps_max_pf / step))
-    for index in range(1, count + 1):
+    first = max(1, math.ceil(inputs.cps_min_pf / step - 1e-9))
+    for index in range(first, count + 1):
         cps = index * step * 1e-12
         _, (least, _) = worst(margins(sizes, inputs, fit, cps=cps))
         if least >= PM_MIN + inputs.pm_margin_deg:
