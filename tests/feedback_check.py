@@ -70,8 +70,10 @@ def expected_transistors(kit, field, part):
                                     mos(kit, "nfet", part.sink_w, part.sink_l): part.cells,
                                     mos(kit, "nfet", part.bias_w, part.bias_l): part.cells})
     # Decode: four inverters and two two-input NORs, so eight of each kind.
-    found = collections.Counter({mos(kit, "nfet", part.switch_n_w, part.switch_l): len(GATES),
-                                 mos(kit, "pfet", part.switch_p_w, part.switch_l): len(GATES)})
+    found = collections.Counter({mos(kit, "nfet", part.switch_n_w, part.switch_l): len(GATES) - 1,
+                                 mos(kit, "pfet", part.switch_p_w, part.switch_l): len(GATES) - 1})
+    found.update({mos(kit, "nfet", part.divider_n_w, part.switch_l, part.divider_fingers): 1,
+                  mos(kit, "pfet", part.divider_p_w, part.switch_l, part.divider_fingers): 1})
     found.update({mos(kit, "nfet", part.logic_n_w, part.logic_l): 8,
                   mos(kit, "pfet", part.logic_p_w, part.logic_l): 8})
     return found

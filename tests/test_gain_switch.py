@@ -7,7 +7,7 @@ from pathlib import Path
 import klayout.db as db
 import pytest
 
-from cluster_clamp.blocks.gain_switch import CONDUCTING, GATES, GainSwitch
+from cluster_clamp.blocks.gain_switch import CONDUCTING, DIVIDER_GATE, GATES, GainSwitch
 from cluster_clamp.build import build
 from cluster_clamp.geometry.channel import MIN_TRACK, pack
 from cluster_clamp.geometry.drawing import Box
@@ -30,6 +30,9 @@ SETTINGS = sorted(CONDUCTING)
 STEP = 0.01
 ON_LIMIT = 20e3
 OFF_LIMIT = 1e9
+# The divider's gate is in series with its 800 kOhm, so it must stay under 0.1 %
+# of that at every FB level to keep the 1 GV/A gain error from the switch under 0.1 %.
+DIVIDER_LIMIT = 800.0
 
 # Each gate is measured from one of its sides (stepped by STEP) into the other
 # (held through a 0 V source). Every other port sits at the FB level, so that no
@@ -102,6 +105,10 @@ def measure(folder, path):
 
 
 # ---- verdict ---------------------------------------------------------------------
+def on_limit(gate):
+    return DIVIDER_LIMIT if gate == DIVIDER_GATE else ON_LIMIT
+
+
 def verdict(measured):
     """Every way the measured gates differ from CONDUCTING, as sentences; empty when they agree."""
     problems = []
@@ -118,7 +125,7 @@ def verdict(measured):
                 continue
             if gate in CONDUCTING[setting]:
                 worst, level = max((value if value > 0 else math.inf, level) for value, level in zip(values, LEVELS))
-                if not worst < ON_LIMIT:
+                if not worst < on_limit(gate):
                     problems.append(f"{label}: {gate} must conduct, and reads {worst:.3g} ohm at FB = {level} V")
             else:
                 worst, level = min((abs(value), level) for value, level in zip(values, LEVELS))
@@ -193,39 +200,59 @@ def test_reordered_ports_fail(built, tmp_path):
 
 # ---- the verdict on made-up readings ----------------------------------------------
 def readings(on, off):
-    """Every gate at one value over the FB levels: on for the conducting gates, off for the others."""
-    return {setting: {gate: [on if gate in CONDUCTING[setting] else off] * len(LEVELS) for gate in PROBES}
+    """Every gate at one value over the FB levels: on times its own limit for the conducting gates, off for the others."""
+    return {setting: {gate: [on * on_limit(gate) if gate in CONDUCTING[setting] else off] * len(LEVELS)
+                      for gate in PROBES}
             for setting in SETTINGS}
 
 
 def test_verdict_limits():
-    assert verdict(readings(ON_LIMIT * 0.999, OFF_LIMIT * 1.001)) == []
-    assert verdict(readings(ON_LIMIT * 0.999, -OFF_LIMIT * 1.001)) == []
-    assert verdict(readings(ON_LIMIT / 2, math.inf)) == []
-    high = verdict(readings(ON_LIMIT * 1.001, OFF_LIMIT * 1.001))
+    assert verdict(readings(0.999, OFF_LIMIT * 1.001)) == []
+    assert verdict(readings(0.999, -OFF_LIMIT * 1.001)) == []
+    assert verdict(readings(0.5, math.inf)) == []
+    high = verdict(readings(1.001, OFF_LIMIT * 1.001))
     assert len(high) == 6 and all("must conduct" in problem for problem in high)
-    low = verdict(readings(ON_LIMIT * 0.999, OFF_LIMIT * 0.999))
+    low = verdict(readings(0.999, OFF_LIMIT * 0.999))
     assert len(low) == 10 and all("must not conduct" in problem for problem in low)
-    assert len(verdict(readings(ON_LIMIT * 0.999, -OFF_LIMIT * 0.999))) == 10
-    assert len(verdict(readings(-1.0, OFF_LIMIT * 2))) == 6
+    assert len(verdict(readings(0.999, -OFF_LIMIT * 0.999))) == 10
+    assert len(verdict(readings(-1.0 / ON_LIMIT, OFF_LIMIT * 2))) == 6
+
+
+def test_divider_gate_has_its_own_limit():
+    wide = readings(0.5, 1e12)
+    for setting in ((1, 0), (1, 1)):
+        wide[setting][DIVIDER_GATE] = [DIVIDER_LIMIT * 0.999] * len(LEVELS)
+    assert verdict(wide) == []
+    wide[(1, 1)][DIVIDER_GATE][2] = DIVIDER_LIMIT * 1.001
+    assert verdict(wide) == [f"GSEL 11: {DIVIDER_GATE} must conduct, and reads {DIVIDER_LIMIT * 1.001:.3g} ohm "
+                             f"at FB = {LEVELS[2]} V"]
+    # the 2/0.5 um gate that the divider had first, about 4.9 kOhm
+    wide[(1, 1)][DIVIDER_GATE][2] = 4.9e3
+    assert len(verdict(wide)) == 1
+
+
+def test_divider_gate_is_the_wide_one():
+    gates = {mos.name: mos for mos in GainSwitch().switches()}
+    wide = {name for name, mos in gates.items() if mos.w > GainSwitch().switch_n_w}
+    assert wide == {f"MN{DIVIDER_GATE}", f"MP{DIVIDER_GATE}"}
 
 
 @pytest.mark.parametrize("at", [0, len(LEVELS) - 1])
 def test_verdict_finds_the_worst_level(at):
-    on = readings(1e3, 1e12)
+    on = readings(0.05, 1e12)
     on[(0, 0)]["T2M"][at] = ON_LIMIT * 1.001
     assert verdict(on) == [f"GSEL 00: T2M must conduct, and reads {ON_LIMIT * 1.001:.3g} ohm at FB = {LEVELS[at]} V"]
-    off = readings(1e3, 1e12)
+    off = readings(0.05, 1e12)
     off[(0, 0)]["TTAP"][at] = OFF_LIMIT * 0.999
     assert verdict(off) == [f"GSEL 00: TTAP must not conduct, and reads {OFF_LIMIT * 0.999:.3g} ohm at FB = {LEVELS[at]} V"]
 
 
 def test_verdict_refuses_missing_readings():
-    full = readings(1e3, 1e12)
-    short = readings(1e3, 1e12)
+    full = readings(0.05, 1e12)
+    short = readings(0.05, 1e12)
     short[(1, 1)]["T1G"] = short[(1, 1)]["T1G"][:-1]
     assert verdict(short) == ["GSEL 11: T1G has no reading at every FB level"]
-    gap = readings(1e3, 1e12)
+    gap = readings(0.05, 1e12)
     gap[(0, 1)]["T200M"][2] = math.nan
     assert verdict(gap) == ["GSEL 01: T200M has no reading at every FB level"]
     del full[(1, 0)]["TTAP"]

@@ -59,6 +59,16 @@ CIRCUITS = {
 }
 
 
+# W, L and fingers of each transmission gate. The divider's gate carries 1.25 uA
+# for each volt of swing and is drawn wide; the others carry nanoamperes.
+SWITCH_SIZES = {
+    "MNT2M":   (2.0,  0.5, 1), "MPT2M":   (2.0,  0.5, 1),
+    "MNT200M": (2.0,  0.5, 1), "MPT200M": (2.0,  0.5, 1),
+    "MNT1G":   (21.0, 0.5, 3), "MPT1G":   (21.0, 0.5, 3),
+    "MNTTAP":  (2.0,  0.5, 1), "MPTTAP":  (2.0,  0.5, 1),
+}
+
+
 def fingers(name, count, kind, nets):
     return {f"{name}_{k}": (kind, nets) for k in range(1, count + 1)}
 
@@ -223,6 +233,33 @@ def test_swapped_switch_gates_are_refused(netlists):
     assert mismatches(swapped, "gain_switch", CIRCUITS["gain_switch"]) == [
         "MNT2M sits on R2M S200M FB VSS, not R2M S2M FB VSS",
         "MNT200M sits on CHA S2M FB VSS, not CHA S200M FB VSS"]
+
+
+def size_mismatches(text, cell, sizes):
+    """Every device whose W, L and fingers differ from sizes, as sentences."""
+    listed = devices(text, cell)
+    found = []
+    for name, wanted in sizes.items():
+        if name not in listed:
+            found.append(f"{cell} lacks {name}")
+            continue
+        params = listed[name][2]
+        drawn = tuple(params.get(key) for key in ("W", "L", "nf"))
+        if drawn != wanted:
+            found.append(f"{name} is W={drawn[0]} L={drawn[1]} nf={drawn[2]}, not W={wanted[0]} L={wanted[1]} nf={wanted[2]}")
+    return found
+
+
+def test_switch_sizes_match(netlists):
+    assert size_mismatches(netlists["gain_switch"], "gain_switch", SWITCH_SIZES) == []
+
+
+def test_narrow_divider_gate_is_refused(netlists):
+    text = netlists["gain_switch"]
+    line = next(line for line in text.splitlines() if line.startswith("XMPT1G "))
+    narrow = text.replace(line, line.replace("W=21 ", "W=2 ").replace("nf=3", "nf=1"))
+    assert size_mismatches(narrow, "gain_switch", SWITCH_SIZES) == ["MPT1G is W=2.0 L=0.5 nf=1.0, not W=21.0 L=0.5 nf=3"]
+    assert size_mismatches(text.replace(line, ""), "gain_switch", SWITCH_SIZES) == ["gain_switch lacks MPT1G"]
 
 
 def test_pair_finger_on_the_wrong_gate_is_refused(netlists):

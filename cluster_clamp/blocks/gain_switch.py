@@ -15,6 +15,11 @@ GATES = [
     ("TTAP",  "TAP", "CHA",  "GSEL1", "G1B"),
 ]
 
+# The gate from FB to the divider carries the divider's current, 1.25 uA for
+# each volt of swing, and its resistance adds to the 800 kOhm divider, so it is
+# drawn wider than the gates that carry only the chain's nanoamperes.
+DIVIDER_GATE = "T1G"
+
 # GSEL1 GSEL0 -> gates that conduct; 11 is decoded as 10 until the stretch gain exists.
 CONDUCTING = {
     (0, 0): ("T2M",),
@@ -38,6 +43,9 @@ class GainSwitch(Primitive):
     switch_n_w: float = 2.0
     switch_p_w: float = 2.0
     switch_l: float = 0.5
+    divider_n_w: float = 21.0
+    divider_p_w: float = 21.0
+    divider_fingers: int = 3
     logic_n_w: float = 1.0
     logic_p_w: float = 2.0
     logic_l: float = 0.5
@@ -63,8 +71,11 @@ class GainSwitch(Primitive):
     def switches(self):
         found = []
         for name, side, path, on, off in GATES:
-            found += [Mos(f"MN{name}", "nfet", self.switch_n_w, self.switch_l, 1, path, on, side, "VSS"),
-                      Mos(f"MP{name}", "pfet", self.switch_p_w, self.switch_l, 1, path, off, side, "VDD")]
+            n_w, p_w, fingers = self.switch_n_w, self.switch_p_w, 1
+            if name == DIVIDER_GATE:
+                n_w, p_w, fingers = self.divider_n_w, self.divider_p_w, self.divider_fingers
+            found += [Mos(f"MN{name}", "nfet", n_w, self.switch_l, fingers, path, on, side, "VSS"),
+                      Mos(f"MP{name}", "pfet", p_w, self.switch_l, fingers, path, off, side, "VDD")]
         return found
 
     def devices(self):
