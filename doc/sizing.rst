@@ -21,8 +21,8 @@ M4         second stage         44/5            40/5            4 uA
 M5         second-stage sink    25.4/1.5        18.48/1.5       4 uA
 M6         tail                 38.1/1.5        27.72/1.5       6 uA
 MB         VBN diode (array)    6.35/1.5        4.62/1.5        1 uA
-Cps        pole splitting       2.50 pF         3.75 pF
-Rps        in series with Cps   45.8 kΩ         53.6 kΩ
+Cps        pole splitting       4.50 pF         3.75 pF
+Rps        in series with Cps   40.1 kΩ         53.6 kΩ
 Rph        phantom zero         4 kΩ            4 kΩ
 =========  ===================  ==============  ==============  ==========
 
@@ -66,8 +66,8 @@ M6          W from the tail's inversion coefficient at typical (0.5, 2.0 on SG13
 MB, M5      the same length and unit as M6, at 1 : 6 : 4 for MB : M6 : M5
 M2, M3      the narrowest W at L = 5 um, and at least 150 um² of gate, that keeps the VCLAMP high end with 20 mV to spare at every corner
 M4          the load's length and current density, so that (W/L)4/(W/L)3 = 2·(W/L)5/(W/L)6 holds exactly
-Rps         2/gm4 at typical
-Cps         the smallest step of 0.25 pF whose least phase margin over corners, gains and loads is 45° plus 10°
+Rps         1.75/gm4 at typical on SKY130 (40.1 kΩ) and 2/gm4 on SG13G2, the SKY130 value set by the loop bench at the supply and temperature extremes
+Cps         the smallest step of 0.25 pF, from ``cps_min_pf`` up, whose least phase margin over corners, gains and loads is 45° plus 10°; ``cps_min_pf`` is 4.5 pF on SKY130, set by the loop bench
 ==========  ============================================================================================================
 
 The zero-offset condition is a tested rule: a test fails the sized design if the ratio is more than 1 % off, and the plan's first cut (M4 5/0.5 um, M6 8/1.5 um) breaks it by 1.33 times.
@@ -181,17 +181,22 @@ The least phase margin of each gain and load over the nine corners is given belo
 ===================  ===============  ===============  =================  =================
 Gain, load           SKY130, Cps      SKY130, Cps/4    SG13G2, Cps        SG13G2, Cps/4
 ===================  ===============  ===============  =================  =================
-2 MV/A, 5 pF         55.8° slow_hot   27.0° slow_hot   56.5° slow_hot     20.7° slow_hot
-2 MV/A, unloaded     74.2° fast_cold  40.9°            61.9° fast_cold    38.3°
-200 MV/A, 5 pF       72.8°            40.4°            76.7°              38.7°
-200 MV/A, unloaded   99.2°            78.0°            99.8°              76.8°
-1 GV/A, 5 pF         78.1°            43.8°            82.3°              44.4°
-1 GV/A, unloaded     98.0°            80.6°            98.9°              80.6°
+2 MV/A, 5 pF         65.6° slow_hot   33.4° slow_hot   56.5° slow_hot     20.7° slow_hot
+2 MV/A, unloaded     100.0° fast_cold 59.8°            61.9° fast_cold    38.3°
+200 MV/A, 5 pF       83.2°            50.9°            76.7°              38.7°
+200 MV/A, unloaded   99.4°            87.3°            99.8°              76.8°
+1 GV/A, 5 pF         88.0°            56.3°            82.3°              44.4°
+1 GV/A, unloaded     99.4°            88.1°            98.9°              80.6°
 ===================  ===============  ===============  =================  =================
 
-The 2 MV/A gain with 5 pF on OUT sets Cps on both kits, with its crossover at 1.51 MHz (SKY130) and 1.26 MHz (SG13G2) at slow_hot.
-With Cps at a quarter of its size every gain falls below 45° with 5 pF on OUT, so the planted Cps fault is caught at 2 MV/A, 200 MV/A and 1 GV/A.
-Unloaded, the 200 MV/A and 1 GV/A loops keep more than 76° at a quarter Cps, so only the loaded runs catch the fault at those gains.
+On SG13G2 the 2 MV/A gain with 5 pF on OUT sets Cps, with its crossover at 1.26 MHz at slow_hot, and with Cps at a quarter of its size every gain falls below 45° with 5 pF on OUT.
+
+On SKY130 the model alone would choose 2.50 pF with Rps at 2/gm4 (45.8 kΩ), which the loop bench found short at the specification's supply and temperature extremes: 33.5° unloaded at ss, −40 °C, 3.6 V, where the loop gain above the Rps zero stays over unity up to about 15 MHz, and 43.9° with 5 pF at ff, 85 °C, 3.0 V (SKY130 pixel schematic, Section 10).
+The model keeps Rps at one value over the resistor corners and misses both cases (design review P4).
+A grid of Rps from 28 kΩ to 45.8 kΩ and Cps from 2.5 pF to 4.5 pF on the loop bench at those two points showed that a lower Rps cures the cold unloaded case and costs margin in the hot loaded one, which a larger Cps buys back.
+Rps = 1.75/gm4 (40.1 kΩ) and Cps = 4.5 pF hold 54.9° or more at all twelve extremes on the bench, so ``[sizing.sky130]`` sets ``rps_gm4 = 1.75`` and ``cps_min_pf = 4.5``, and the model's own choice from that floor is 4.5 pF.
+With Cps at a quarter only the 2 MV/A gain falls below 45° in the model (33.4° with 5 pF), and the loop bench reads 29.2° at typical, 85 °C, 3.0 V, so the planted Cps fault is caught at 2 MV/A.
+The Cps lid grows to 2250 um², still under the op-amp's area estimate.
 
 6 Checks against ngspice
 ========================

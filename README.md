@@ -39,7 +39,7 @@ The cells built so far are listed below.
 | current_mirror_load | the PMOS load M3 (diode) and M2, 30/5 um each as two units of two fingers, M3 M2 M2 M3 with dummies, in an n-well ring on VDD | signoff drc, lvs and pex; ring check; finger order read back from the GDS; terminal test; ratio in ngspice |
 | current_mirror_bias | the bias mirror MB (diode), M6 and M5 at 1 : 6 : 4 in units of 4/3 um, symmetric about the diode, dummies at both ends | signoff drc, lvs and pex; ring check; finger order read back from the GDS; terminal test; ratio in ngspice |
 | opamp_pair, opamp_load, opamp_tail | the op-amp's own pair (66.6/2 um each), load (33/5 um each) and tail mirror (M6 38.1/1.5 um and M5 25.4/1.5 um, no diode, gates on VBN), from the same generators at the sizes of `cluster_clamp.sizing.opamp` | signoff drc, lvs and pex; ring check; terminal test; sizes held to `[sized.sky130]` |
-| mim_cps, poly_resistor_rps, poly_resistor_rph | Cps of 2.50 pF as equal pieces on one plate, Rps of 45.8 kOhm and Rph of 4 kOhm | signoff drc, lvs and pex; values held to `[sized.sky130]` |
+| mim_cps, poly_resistor_rps, poly_resistor_rph | Cps of 4.50 pF as equal pieces on one plate, Rps of 40.1 kOhm and Rph of 4 kOhm | signoff drc, lvs and pex; values held to `[sized.sky130]` |
 | poly_resistor_25k, mim_cap_vbc | the 25 kOhm unit of the gain bias generator's dV string and its 10 pF hold capacitor on VBC | signoff drc, lvs and pex |
 | opamp | schematic only: the two-stage Miller op-amp from opamp_pair, opamp_load, opamp_tail, M4 (44/5 um), Cps with Rps from the first-stage output to DRV, and Rph from DRV to OUT | terminal test; unity follower and crossed-input case in ngspice; the pixel benches |
 | gain_bias | schematic only: four replica chains held at VCLAMP, the dV string on the IDV pin (125 mV at the 1 GV/A tap, 200 mV otherwise), a symmetrical OTA that drives VBC, the VBN diode | terminal test; servo and wrong-sense case in ngspice; the pixel benches |
