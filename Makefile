@@ -22,7 +22,7 @@ $(KITS:%=rings-%): rings-%: build-%
 	  $(PYTHON) -m cluster_clamp.checks.ring --kit $$0 build/$$0/gds/$$(basename $$guards .json).gds $$guards || status=1; \
 	done; exit $$status' $*
 
-# Well perimeter diodes for the chain bench on the extracted feedback_chain, placed as xdut.
+# Well perimeter capacitance for the chain bench on the extracted feedback_chain, placed as xdut.
 $(KITS:%=wells-%): wells-%: build-%
 	$(STAGE) wells-$* bash -c 'mkdir -p build/$$0/wells && for cell in feedback_chain; do \
 	  $(PYTHON) -m cluster_clamp.extract.wells --kit $$0 --instance xdut --out build/$$0/wells/$$cell.spice \

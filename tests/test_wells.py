@@ -7,8 +7,8 @@ from pathlib import Path
 import pytest
 
 from cluster_clamp.build import build
-from cluster_clamp.extract.wells import (JUNCTIONS, WellError, deck_name, include, main, measure,
-                                         read_netlist, write)
+from cluster_clamp.extract.wells import (DIODE_FILES, Sidewall, WellError, deck_name, main, measure,
+                                         read_netlist, sidewall, write)
 from cluster_clamp.geometry import Box, Drawing
 from cluster_clamp.kits import load
 from ngspice_deck import printed, simulate
@@ -17,8 +17,8 @@ ROOT = Path(__file__).resolve().parent.parent
 DESCRIPTION = ROOT / "designs" / "clamp.toml"
 CASES = ROOT / "tests" / "cases"
 KIT = load("sky130")
-NWELL = JUNCTIONS["sky130"]["nwell"]
-POCKET = JUNCTIONS["sky130"]["pocket"]
+NWELL = sidewall("sky130", "nwell")
+POCKET = sidewall("sky130", "pocket")
 TOLERANCE = 0.02
 
 
@@ -222,10 +222,13 @@ def test_command_line_writes_the_include(tmp_path, capsys):
     assert code == 0 and "wrote" in printed_lines
     lines = out.read_text().splitlines()
     elements = [line.split() for line in lines if line.startswith("X")]
-    assert [words[:4] for words in elements] == [["Xwell_w", "0", "xdut.w", NWELL.model],
-                                                 ["Xwell_g", "xdut.g", "vpwr", POCKET.model]]
-    assert all(words[4].startswith("area={wells*") and words[5].startswith("perim={wells*") for words in elements)
+    assert elements == [["Xwell_w", "0", "xdut.w", "well_sidewall_nwell", "perim={wells*well_w_perim}"],
+                        ["Xwell_g", "xdut.g", "vpwr", "well_sidewall_pocket", "perim={wells*well_g_perim}"]]
     assert ".param well_w_area  = 50" in lines and ".param well_g_perim = 28" in lines
+    assert not [line for line in lines if line.split() and line.split()[0].lower().startswith(("d", "xd"))]
+    assert [line for line in lines if line.startswith(".subckt")] == [
+        ".subckt well_sidewall_nwell anode cathode perim=0", ".subckt well_sidewall_pocket anode cathode perim=0"]
+    assert "5.822e-16*sw_func_nw_pw_cj" in out.read_text() and "3.743e-16*sw_func_pw_dnw_cj" in out.read_text()
 
 
 @pytest.mark.parametrize("change, message", [
@@ -238,14 +241,17 @@ def test_command_line_writes_the_include(tmp_path, capsys):
     ({"netlist": CASES / "wells_cut.spice"}, "an instance needs nets and a cell"),
     ({"netlist": CASES / "wells_nested.spice"}, "has no subcircuit wells_probe"),
     ({"port": "NOPE=x"}, "has no port NOPE"),
+    ({"pdk": "empty"}, "cannot read the kit's diode models"),
 ])
-def test_command_line_refuses(tmp_path, capsys, change, message):
+def test_command_line_refuses(tmp_path, capsys, monkeypatch, change, message):
     gds, guards = probe(tmp_path)
     (tmp_path / "garbled.gds").write_text("not a layout\n")
     args = {"kit": "sky130", "gds": gds, "guards": guards, "netlist": CASES / "wells_probe.spice", "port": "TW=tw"}
     args.update(change)
     for key in ("gds", "guards", "netlist"):
         args[key] = args[key] if Path(args[key]).is_absolute() else tmp_path / args[key]
+    if change.get("pdk"):
+        monkeypatch.setenv("PDK_ROOT", str(tmp_path / change["pdk"]))
     out = tmp_path / "wells.spice"
     code, _, err = run(capsys, "--kit", args["kit"], "--port", args["port"], "-o", out,
                        args["gds"], args["guards"], args["netlist"])
@@ -272,8 +278,105 @@ def test_agreement_limits():
     assert not agrees(2.0, 1.0) and not agrees(0.5, 1.0)
 
 
-# Each well net is driven through its own source; the reference diodes carry the
-# well's whole area and perimeter from the include's parameters.
+# ---- the kit's sidewall terms ------------------------------------------------------
+def test_sidewall_terms_read_from_the_kit():
+    assert NWELL == Sidewall("sky130_fd_pr__model__parasitic__diode_pd2nw", 5.822e-16, "sw_func_nw_pw_cj",
+                             0.2433, 0.5348, 0.0008, 0.00165, 0.5)
+    assert POCKET == Sidewall("sky130_fd_pr__model__parasitic__diode_pw2dn", 3.743e-16, "sw_func_pw_dnw_cj",
+                              0.23357, 0.5348, 0.0008, 0.001675, 0.5)
+
+
+def test_sidewall_by_hand():
+    # 582.2 aF/um over 30 um at 1.65 V reverse, 27 C: 17.466 fF / (1 + 1.65/0.5348)^0.2433
+    assert NWELL.farads(30.0, 1.65) == pytest.approx(17.466e-15 / 4.0853e0 ** 0.2433, rel=1e-4)
+    # 85 C: cjsw grows by 0.0008/K and php falls by 1.65 mV/K from 27 C
+    assert NWELL.farads(30.0, 1.65, 85.0) == pytest.approx(17.466e-15 * 1.0464 / (1 + 1.65 / 0.4391) ** 0.2433,
+                                                           rel=1e-4)
+    assert POCKET.farads(28.0, 0.0) == pytest.approx(10.4804e-15)
+    assert NWELL.farads(30.0, 0.0, factor=1.2) == pytest.approx(1.2 * 17.466e-15)
+
+
+def test_sidewall_is_continuous_at_the_forward_knee():
+    knee = NWELL.fcs * NWELL.php
+    below, above = NWELL.farads(30.0, -knee + 1e-9), NWELL.farads(30.0, -knee - 1e-9)
+    assert above == pytest.approx(below, rel=1e-6) and above > NWELL.farads(30.0, 0.0)
+
+
+DIODES = (Path(*DIODE_FILES["sky130"][1:]))
+MODEL_TEXT = """.subckt  {name} a c mult=1
++ area=1 perim=1
+D{name} a c diodeint area = {{area}} pj = {{perim}}
+.model diodeint d
++ level = 3
++ tlevc = {tlevc}
++ cjsw = {cjsw}
++ mjsw = {mjsw}
+{extra}+ php = 0.5348 ; Units: volt
++ ctp = 0.0008
++ tphp = 0.00165
+.ends {name}
+"""
+
+
+def kit_root(tmp_path, text):
+    path = tmp_path / "pdk" / "sky130A" / DIODES
+    path.parent.mkdir(parents=True)
+    path.write_text(text)
+    return tmp_path / "pdk"
+
+
+def model_text(name=NWELL.model, tlevc="1", cjsw="{5.822e-010*1e-6*sw_func_nw_pw_cj}", mjsw="0.2433", extra=""):
+    return MODEL_TEXT.format(name=name, tlevc=tlevc, cjsw=cjsw, mjsw=mjsw, extra=extra)
+
+
+def test_sidewall_reads_a_written_model(tmp_path):
+    found = sidewall("sky130", "nwell", kit_root(tmp_path, model_text(extra="+ fcs = 0.4\n")))
+    assert (found.cjsw, found.factor, found.mjsw, found.fcs) == (pytest.approx(5.822e-16), "sw_func_nw_pw_cj", 0.2433, 0.4)
+
+
+@pytest.mark.parametrize("text, message", [
+    (model_text(name="other_diode"), "0 subcircuits"),
+    (model_text() + model_text(), "2 subcircuits"),
+    (model_text().replace(f".ends {NWELL.model}", ""), "has no .ends"),
+    (model_text().replace(".model diodeint d", "* no model line"), "0 .model lines"),
+    (model_text(tlevc="2"), "tlevc 2"),
+    (model_text(cjsw="5.822e-16"), "cjsw does not read"),
+    (model_text(cjsw="{5.822e-010*sw_func_nw_pw_cj}"), "cjsw does not read"),
+    (model_text(mjsw="0.2433x"), "mjsw does not read as a number"),
+    (model_text(mjsw="1.2"), "out of range"),
+    (model_text(extra="+ fcs = 1.0\n"), "out of range"),
+    (model_text(extra="+ mjsw = 0.3\n"), "sets mjsw twice"),
+    (model_text().replace("+ tphp = 0.00165\n", ""), "sets no tphp"),
+])
+def test_garbled_kit_models_fail(tmp_path, text, message):
+    with pytest.raises(WellError, match=message):
+        sidewall("sky130", "nwell", kit_root(tmp_path, text))
+
+
+def test_kit_models_missing_fail(tmp_path, monkeypatch):
+    with pytest.raises(WellError, match="cannot read the kit's diode models"):
+        sidewall("sky130", "nwell", tmp_path)
+    monkeypatch.delenv("PDK_ROOT", raising=False)
+    with pytest.raises(WellError, match="PDK_ROOT is not set"):
+        sidewall("sky130", "nwell")
+    with pytest.raises(WellError, match="no junction diodes are known for the kit nokit"):
+        sidewall("nokit", "nwell", tmp_path)
+
+
+# ---- ngspice second opinion -------------------------------------------------------
+def agrees(measured, expected):
+    return abs(measured - expected) <= TOLERANCE * expected
+
+
+def test_agreement_limits():
+    assert agrees(1.0199, 1.0) and agrees(0.9801, 1.0)
+    assert not agrees(1.0201, 1.0) and not agrees(0.9799, 1.0)
+    assert not agrees(2.0, 1.0) and not agrees(0.5, 1.0)
+
+
+# Each well net is driven through its own source. The reference diodes are the
+# kit's, with the well's perimeter and an area of 1e-6 um2, so that they hold
+# the perimeter part alone.
 DECK = [
     ".param wells=1",
     ".include wells.spice",
@@ -281,18 +384,26 @@ DECK = [
     "VW   tw  0 dc 0 ac 1",
     "VG   tg  0 dc 0 ac 1",
     "VDD  vdd 0 dc 0",
-    f"XRW  0  rw  {NWELL.model} area={{well_w_area}} perim={{well_w_perim}}",
-    f"XRG  rg vdd {POCKET.model} area={{well_g_area}} perim={{well_g_perim}}",
+    f"XRW  0  rw  {NWELL.model} area=1e-6 perim={{well_w_perim}}",
+    f"XRG  rg vdd {POCKET.model} area=1e-6 perim={{well_g_perim}}",
     "VRW  rw  0 dc 0 ac 1",
     "VRG  rg  0 dc 0 ac 1",
 ]
 LINK = ".subckt wells_link P Q\nV1 P Q 0\n.ends wells_link\n"
 SOURCES = {"w": "vw", "g": "vg", "rw": "vrw", "rg": "vrg"}
+# (label, temperature in C, reverse bias in V): the pocket's bias is VDD above its net.
+CASES_BIASED = [("zero", 27, 0.0), ("biased", 27, 1.65), ("forward", 27, -0.4), ("hot", 85, 1.65)]
 
 
 def farads(label):
     return [f"let {label}_{name} = -imag(i({source}))/(2*pi*1e6)" for name, source in SOURCES.items()] + [
         f"print {label}_{name}" for name in SOURCES]
+
+
+def biased(label, temperature, reverse):
+    return ([f"set temp = {temperature}", f"alter vw dc = {reverse}", f"alter vrw dc = {reverse}",
+             f"alter vdd dc = {reverse}", "op", f"let {label}_dc_w = i(vw)", f"let {label}_dc_g = i(vg)",
+             f"print {label}_dc_w {label}_dc_g", "ac lin 1 1e6 1e6", *farads(label)])
 
 
 @pytest.fixture(scope="module")
@@ -301,36 +412,44 @@ def second_opinion(tmp_path_factory):
     gds, guards = probe(folder)
     assert main(["--kit", "sky130", "-o", str(folder / "wells.spice"), str(gds), str(guards),
                  str(CASES / "wells_probe.spice")]) == 0
-    control = (["ac lin 1 1e6 1e6", *farads("zero")]
-               + ["alter vw dc = 1.65", "alter vrw dc = 1.65", "alter vdd dc = 1.65", "ac lin 1 1e6 1e6", *farads("biased")]
-               + ["alter vw dc = 0", "alter vrw dc = 0", "alter vdd dc = 0"]
-               + ["alterparam wells=0", "reset", "ac lin 1 1e6 1e6", *farads("off")]
-               + ["alterparam wells=2", "reset", "ac lin 1 1e6 1e6", *farads("double")])
+    control = [line for case in CASES_BIASED for line in biased(*case)]
+    control += ["set temp = 27", "alter vw dc = 0", "alter vrw dc = 0", "alter vdd dc = 0"]
+    control += ["alterparam wells=0", "reset", "ac lin 1 1e6 1e6", *farads("off")]
+    control += ["alterparam wells=2", "reset", "ac lin 1 1e6 1e6", *farads("double")]
     cells = (CASES / "wells_probe.spice").read_text() + LINK
     return simulate(folder, "wells second opinion", cells, DECK, control)
 
 
-@pytest.mark.parametrize("label, reverse", [("zero", 0.0), ("biased", 1.65)])
-def test_added_diodes_give_the_perimeter_part(second_opinion, label, reverse):
-    for name, junction, area, perimeter in (("w", NWELL, 50.0, 30.0), ("g", POCKET, 48.0, 28.0)):
-        bottom, side = junction.parts(area, perimeter, reverse)
-        assert agrees(printed(second_opinion, f"{label}_{name}"), side), (name, side)
-        assert agrees(printed(second_opinion, f"{label}_r{name}"), bottom + side), (name, bottom + side)
+@pytest.mark.parametrize("label, temperature, reverse", CASES_BIASED, ids=[case[0] for case in CASES_BIASED])
+def test_include_gives_the_kit_diode_sidewall(second_opinion, label, temperature, reverse):
+    for name, sides, perimeter in (("w", NWELL, 30.0), ("g", POCKET, 28.0)):
+        expected = sides.farads(perimeter, reverse, temperature)
+        assert agrees(printed(second_opinion, f"{label}_{name}"), expected), (name, expected)
+        assert agrees(printed(second_opinion, f"{label}_r{name}"), expected), (name, expected)
 
 
-def test_zero_volt_parts_by_hand():
-    assert NWELL.parts(50.0, 30.0, 0.0) == pytest.approx((4.5e-15, 17.466e-15))
-    assert POCKET.parts(48.0, 28.0, 0.0) == pytest.approx((18.3552e-15, 10.4804e-15))
+def test_hand_calculation_against_the_include(second_opinion):
+    # n-well of 30 um edge at 1.65 V reverse, 27 C, tt: 582.2 aF/um * 30 um / (1 + 1.65/0.5348)^0.2433
+    hand = 582.2e-18 * 30.0 / (1 + 1.65 / 0.5348) ** 0.2433
+    assert agrees(printed(second_opinion, "biased_w"), hand)
+    assert not agrees(printed(second_opinion, "biased_w"), 2 * hand)
+    assert not agrees(printed(second_opinion, "biased_w"), hand / 2)
+
+
+@pytest.mark.parametrize("label", [case[0] for case in CASES_BIASED])
+def test_include_brings_no_dc_current(second_opinion, label):
+    """ngspice puts no gmin across the include's capacitors, at any bias."""
+    assert printed(second_opinion, f"{label}_dc_w") == 0.0 and printed(second_opinion, f"{label}_dc_g") == 0.0
 
 
 def test_wells_zero_adds_nothing(second_opinion):
-    for name, junction, perimeter in (("w", NWELL, 30.0), ("g", POCKET, 28.0)):
-        assert abs(printed(second_opinion, f"off_{name}")) < 1e-3 * junction.parts(0, perimeter, 0.0)[1]
+    for name, sides, perimeter in (("w", NWELL, 30.0), ("g", POCKET, 28.0)):
+        assert abs(printed(second_opinion, f"off_{name}")) < 1e-3 * sides.farads(perimeter, 0.0)
     assert "gmin" not in second_opinion.lower()
 
 
 def test_a_factor_of_two_is_caught(second_opinion):
-    for name, junction, perimeter in (("w", NWELL, 30.0), ("g", POCKET, 28.0)):
-        side = junction.parts(0, perimeter, 0.0)[1]
+    for name, sides, perimeter in (("w", NWELL, 30.0), ("g", POCKET, 28.0)):
+        side = sides.farads(perimeter, 0.0)
         doubled = printed(second_opinion, f"double_{name}")
         assert not agrees(doubled, side) and agrees(doubled, 2 * side)

@@ -3,6 +3,8 @@
 # ---------------------------------------------------------------------------
 import argparse
 import dataclasses
+import os
+import re
 import sys
 from pathlib import Path
 
@@ -18,48 +20,130 @@ class WellError(ValueError):
     pass
 
 
-# ---- junctions ------------------------------------------------------------------
-@dataclasses.dataclass(frozen=True)
-class Junction:
-    """A kit diode and its typical junction capacitance terms (aF/um2, aF/um, V)."""
-
-    model: str
-    cj: float
-    mj: float
-    pb: float
-    cjsw: float
-    mjsw: float
-    php: float
-
-    def parts(self, area, perimeter, reverse):
-        """Area and perimeter parts in farads at a reverse bias in volts."""
-        bottom = self.cj * area / (1 + reverse / self.pb) ** self.mj
-        side = self.cjsw * perimeter / (1 + reverse / self.php) ** self.mjsw
-        return bottom * 1e-18, side * 1e-18
-
-
-# The tt values of the kit's combined diode models at 27 C: n-well to substrate
+# ---- junction sidewalls -----------------------------------------------------------
+# The kit's diode models, and the model of each kind of well: n-well to substrate
 # (anode VSS) and isolated p-well to deep n-well (cathode VDD).
-JUNCTIONS = {
+DIODE_FILES = {"sky130": ("sky130A", "libs.tech", "combined", "continuous", "models_diodes.spice")}
+MODELS = {
     "sky130": {
-        #                  model                                          cj     mj       pb       cjsw   mjsw     php
-        "nwell":  Junction("sky130_fd_pr__model__parasitic__diode_pd2nw", 90.0,  0.4509,  0.5348,  582.2, 0.2433,  0.5348),
-        "pocket": Junction("sky130_fd_pr__model__parasitic__diode_pw2dn", 382.4, 0.33982, 0.58758, 374.3, 0.23357, 0.5348),
+        "nwell":  "sky130_fd_pr__model__parasitic__diode_pd2nw",
+        "pocket": "sky130_fd_pr__model__parasitic__diode_pw2dn",
     },
 }
 
-# Magic's SKY130 extraction gives every n-well 120 aF/um2 of area capacitance
-# to the substrate and every pocket (deep n-well not under n-well) 120 aF/um2
-# to its deep n-well, with no perimeter term for either. Only the kit diode's
-# perimeter part is added, scaled by the deck's parameter wells.
-#
-# The kit diodes put rs / area in series with the junction, so a diode of no area
-# leaves its sidewall floating and adds nothing. Each diode keeps a strip of area
-# 5 nm wide along its perimeter, which adds under 0.6 % of its perimeter part and
-# keeps the series pole above 1 GHz. At wells = 0 a floor of 1e-6 um2 stays,
-# because a diode of no area needs gmin stepping to find its operating point.
-STRIP = 0.005
-FLOOR = 1e-6
+# ngspice scales the kit diodes with temperature from 27 C; the models' tref is
+# not a diode parameter in ngspice.
+NOMINAL = 27.0
+NUMBER = r"[-+]?(?:\d+\.?\d*|\.\d+)(?:[eE][-+]?\d+)?"
+
+
+@dataclasses.dataclass(frozen=True)
+class Sidewall:
+    """The sidewall capacitance terms of a kit diode (tlevc = 1)."""
+
+    model: str
+    cjsw: float         # F/um, with the kit's corner factor at its typical value of 1
+    factor: str         # the kit parameter that scales cjsw at each corner
+    mjsw: float
+    php: float          # V
+    ctp: float          # 1/K
+    tphp: float         # V/K
+    fcs: float
+
+    def farads(self, perimeter, reverse, temperature=NOMINAL, factor=1.0):
+        """Sidewall capacitance of a perimeter in um at a reverse bias in volts, as ngspice's diode gives it."""
+        zero = self.cjsw * factor * perimeter * (1 + self.ctp * (temperature - NOMINAL))
+        potential = self.php - self.tphp * (temperature - NOMINAL)
+        forward = -reverse
+        if forward < self.fcs * potential:
+            return zero / (1 - forward / potential) ** self.mjsw
+        return zero / (1 - self.fcs) ** (1 + self.mjsw) * (1 - self.fcs * (1 + self.mjsw) + self.mjsw * forward / potential)
+
+    def subckt(self, name):
+        """An ngspice capacitor with the same law on the reverse bias v(cathode) - v(anode), and no DC path."""
+        potential = f"({self.php:g}-{self.tphp:g}*(temper-{NOMINAL:g}))"
+        zero = f"perim*{self.cjsw:.6g}*{self.factor}*(1+{self.ctp:g}*(temper-{NOMINAL:g}))"
+        knee = f"{self.fcs:g}*{potential}"
+        depleted = f"(1+v(cathode,side)/{potential})^(-{self.mjsw:g})"
+        linear = (f"(1-{self.fcs:g})^(-{1 + self.mjsw:g})"
+                  f"*(1-{self.fcs * (1 + self.mjsw):g}-{self.mjsw:g}*v(cathode,side)/{potential})")
+        return [f".subckt {name} anode cathode perim=0",
+                "Vsense anode   side    0",
+                f"Cside  side    cathode C='{zero}*(v(cathode,side) > -{knee} ? {depleted} : {linear})'",
+                f".ends {name}"]
+
+
+def diode_file(kit_name, root=None):
+    root = root or os.environ.get("PDK_ROOT")
+    if not root:
+        raise WellError("PDK_ROOT is not set, so the kit's diode models cannot be found")
+    if kit_name not in DIODE_FILES:
+        raise WellError(f"no junction diodes are known for the kit {kit_name}")
+    return Path(root, *DIODE_FILES[kit_name])
+
+
+def model_lines(text, model, path):
+    """The parameter lines of the one .model inside the kit's .subckt model, without comments."""
+    lines = [line for line in text.splitlines() if line.strip() and not line.lstrip().startswith("*")]
+    opening = re.compile(rf"\s*\.subckt\s+{re.escape(model)}\s", re.IGNORECASE)
+    starts = [index for index, line in enumerate(lines) if opening.match(line + " ")]
+    if len(starts) != 1:
+        raise WellError(f"{path}: {len(starts)} subcircuits {model}, not one")
+    body = []
+    for line in lines[starts[0] + 1:]:
+        if line.strip().lower().startswith(".ends"):
+            break
+        body.append(line)
+    else:
+        raise WellError(f"{path}: {model} has no .ends")
+    heads = [index for index, line in enumerate(body) if line.strip().lower().startswith(".model")]
+    if len(heads) != 1:
+        raise WellError(f"{path}: {model} holds {len(heads)} .model lines, not one")
+    parameters = []
+    for line in body[heads[0] + 1:]:
+        if not line.lstrip().startswith("+"):
+            break
+        parameters.append(line)
+    return parameters
+
+
+def sidewall(kit_name, kind, root=None):
+    """The Sidewall of a kind of well, read from the kit's diode model at run time."""
+    path = diode_file(kit_name, root)
+    try:
+        text = path.read_text()
+    except OSError as error:
+        raise WellError(f"cannot read the kit's diode models {path}: {error.strerror}") from None
+    model = MODELS[kit_name][kind]
+    values = {}
+    for line in model_lines(text, model, path):
+        found = re.match(r"\+\s*(\w+)\s*=\s*([^;]*?)\s*(;.*)?$", line.strip())
+        if found:
+            name = found[1].lower()
+            if name in values:
+                raise WellError(f"{path}: {model} sets {name} twice")
+            values[name] = found[2]
+
+    def number(name, default=None):
+        if name not in values:
+            if default is None:
+                raise WellError(f"{path}: {model} sets no {name}")
+            return default
+        if not re.fullmatch(NUMBER, values[name]):
+            raise WellError(f"{path}: {model}'s {name} does not read as a number: {values[name]}")
+        return float(values[name])
+
+    if number("tlevc") != 1:
+        raise WellError(f"{path}: {model} has tlevc {values['tlevc']}, and only tlevc 1 is written")
+    scaled = re.fullmatch(rf"\{{\s*({NUMBER})\s*\*\s*1e-0*6\s*\*\s*(\w+)\s*\}}", values.get("cjsw", ""))
+    if not scaled:
+        raise WellError(f"{path}: {model}'s cjsw does not read as a number times 1e-6 times a corner factor: "
+                        f"{values.get('cjsw')}")
+    sides = Sidewall(model, float(scaled[1]) * 1e-6, scaled[2], number("mjsw"), number("php"), number("ctp"),
+                     number("tphp"), number("fcs", 0.5))
+    if not (sides.cjsw > 0 and 0 < sides.mjsw < 1 and sides.php > 0 and 0 < sides.fcs < 1):
+        raise WellError(f"{path}: {model}'s sidewall terms are out of range: {sides}")
+    return sides
 
 
 @dataclasses.dataclass(frozen=True)
@@ -222,13 +306,16 @@ def stem(node, instance):
     return inner.replace(".", "_")
 
 
-def include(kit, cell, wells, nodes, instance, vdd):
-    """Text of the ngspice include: area and perimeter parameters, then one diode for each well."""
-    junctions = JUNCTIONS[kit.NAME]
+def include(kit, cell, wells, nodes, instance, vdd, sides):
+    """Text of the ngspice include: area and perimeter parameters, one sidewall subcircuit for each
+    kind of well, then one sidewall capacitor for each well."""
     lines = [f"* {cell} wells on {kit.NAME}: junction perimeters that Magic's extraction lacks",
              "* Generated by cluster_clamp.extract.wells; do not edit.",
-             "* Magic carries the area of each well at 120 aF/um2 and no perimeter, so each",
-             "* diode below adds its perimeter part only.",
+             "* Magic carries the area of each well at 120 aF/um2 and no perimeter. Each well",
+             "* below gets the kit diode's sidewall capacitance at its own reverse bias and",
+             "* temperature, as a capacitor with no DC path. The kit diode is not used: ngspice",
+             "* puts gmin across it, and its series resistance over the 5 nm strip of area that",
+             "* a perimeter-only diode needs (about 1e8 S) lost nanoamps of KCL at the gate nodes.",
              "* The deck sets .param wells (1 on extracted netlists, 0 on schematic ones).",
              f"* The cell is placed as {instance}, and its deep n-wells are on node {vdd}."]
     names = [stem(nodes[well.net], instance) for well in wells]
@@ -236,22 +323,30 @@ def include(kit, cell, wells, nodes, instance, vdd):
     for well, name in zip(wells, names):
         lines.append(f".param {f'well_{name}_area':{width}s} = {well.area:.6g}")
         lines.append(f".param {f'well_{name}_perim':{width}s} = {well.perimeter:.6g}")
+
+    # sidewall law of each kind
+    kinds = sorted({well.kind for well in wells}, key=lambda kind: kind != "nwell")
+    for kind in kinds:
+        lines.append(f"* {kind}: {sides[kind].model}")
+        lines.extend(sides[kind].subckt(f"well_sidewall_{kind}"))
+
+    # one capacitor for each well
     rows = []
     for well, name in zip(wells, names):
         anode, cathode = ("0", nodes[well.net]) if well.kind == "nwell" else (nodes[well.net], vdd)
-        rows.append((f"Xwell_{name}", anode, cathode, junctions[well.kind].model,
-                     f"area={{wells*{STRIP}*well_{name}_perim+{FLOOR}}}", f"perim={{wells*well_{name}_perim}}"))
+        rows.append((f"Xwell_{name}", anode, cathode, f"well_sidewall_{well.kind}", f"perim={{wells*well_{name}_perim}}"))
     widths = [max(len(row[column]) for row in rows) for column in range(len(rows[0]) - 1)] if rows else []
     for row in rows:
         lines.append(" ".join([word.ljust(width) for word, width in zip(row, widths)] + [row[-1]]))
     return "\n".join(lines) + "\n"
 
 
-def write(kit, gds_path, guards_path, netlist_path, out, instance="xdut", vdd="vdd", ports=None):
+def write(kit, gds_path, guards_path, netlist_path, out, instance="xdut", vdd="vdd", ports=None, root=None):
     """Measure the wells of a built cell and write the include; [(Well, node)]."""
     kit = load(kit) if isinstance(kit, str) else kit
-    if kit.NAME not in JUNCTIONS:
+    if kit.NAME not in MODELS:
         raise WellError(f"no junction diodes are known for the kit {kit.NAME}")
+    sides = {kind: sidewall(kit.NAME, kind, root) for kind in MODELS[kit.NAME]}
     cell, guards = read_guards(guards_path, kit.NAME)
     cells = read_netlist(netlist_path)
     if cell not in cells:
@@ -262,7 +357,7 @@ def write(kit, gds_path, guards_path, netlist_path, out, instance="xdut", vdd="v
         raise WellError(f"{cell} has no port {', '.join(strange)}")
     wells = measure(kit, gds_path, guards, cell)
     nodes = {well.net: deck_name(well.net, cell, cells, instance.lower(), ports) for well in wells}
-    Path(out).write_text(include(kit, cell, wells, nodes, instance.lower(), vdd))
+    Path(out).write_text(include(kit, cell, wells, nodes, instance.lower(), vdd, sides))
     return [(well, nodes[well.net]) for well in wells]
 
 
@@ -276,7 +371,7 @@ def port_pair(text):
 
 def main(argv=None):
     parser = argparse.ArgumentParser(prog="python3 -m cluster_clamp.extract.wells",
-                                     description="Write the well perimeter diodes that Magic's extraction lacks.")
+                                     description="Write the well perimeter capacitance that Magic's extraction lacks.")
     parser.add_argument("--kit", required=True)
     parser.add_argument("--instance", default="xdut", help="the cell's instance in the deck")
     parser.add_argument("--vdd", default="vdd", help="the deck's node of the deep n-wells")
