@@ -6,6 +6,14 @@ chain: feedback network resistance, bias floor, linearity and transfer
 * with --schematic --at wells=0, on its schematic.
 
 .param wells=1
+* gmin stays at ngspice's 1 pS unless --at gmin=VALUE sets it, so that a DC
+* figure can be shown at two values of the conductance across every junction.
+.param gmin=1e-12
+.csparam gmin_set={gmin}
+* More Newton iterations before ngspice falls back to gmin stepping and a
+* transient operating point, which settle on false points in the chain's
+* high-impedance nodes once no junction diode holds them.
+.options itl1=1000 itl2=1000
 .options reltol=1e-6 abstol=1e-17 vntol=1e-9
 
 * ===========================================================================
@@ -31,17 +39,21 @@ xdut  fb in vclamp vbc vdd 0 gsel1 gsel0 feedback_chain
 * Well junctions
 * ===========================================================================
 * Magic's extraction carries each well's area and no perimeter, so the
-* perimeter part is added from the drawn wells. REFN4 is the kit's whole
-* diode for the n-well of node N4, REFADD the part added to N1 to N7.
+* perimeter part is added from the drawn wells as capacitance with no DC path.
+* REFN4 is the kit's whole diode for the n-well of node N4 and REFSIDE4 its
+* perimeter part alone, each on a source of its own.
 .include $ROOT/build/sky130/wells/feedback_chain.spice
-.param inner_perim={well_xch_n1_perim+well_xch_n2_perim+well_xch_n3_perim+well_xch_n4_perim+well_xch_n5_perim+well_xch_n6_perim+well_xch_n7_perim}
-VREFN4  refn4   0  1.65  ac 1
-XREFN4  0 refn4 sky130_fd_pr__model__parasitic__diode_pd2nw area={well_xch_n4_area} perim={well_xch_n4_perim}
-VREFADD refadd  0  1.65  ac 1
-XREFADD 0 refadd sky130_fd_pr__model__parasitic__diode_pd2nw area={wells*0.005*inner_perim+1e-06} perim={wells*inner_perim}
+VREFN4    refn4    0  1.65  ac 1
+XREFN4    0 refn4    sky130_fd_pr__model__parasitic__diode_pd2nw area={well_xch_n4_area} perim={well_xch_n4_perim}
+VREFSIDE4 refside4 0  1.65  ac 1
+XREFSIDE4 0 refside4 sky130_fd_pr__model__parasitic__diode_pd2nw area=1e-06 perim={well_xch_n4_perim}
 
 .control
 set num_threads=1
+set conductance = "$&gmin_set"
+option gmin=$conductance
+let picosiemens = 1e12*gmin_set
+echo "gmin_ps = $&picosiemens"
 let supply = @vdd[dc]
 set rail = "$&supply"
 set ff = _ff
@@ -212,12 +224,25 @@ foreach vcl 1.0 1.65 2.3
   alter vfb acmag = 0
   alter vamm acmag = 1
   alter vrefn4 dc = $vcl
-  alter vrefadd dc = $vcl
+  alter vrefside4 dc = $vcl
   destroy all
   ac lin 1 1e4 1e4
-  let model = -1e15*imag(i(vrefn4))/(2*pi*1e4)
-  let added = -1e15*imag(i(vrefadd))/(2*pi*1e4)
+  let omega = 2*pi*1e4
+  let model = -1e15*imag(i(vrefn4))/omega
+  let side = -1e15*imag(i(vrefside4))/omega
+  * The include's capacitors on N1 to N7, each read as its current over the
+  * voltage of the DUT's own node, so that the figure comes from the DUT.
+  let added_n1 = -1e15*imag(i(v.xwell_xch_n1.vsense)/v(xdut.xch.n1))/omega
+  let added_n2 = -1e15*imag(i(v.xwell_xch_n2.vsense)/v(xdut.xch.n2))/omega
+  let added_n3 = -1e15*imag(i(v.xwell_xch_n3.vsense)/v(xdut.xch.n3))/omega
+  let added_n4 = -1e15*imag(i(v.xwell_xch_n4.vsense)/v(xdut.xch.n4))/omega
+  let added_n5 = -1e15*imag(i(v.xwell_xch_n5.vsense)/v(xdut.xch.n5))/omega
+  let added_n6 = -1e15*imag(i(v.xwell_xch_n6.vsense)/v(xdut.xch.n6))/omega
+  let added_n7 = -1e15*imag(i(v.xwell_xch_n7.vsense)/v(xdut.xch.n7))/omega
+  let added = added_n1 + added_n2 + added_n3 + added_n4 + added_n5 + added_n6 + added_n7
   echo "c_n4_model$label$ff = $&model"
+  echo "c_n4_side_model$label$ff = $&side"
+  echo "c_n4_added$label$ff = $&added_n4"
   echo "c_wells_added$label$ff = $&added"
   if $vcl = 1.65
     echo "c_wells_added_ff = $&added"
@@ -300,6 +325,46 @@ foreach vcl 1.0 1.65 2.3
     end
   end
 
+  * ---- 1 GV/A rest offset ------------------------------------------------
+  * FB at rest is interpolated between two operating points 10 mV either side
+  * of VCLAMP, with abstol at 1 fA for them only. Below gmin 1 pS the series
+  * node of an idle select gate floats, ngspice's operating point at 1e-17 A
+  * fails, and a later point can start from a false one, so the circuit is
+  * read afresh with reset and every setting applied again.
+  reset
+  option gmin=$conductance
+  option abstol=1e-15
+  alter vcl dc = $vcl
+  alter vbc dc = $vbc125
+  alter vg1 dc = $rail
+  alter vg0 dc = 0
+  alter vfb dc = -0.01
+  op
+  let below = i(vamm)
+  set below = "$&below"
+  let clamp_read = v(vclamp)
+  let bias_read = v(vbc)
+  let select1_read = v(gsel1)
+  let select0_read = v(gsel0)
+  let settings = abs(clamp_read - $vcl) + abs(bias_read - $vbc125) + abs(select1_read - $rail) + abs(select0_read)
+  if settings > 1e-6
+    echo "error: after reset the rest point runs at VCLAMP $&clamp_read V, VBC $&bias_read V, GSEL1 $&select1_read V and GSEL0 $&select0_read V"
+    quit 1
+  end
+  alter vfb dc = 0.01
+  op
+  let above = i(vamm)
+  let slope = 0.02/(above - $below)
+  let offset = 1e3*(-0.01 - $below*slope)
+  alter vfb dc = 0
+  option abstol=1e-17
+  if abs(slope/$rsmall - 1) > 0.05
+    echo "error: FB 10 mV either side of VCLAMP reads $&slope ohm against $rsmall ohm at 1 Hz, so an operating point went astray"
+    quit 1
+  end
+  set mv = _mv
+  echo "offset_1g$label$mv = $&offset"
+
   * ---- 1 GV/A large signal, steps into and out of IN --------------------
   alter vfb acmag = 0
   destroy all
@@ -310,9 +375,6 @@ foreach vcl 1.0 1.65 2.3
   * Steps are taken from the rest point, where no current reaches IN, and a
   * step that FB cannot reach within 1.2 V of VCLAMP leaves its zero.
   meas dc v_rest$label find across when current=0
-  let offset = 1e3*v_rest$label
-  set mv = _mv
-  echo "offset_1g$label$mv = $&offset"
   echo "  from rest (V)    current (A)    R/R(0)"
   foreach point 20 30 40 50 60 70 80 90 100 110 130 140 150 160 170 180 190 200 210 220
     let volts = across[$point] - v_rest$label

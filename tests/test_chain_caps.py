@@ -6,7 +6,8 @@ from pathlib import Path
 import pytest
 
 from cluster_clamp.extract import chain_caps
-from cluster_clamp.extract.chain_caps import CapsError, capacitors, figures, model_check, summary
+from cluster_clamp.extract.chain_caps import (SIDEWALL_LABELS, SIDEWALL_TOLERANCE, CapsError, capacitors, figures,
+                                              model_check, sidewall_check, summary)
 
 CASES = Path(__file__).parent / "cases"
 
@@ -124,6 +125,55 @@ def test_missing_bench_figure_fails():
         model_check(recorded_caps(logged), logged, 8)
 
 
+# ---- the well include against the kit diode --------------------------------
+
+def sidewall_figures(scale=1.0, label=None):
+    """The N4 figures of a run, with the include's figure at one VCLAMP (or all) scaled."""
+    logged = {}
+    for each in SIDEWALL_LABELS:
+        logged[f"c_n4_side_model_{each}_ff"] = 12.873
+        logged[f"c_n4_added_{each}_ff"] = 12.873 * (scale if label in (None, each) else 1.0)
+    return logged
+
+
+def test_sidewall_holds_within_the_limit():
+    lines, held = sidewall_check(sidewall_figures())
+    assert held and len(lines) == 3 and all("+0.00 %" in line for line in lines)
+
+
+@pytest.mark.parametrize("scale, held", [(1 + 0.99 * SIDEWALL_TOLERANCE, True), (1 + 1.01 * SIDEWALL_TOLERANCE, False),
+                                         (1 - 0.99 * SIDEWALL_TOLERANCE, True), (1 - 1.01 * SIDEWALL_TOLERANCE, False),
+                                         (2.0, False), (0.5, False), (0.0, False)])
+def test_sidewall_limit_in_both_directions(scale, held):
+    for label in SIDEWALL_LABELS:
+        assert sidewall_check(sidewall_figures(scale, label))[1] is held
+
+
+def test_sidewall_of_nan_fails():
+    assert not sidewall_check(sidewall_figures(float("nan"), "v2p3"))[1]
+
+
+@pytest.mark.parametrize("change, message", [("drop_added", "c_n4_added_v1p65_ff"), ("drop_model", "c_n4_side_model_v1p0_ff"),
+                                             ("zero_model", "perimeter part on N4 reads 0"),
+                                             ("nan_model", "perimeter part on N4 reads nan")])
+def test_sidewall_missing_or_garbled_fails(change, message):
+    logged = sidewall_figures()
+    if change == "drop_added":
+        del logged["c_n4_added_v1p65_ff"]
+    elif change == "drop_model":
+        del logged["c_n4_side_model_v1p0_ff"]
+    else:
+        logged["c_n4_side_model_v2p3_ff"] = 0.0 if change == "zero_model" else float("nan")
+    with pytest.raises(CapsError, match=message):
+        sidewall_check(logged)
+
+
+def test_sidewall_printed_twice_fails():
+    text = "".join(f"{name} = {value}\n" for name, value in sidewall_figures().items()) + "c_n4_added_v1p0_ff = 12.9\n"
+    with pytest.raises(CapsError, match="more than once"):
+        sidewall_check(figures(text))
+
+
 # ---- command line -----------------------------------------------------------
 
 def test_needs_a_run_folder(monkeypatch):
@@ -152,3 +202,13 @@ def test_missing_netlist_fails(tmp_path):
     log = tmp_path / "run.log"
     log.write_text("c_wells_added_ff = 1\n")
     assert chain_caps.main(["--netlist", str(tmp_path / "none.spice"), "--log", str(log)]) == 1
+
+
+def test_sidewall_miss_fails_the_run(tmp_path, capsys):
+    netlist = tmp_path / "cells.spice"
+    netlist.write_text(TWO_CELLS.replace("two_cells", "feedback_chain"))
+    log = tmp_path / "run.log"
+    logged = sidewall_figures(1.03, "v1p65")
+    log.write_text("c_wells_added_ff = 90\n" + "".join(f"{name} = {value}\n" for name, value in logged.items()))
+    assert chain_caps.main(["--netlist", str(netlist), "--log", str(log)]) == 1
+    assert "include's capacitor on N4 and the kit diode disagree" in capsys.readouterr().err

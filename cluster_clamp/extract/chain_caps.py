@@ -143,6 +143,27 @@ def chain_cells(description, cell):
     return cells[cell].part("chain").cells
 
 
+# The well include's capacitor on N4, read on the DUT's node, against the kit
+# diode's perimeter part on a source at VCLAMP, at each VCLAMP of the bench.
+SIDEWALL_LABELS = ("v1p0", "v1p65", "v2p3")
+SIDEWALL_TOLERANCE = 0.02
+
+
+def sidewall_check(logged):
+    """Lines that hold the include's N4 capacitor to the kit diode, and whether it holds."""
+    lines, held = [], True
+    for label in SIDEWALL_LABELS:
+        added = logged_figure(logged, f"c_n4_added_{label}_ff")
+        model = logged_figure(logged, f"c_n4_side_model_{label}_ff")
+        if not model > 0:
+            raise CapsError(f"the kit diode's perimeter part on N4 reads {model} fF at {label}")
+        off = added / model - 1
+        lines.append(f"note: the include adds {added:.4g} fF on N4 at {label} against the kit diode's "
+                     f"{model:.4g} fF, {100 * off:+.2f} % against a limit of {100 * SIDEWALL_TOLERANCE:g} %")
+        held = held and abs(off) <= SIDEWALL_TOLERANCE
+    return lines, held
+
+
 # The RC model is held to the bench at 200 MV/A and VCLAMP 1.65 V.
 COMPARED = {
     "r_chain_200m_ohm": "z_200m_v1p65",
@@ -192,8 +213,17 @@ def main(argv=None):
             print("note: a schematic netlist carries no wiring capacitance; the chain capacitances are not printed")
             return 0
         added = logged_figure(logged, "c_wells_added_ff")
-        found = summary(capacitors(text, args.cell), cells, f"x{instance.lower()}_", nets["A"].lower(), nets["B"])
+        sidewall_lines, sidewall_held = sidewall_check(logged)
     except (OSError, CapsError, DescriptionError, ValueError) as error:
+        print(f"error: {error}", file=sys.stderr)
+        return 1
+    print("\n".join(sidewall_lines))
+    if not sidewall_held:
+        print("error: the well include's capacitor on N4 and the kit diode disagree beyond the limit", file=sys.stderr)
+        return 1
+    try:
+        found = summary(capacitors(text, args.cell), cells, f"x{instance.lower()}_", nets["A"].lower(), nets["B"])
+    except (CapsError, ValueError) as error:
         print(f"error: {error}", file=sys.stderr)
         return 1
     found["c_ground_ff"] = found["c_ground_magic_ff"] + added
