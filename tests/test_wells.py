@@ -453,3 +453,21 @@ def test_a_factor_of_two_is_caught(second_opinion):
         side = sides.farads(perimeter, 0.0)
         doubled = printed(second_opinion, f"double_{name}")
         assert not agrees(doubled, side) and agrees(doubled, 2 * side)
+
+
+# ---- why the include holds no kit diode ---------------------------------------------
+def test_kit_diode_on_a_strip_loses_kcl_and_the_include_does_not(tmp_path):
+    """40 nA into 40 MOhm sits at 1.6 V. The first include's pw2dn, with a 5 nm strip of
+    area under its perimeter, ties the node to its junction through rs over that area."""
+    body = ["VDD vdd 0 3.3",
+            "I1 0 kit 40n", "R1 kit 0 40meg",
+            f"XKIT kit vdd {POCKET.model} area={0.005 * 13.82} perim=13.82",
+            "I2 0 side 40n", "R2 side 0 40meg",
+            "XSIDE side vdd well_sidewall_pocket perim=13.82",
+            ".options reltol=1e-6 abstol=1e-17 vntol=1e-9"]
+    cells = "\n".join(POCKET.subckt("well_sidewall_pocket")) + "\n"
+    stdout = simulate(tmp_path, "kcl at a gate node", cells, body,
+                      ["op", "let kit_error = v(kit) - 1.6", "let side_error = v(side) - 1.6",
+                       "print kit_error side_error"])
+    assert abs(printed(stdout, "kit_error")) > 0.01
+    assert abs(printed(stdout, "side_error")) < 1e-9
