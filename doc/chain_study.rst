@@ -35,8 +35,12 @@ The bench stops with an error when the scan is not monotonic or the 200 MV/A pat
 
 The extracted netlist is Magic's, with parasitics "c".
 Magic carries the area of each n-well and of each deep n-well pocket at 120 aF/um² and no perimeter term.
-``make wells-sky130`` runs cluster_clamp.extract.wells, which measures every chain well and pocket in the GDS and writes the kit's junction diodes with their perimeter part only (sky130_fd_pr__model__parasitic__diode_pd2nw for the n-wells, _pw2dn for the pockets).
+``make wells-sky130`` runs cluster_clamp.extract.wells, which measures every chain well and pocket in the GDS and writes one capacitor for each of them.
+Each capacitor follows the sidewall law of the kit's diode model (sky130_fd_pr__model__parasitic__diode_pd2nw for the n-wells, _pw2dn for the pockets) at its own reverse bias and temperature, scaled by the kit's corner parameter, and has no DC path.
+The script reads cjsw, mjsw, php, ctp and tphp from the kit's models_diodes.spice under $PDK_ROOT each time it runs.
+The kit diode itself is not used, because it brought ngspice's gmin and a false shift of the gate nodes with it (Section 12).
 The deck includes that file, so the perimeter part is added on every extracted run and set to zero by ``--at wells=0`` on the schematic.
+The bench reads the added capacitance on the DUT's own nodes N1 to N7, as each capacitor's current over its node's voltage, and the post-processing fails the run when the capacitor on N4 differs by more than 2 % from the kit diode's perimeter part at VCLAMP.
 This gap of the extraction stands as a 'tool:' row of signoff/pending.
 The post-processing (cluster_clamp.extract.chain_caps) sums the extracted capacitance of the chain's nodes from the netlist that the run used and holds the chain RC model to the bench (Section 8).
 
@@ -63,31 +67,35 @@ VBC (V)    typical      slow_hot     fast_cold
 =========  ===========  ===========  ===========
 3.0        112.2 kΩ     132.4 kΩ     92.2 kΩ
 2.0        139.7 kΩ     160.8 kΩ     118.7 kΩ
-1.5        222.5 kΩ     234.7 kΩ     220.9 kΩ
-1.2        739.4 kΩ     565.8 kΩ     1.529 MΩ
-1.0        4.512 MΩ     2.055 MΩ     26.39 MΩ
-0.9        17.37 MΩ     5.498 MΩ     200.1 MΩ
-0.8        100.8 MΩ     20.08 MΩ     2.548 GΩ
-0.7        683.0 MΩ     95.99 MΩ     17.06 GΩ
-0.6        2.449 GΩ     399.4 MΩ     30.42 GΩ
+1.5        222.6 kΩ     234.8 kΩ     221.0 kΩ
+1.2        740.1 kΩ     566.2 kΩ     1.531 MΩ
+1.0        4.528 MΩ     2.061 MΩ     26.51 MΩ
+0.9        17.54 MΩ     5.539 MΩ     203.6 MΩ
+0.8        105.8 MΩ     20.60 MΩ     3.008 GΩ
+0.7        924.1 MΩ     108.7 MΩ     53.49 GΩ
+0.6        8.488 GΩ     679.2 MΩ     above 20 GΩ
 =========  ===========  ===========  ===========
 
-Near the targets the resistance moves by a factor of 4 to 13 for 100 mV of VBC, so VBC must come from the servo, not from a fixed bias.
+The scan stops once the chain reads above 20 GΩ.
+With the first well include the typical chain flattened out near 4.4 GΩ below VBC 0.6 V and read 2.449 GΩ at 0.6 V; that ceiling was the false gate-node shift of Section 12, not the devices.
+
+Near the targets the resistance moves by a factor of 5 to 15 for 100 mV of VBC, so VBC must come from the servo, not from a fixed bias.
 The VBC that sets the chain to 200 MΩ (200 MV/A) and to 125 MΩ (1 GV/A behind the divider) is given below.
 
 ==============  =======  ========  =========  ========
 VBC (V)         typical  slow_hot  fast_cold  crossing
 ==============  =======  ========  =========  ========
-200 MΩ, 1.0 V   0.7733   0.6668    0.9083     1.0041
-200 MΩ, 1.65 V  0.7652   0.6522    0.9000     0.9726
-200 MΩ, 2.3 V   0.7580   0.6355    0.8962     0.9684
-125 MΩ, 1.0 V   0.7963   0.6945    0.9315     1.0659
-125 MΩ, 1.65 V  0.7890   0.6833    0.9208     0.9937
-125 MΩ, 2.3 V   0.7831   0.6716    0.9169     0.9894
+200 MΩ, 1.0 V   0.7745   0.6714    0.9084     1.0041
+200 MΩ, 1.65 V  0.7695   0.6663    0.9008     0.9733
+200 MΩ, 2.3 V   0.7659   0.6619    0.8976     0.9697
+125 MΩ, 1.0 V   0.7970   0.6973    0.9316     1.0659
+125 MΩ, 1.65 V  0.7919   0.6922    0.9213     0.9942
+125 MΩ, 2.3 V   0.7883   0.6879    0.9180     0.9904
 ==============  =======  ========  =========  ========
 
-The VBC for a target moves by 12 mV to 36 mV between VCLAMP 1.0 V and 2.3 V at the three corners, and by 77 mV at the crossing for 125 MΩ, which is why the replica of the gain bias generator is held at VCLAMP.
-The schematic needs the same VBC within 26 mV (slow_hot at 2.3 V) or less.
+The VBC for a target moves by 8.5 mV to 13.7 mV between VCLAMP 1.0 V and 2.3 V at the three corners, and by 76 mV at the crossing for 125 MΩ, which is why the replica of the gain bias generator is held at VCLAMP.
+The schematic (``--schematic --at wells=0`` at each corner) needs the same VBC within 0.7 mV.
+With the first well include the extracted VBC sat up to 26 mV below the schematic's, and moved by 12 mV to 36 mV over VCLAMP (Section 12).
 
 The lowest resistance within reach is the chain at VBC on the rail.
 At VCLAMP 1.0 V it is 0.207 MΩ per cell at typical, 0.124 MΩ at slow_hot and 0.820 MΩ at fast_cold.
@@ -140,8 +148,9 @@ At VCLAMP 1.0 V at fast_cold and at the crossing, a 1 nA step into IN would need
 The 1 nA step out of IN at VCLAMP 2.3 V at slow_hot needs FB at 3.3 V, above the 3.0 V supply, where the switch's PMOS junctions conduct, so the −8.18 % lies outside the output swing.
 At the crossing at VCLAMP 1.0 V the gates have no room below them (Section 6), and the 100 pA steps read −8.2 % to +9.4 %.
 
-With no current into IN, FB rests 3.2 mV (1.0 V), 7.5 mV (1.65 V) and 11.8 mV (2.3 V) above VCLAMP at typical, and up to 13.9 mV at slow_hot.
-This is junction leakage of 3 pA to 14 pA through 1 GΩ, and it is an output offset, not a clamp error.
+With no current into IN, FB rests −1.31 mV (1.0 V), −0.0003 mV (1.65 V) and +1.31 mV (2.3 V) from VCLAMP at typical.
+The earlier figures of 3.2 mV to 13.9 mV were not junction leakage but ngspice's gmin across the seventeen diodes of the first well include, and they doubled with gmin (design review, L2).
+What remains is mostly gmin across device junctions outside the include, and Section 12 gives it at two gmin values and at each corner.
 On the schematic at typical, the sweeps at VCLAMP 1.65 V and 2.3 V settled 249 mV and 348 mV from VCLAMP with no current into IN, a DC state that went astray in a netlist with no junctions, so the schematic's step figures are not used, and the bench's own guards do not catch such a state in the sweep.
 
 R(V) across the whole 1 GV/A path, taken from the rest point, is printed at 0.1 V steps from −1 V to +1 V in the run log of each corner.
@@ -175,36 +184,36 @@ Three other chain sizes were tried for this crossing, and Section 9 records them
 
 The capacitance of the chain's nodes, summed from the extracted netlist, is given below at VCLAMP 1.65 V.
 The nodes on the resistive path are the eight joined sources S1 to S8 and the seven inner nodes N1 to N7.
-The well perimeter part is the kit diode's, at the node's bias, on N1 to N7.
+The well perimeter part is the include's capacitance on N1 to N7, read on the DUT's nodes (Section 2).
 
 =========================================  =======  ========  =========
 Capacitance (fF)                           typical  slow_hot  fast_cold
 =========================================  =======  ========  =========
 path nodes to ground, Magic                85.2     85.2      85.2
-well perimeter added on N1 to N7           90.2     103.0     76.1
-path nodes to ground, total                175.4    188.3     161.3
+well perimeter added on N1 to N7           90.1     103.0     76.1
+path nodes to ground, total                175.3    188.2     161.3
 path nodes to the gate nodes, Magic        41.5     41.5      41.5
 gate nodes to ground, Magic                46.8     46.8      46.8
 across one cell, Magic                     0.83     0.83      0.83
 Cf as built, 200 MV/A (FB to IN at 1 MHz)  64.1     72.8      56.2
 Cf as built, 1 GV/A                        56.3     63.6      49.6
-Cf left at 1 kHz, 200 MV/A                 30.9     36.7      26.1
+Cf left at 1 kHz, 200 MV/A                 32.9     37.9      26.1
 =========================================  =======  ========  =========
 
 Magic's figures do not move with the corner, because its capacitance file has one value per layer pair.
-At VCLAMP 1.0 V the added perimeter part is 98.3 fF at typical and 112.8 fF at slow_hot, and 108.5 fF at the crossing.
+At VCLAMP 1.0 V the added perimeter part is 98.2 fF at typical and 112.7 fF at slow_hot, and 108.4 fF at the crossing.
 The built Cf at 200 MV/A is the 55 fF MIM plus about 9 fF of wiring, most of it from the chain's A end (CHA) to the 2 MΩ path's node, which sits at IN below 53 kHz.
 
 The window of the plan's Section 2.3 puts Cf above a quarter of the capacitance to ground.
 That quarter is 43.8 fF (typical), 47.1 fF (slow_hot) and 40.3 fF (fast_cold) at 1.65 V, and 48.4 fF at VCLAMP 1.0 V at the crossing, all under the built Cf.
 The first-cut 40 fF MIM gave 48.4 fF built at typical, 55.1 fF at slow_hot and 42.5 fF at fast_cold, just above that quarter, and the transimpedance still peaked by 1.13 to 1.31 times, because a ladder of eight cells peaks more than the continuous line of the plan's estimate (1.27 against 1.17 at four times Cf in the RC model).
 The built Cf of 64 fF to 73 fF is above the "about 55 fF" of the plan.
-The plan's upper bound assumed that the chain's capacitance added to Cf, and the bandwidth row still holds with margin (Section 8), because capacitance to ground takes 30 fF to 36 fF from Cf.
+The plan's upper bound assumed that the chain's capacitance added to Cf, and the bandwidth row still holds with margin (Section 8), because capacitance to ground takes 30 fF to 35 fF from Cf.
 
 The kit's n-well diode for node N4 (59.28 um², 31.14 um of edge) gives 17.35 fF at 1.0 V, 15.70 fF at 1.65 V and 14.60 fF at 2.3 V reverse bias at typical (19.89, 17.89 and 16.58 fF at slow_hot).
 Magic puts 7.83 fF from N4 to VSS, of which 7.11 fF is the well's area at 120 aF/um² and the rest metal.
 The kit's area part at 1.65 V is 2.83 fF and its perimeter part 12.87 fF, so Magic's area term is 4.3 fF high and the perimeter term, 12.9 fF, is missing.
-The include adds only the perimeter part, so the bench's capacitance to ground is about 4.3 fF per inner node, 30 fF in all, higher than the kit's diode at 1.65 V.
+The include adds only the perimeter part, 12.87 fF on N4 at 1.65 V as the bench reads it on the DUT's node, so the bench's capacitance to ground is about 4.3 fF per inner node, 30 fF in all, higher than the kit's diode at 1.65 V.
 The deep n-well pockets are carried the other way: Magic's 120 aF/um² is under the kit's pw2dn area part (243 aF/um² at 1.65 V), about 1.5 fF short per pocket.
 
 The capacitance from IN to ground at each gain, with FB held, is given below.
@@ -213,9 +222,9 @@ It holds the paths not selected, the B-end well and IN's wiring, and adds to the
 ============  =======  ========  =========  ==================
 C at IN (fF)  typical  slow_hot  fast_cold  schematic, typical
 ============  =======  ========  =========  ==================
-2 MV/A        220.9    241.4     201.5      69.3
-200 MV/A      244.2    267.2     221.4      90.1
-1 GV/A        227.2    249.8     205.1      97.5
+2 MV/A        220.5    240.4     204.2      69.4
+200 MV/A      244.6    265.1     221.3      90.1
+1 GV/A        228.9    247.8     206.7      97.5
 ============  =======  ========  =========  ==================
 
 8 Transfer and the RC model
@@ -348,3 +357,95 @@ The chain block is 117.69 by 19.04 um, 2240.7 um², which is 280.1 um² per cell
 One cell of the same 8/1 um sizes drawn alone is 355.4 um², and the pseudo_resistor cell of 2/2 um devices is 301.61 um².
 The block generator prints the per-cell figure at every build (``python3 -m cluster_clamp.build --kit sky130 --out build/sky130``), and the areas are the figures of ``signoff run signoff/clamp_sky130.toml``.
 The whole feedback_chain block is 6657.9 um² with the 55 fF capacitor, against 6616.6 um² with 40 fF.
+
+12 Well include, gmin and the rest offset
+=========================================
+
+The first well include wrote the kit's junction diodes, perimeter part only, on the seven inner n-wells, the two end wells and the eight follower pockets.
+Two effects of those seventeen diodes reached DC figures, and neither was in the circuit.
+
+ngspice puts gmin (1 pS) across every junction diode, so each diode drew gmin times its reverse bias from its node.
+On the inner n-wells this gave the 1 GV/A rest offset of 3.2 mV to 13.9 mV that Section 5 once called junction leakage, and it doubled with gmin (design review, L2).
+
+Each diode also kept a strip of area 5 nm wide along its perimeter, and the kit diode's series resistance, 900e-12 Ω·um² over that area, ties the node to the junction through about 1e8 S.
+On a gate node, whose own conductance is about 1 µS, the solution then loses nanoamps of KCL that ngspice's voltage test does not see.
+This is the cause of the 200 MV/A transimpedance shift of the design review, P12.
+The typical run deck of the chain bench with the first include, held at VCLAMP 2.3 V and the VBC that it found for 200 MΩ (0.7580 V), shows it.
+The follower of cell 4 carries 45.60 nA while its sink carries 39.60 nA and the pocket diode reads back 1.7 pA, which is gmin times its bias.
+Node G4 sits 7.9 mV below the figure with the pocket diodes at zero size, and the chain reads 200.0 MΩ against 237.0 MΩ.
+With a 0 V source in series with the pocket diode of G4, or with a copy of the kit diode whose series resistance is zero, G4 returns to within 0.1 mV of the zero-size figure, and the KLU solver in place of Sparse moves G4 by 9.1 mV instead of 7.9 mV.
+tests/test_wells.py repeats the effect on one node, where 40 nA into 40 MΩ with the first include's pw2dn reads 258 mV low.
+The diodes were neither a real leakage nor a node reached by another name.
+The pockets' own reverse current in the kit model is 0.18 fA each at 27 °C and 0.33 pA at slow_hot (ss, 85 °C), about 1e-5 of the sink current, which moves no gate by more than about 1 µV.
+
+gain_bias builds its replica from schematic pseudo_resistor_chain instances and has no layout, and no bench but the chain bench includes the well file, so the replica never carried the diodes.
+A pixel bench with the first include on its extracted network therefore read its chain against a replica without the artifact, which is how P12 was seen.
+
+The include now holds a capacitor for each well that follows the kit diode's sidewall law at the node's own bias and has no DC path.
+A linear capacitor at one bias would not follow VCLAMP within a run, so the capacitance is an ngspice behavioural capacitor, which carries no gmin and no current at DC.
+tests/test_wells.py holds it to the kit diode's perimeter part in ngspice within 2 % at 0 V, 1.65 V reverse, 0.4 V forward and at 85 °C, to a calculation of 30 um of n-well edge at 1.65 V, and checks that its DC current is zero.
+
+The chain bench at typical and 200 MV/A finds the VBC below for 200 MΩ, with the first include at its drawn size, the same include with its sizes at zero, and the new include.
+
+=========  =============  =================  ===========  =========
+VCLAMP     first include  first include, 0   new include  schematic
+=========  =============  =================  ===========  =========
+1.0 V      0.77328        0.77449            0.77448      0.77448
+1.65 V     0.76522        0.76955            0.76954      0.76945
+2.3 V      0.75804        0.76594            0.76593      0.76594
+=========  =============  =================  ===========  =========
+
+The new include leaves the VBC within 13 µV of the include at zero, so it removes the shift, and the extracted chain agrees with its schematic within 0.1 mV.
+At the first include's VBC the new include reads 205.2, 219.4 and 236.9 MΩ against 200.0 MΩ at each VCLAMP, as the include at zero does.
+
+The bench takes gmin as a deck parameter (1 pS unless ``--at gmin=VALUE`` sets it) and prints it as gmin_ps.
+The rest offset is interpolated between two operating points 10 mV either side of VCLAMP, taken after a reset with abstol at 1 fA, because below 1 pS the bench's sweeps settle on false points (see below).
+The 1 pS figures are from the runs of Section 2, and the 0.1 pS runs were made with the commands below.
+
+.. code-block:: sh
+
+   signoff sim signoff/clamp_sky130.toml chain --corner typical --at gmin=1e-13 --out build/chain_study/gmin_typical
+   signoff sim signoff/clamp_sky130.toml chain --corner slow_hot --at gmin=1e-13 --out build/chain_study/gmin_slow_hot
+
+The rest offset (offset_1g_*) in mV is given below at both gmin values.
+
+==================  ==========  ==========  ==========
+Run                 1.0 V       1.65 V      2.3 V
+==================  ==========  ==========  ==========
+typical, 1 pS       −1.308      −0.0003     +1.313
+typical, 0.1 pS     −0.132      −0.0001     +0.130
+slow_hot, 1 pS      −0.729      +0.583      +1.896
+slow_hot, 0.1 pS    +0.177      +0.311      +0.440
+fast_cold, 1 pS     −1.618      −0.301      +1.010
+crossing, 1 pS      −1.092      +0.309      +1.615
+==================  ==========  ==========  ==========
+
+At VCLAMP 1.65 V at typical the offset is under 0.4 µV at both values.
+At VCLAMP 1.0 V and 2.3 V it still scales by ten with gmin, but it does not come from the include.
+It follows VDD − 2·VCLAMP at typical and fast_cold and is the same on the schematic (−1.308, −0.0003 and +1.313 mV at typical).
+It is gmin across the junctions of the switch on the open 2 MΩ path, whose node reaches IN through the resistor, with the NMOS junctions to VSS and the PMOS junctions to VDD cancelling at VCLAMP = VDD/2.
+At slow_hot the two values leave +0.28 mV at every VCLAMP that does not scale with gmin, which the schematic at slow_hot does not show (−1.007, +0.304 and +1.616 mV at 1 pS), so it points to the reverse current of the extracted devices' junctions at 85 °C.
+
+The well junctions' own reverse current is not in the bench, since the include carries capacitance only.
+In the kit's diodes at ss and 85 °C it is 0.68 pA for an inner n-well, 0.47 pA for an end well and 0.33 pA for a pocket.
+Put into the slow_hot run deck as fixed currents, it moves the 1 GV/A rest offset by +2.87 mV to +2.88 mV at each VCLAMP, which is an output offset for the chain sizing to carry at 85 °C.
+
+Below 1 pS the rest of the bench is not robust.
+At typical and 0.1 pS dynamic gmin stepping fails 16 times and six operating points are found only by ngspice's transient fallback.
+The lowest gate at 1 GV/A and VCLAMP 1.0 V reads 0.001 V against 0.253 V at 1 pS, the 1 nA step out of IN at 1.0 V −99.99 % against −1.45 %, and the 200 MV/A peaking at 1.0 V 1.043 against 1.019, so only the rest offset is taken from the 0.1 pS runs.
+In one of the false states the series node XS200M of the 200 MV/A select gate, between two PMOS that are both off at 1 GV/A, sits at 1.33 V instead of 3.28 V, and FB rests 48 mV from VCLAMP at 2.3 V.
+With the first include the bench did not run at 0.1 pS, because its operating point failed at VCLAMP 1.0 V and VBC 0.8 V.
+
+The figures of Sections 3 and 7, the rest offset of Section 5 and this section are from runs with the new include.
+The other figures of Sections 4, 5, 6 and 8 are from the first include.
+The typical figures below are ones that the new include moves, at VCLAMP 1.65 V unless the row names 1.0 V.
+
+========================  =============  ===========
+Figure, typical           first include  new include
+========================  =============  ===========
+200 MV/A, −3 dB (kHz)     24.50          24.12
+200 MV/A, 10 kHz          −25.7°         −26.4°
+200 MV/A, peaking, 1.0 V  1.045          1.019
+1 GV/A, −3 dB (kHz)       3.04           3.02
+1 nA into IN, 1.0 V       +2.79 %        +2.44 %
+========================  =============  ===========

@@ -170,7 +170,7 @@ The figures of the feedback network come from the pytest runs named with them, a
    * - S11 (Section 7)
      - Magic's SKY130 extraction carries n-well area capacitance and no perimeter term, so the extracted chain lacks much of its capacitance to ground.
      - The chain study compares one node with the kit's diode at its bias, and a project script adds each well's perimeter part to every bench on the extracted chain, as a 'tool:' row.
-     - In part. cluster_clamp.extract.wells writes the perimeter diodes from the GDS (tests/test_wells.py checks them in ngspice). Node N4 reads 7.83 fF in Magic against 15.70 fF for the kit's diode at 1.65 V, and the perimeter part adds 90 fF over N1 to N7 at typical (SKY130 feedback chain study, Section 7). The own extractor and SG13G2 are not built yet.
+     - In part. cluster_clamp.extract.wells writes the perimeter part from the GDS as capacitance with no DC path, following the kit diode's sidewall law (tests/test_wells.py checks it in ngspice). Node N4 reads 7.83 fF in Magic against 15.70 fF for the kit's diode at 1.65 V, and the perimeter part adds 90 fF over N1 to N7 at typical (SKY130 feedback chain study, Section 7). The own extractor and SG13G2 are not built yet.
 
 4 Cases from the review of the foundation cells
 ===============================================
