@@ -7,7 +7,8 @@ SKY130 pixel schematic
 
 The pixel is a transimpedance amplifier that holds the electrode node IN at VCLAMP and returns the electrode current through a switched feedback network, so that OUT = VCLAMP − Ie·Rf at low frequency.
 It is built in designs/clamp.toml as three blocks that write their netlists from the description and the sizes of ``python3 -m cluster_clamp.sizing.opamp``: opamp, gain_bias and clamp_pixel (cluster_clamp/blocks/).
-None of the three is laid out yet, so each stands in signoff/clamp_sky130.toml with ``layout = ""``, and ``signoff run`` holds the schematic of clamp_pixel to every row of the specification (items ROW/schematic) at typical, slow_hot and fast_cold.
+None of the three is laid out yet, so each stands in signoff/clamp_sky130.toml with ``layout = ""``, and ``signoff run`` holds the schematic of clamp_pixel to every row of the specification (items ROW/schematic).
+The margin, bandwidth, noise and supply current rows and the clamp error without mismatch are held at the twelve supply and temperature extremes (Section 10), and the 30-sample draws of the clamp error at typical, slow_hot and fast_cold.
 The parts that the blocks are built from are drawn and signed off (drc, lvs and pex) as cells of their own.
 
 The pins of clamp_pixel are listed below, in the order of its subcircuit.
@@ -43,8 +44,8 @@ Cell                 Part                        Contents
 opamp_pair           M1A, M1B                    66.6/2 um each, four fingers, ABBA over BAAB, isolated p-well on CS
 opamp_load           M3 (diode), M2              33/5 um each, two units of two fingers
 opamp_tail           M6, M5                      38.1/1.5 um and 25.4/1.5 um, gates on VBN, no diode
-mim_cps              Cps                         2.50 pF, equal pieces on one met3 plate
-poly_resistor_rps    Rps                         45.8 kΩ res_xhigh_po, in series with Cps
+mim_cps              Cps                         4.50 pF, equal pieces on one met3 plate
+poly_resistor_rps    Rps                         40.1 kΩ res_xhigh_po, in series with Cps
 poly_resistor_rph    Rph                         4 kΩ res_xhigh_po, from DRV to OUT
 (in opamp)           M4                          44/5 um pfet in four fingers, DRV on its drain
 ===================  ==========================  ============================================================
@@ -112,25 +113,30 @@ The dc bench sweeps the three gains up, down and up again, so that each starts f
 5 Clamp error and supply current
 ================================
 
-The dc bench sweeps VCLAMP in 0.1 V steps in its run without mismatch, and at 1.0, 1.65 and 2.3 V in each of the 30 fixed-seed samples of the clamp error rows, where the offset and the headroom show.
+The dc bench sweeps VCLAMP at 1.0, 1.65 and 2.3 V, where the offset and the headroom show, in each of the 30 fixed-seed samples of the clamp error rows and at each of the twelve supply and temperature extremes.
+It takes 0.1 V steps only without mismatch at the typical supply of 3.3 V, which no extreme shares, and the datasheet takes its curve from that run (``signoff sim signoff/clamp_sky130.toml dc --corner typical --samples 0 --at temp=27 --at vdd=3.3``).
 The clamp error is the largest \|V(IN) − VCLAMP\| of a sweep, and the supply current the largest current into the pixel's VDD pin, which carries the op-amp and the chain's followers and sinks.
-The figures of the run without mismatch are given below.
+Each try of a sweep sets GSEL1 and GSEL0 again, because ngspice's ``reset`` before a retry re-reads the deck and drops every ``alter``, and the bench ends with an error unless both read the levels of the gain whose figures it prints.
+The figures of the runs without mismatch are given below, typical from the 0.1 V run above and slow_hot and fast_cold at their own supply and temperature from the sign-off run of Section 10, which sweeps 1.0, 1.65 and 2.3 V.
 
 =========================  ===========  ===========  ===========
 Figure                     typical      slow_hot     fast_cold
 =========================  ===========  ===========  ===========
 ``clamp_error_2m_mv``      0.00871147   0.0298061    0.00917546
-``clamp_error_200m_mv``    0.00870996   0.0298061    0.00917546
-``clamp_error_1g_mv``      0.00866252   0.0307857    0.0091201
+``clamp_error_200m_mv``    0.00871001   0.0298386    0.00917387
+``clamp_error_1g_mv``      0.00866253   0.0307846    0.00912012
 ``idd_2m_ua``              10.3176      9.89846      12.0765
-``idd_200m_ua``            10.3177      9.89846      12.0765
+``idd_200m_ua``            10.3177      9.89849      12.0766
 ``idd_1g_ua``              10.4954      9.9677       12.9121
 ``vbc_least_200m``         0.765343     0.652789     0.904696
 ``vbc_least_1g``           0.787574     0.678775     0.925244
 =========================  ===========  ===========  ===========
 
 The worst clamp error of the valid samples of the draw is 2.99 mV at typical, 3.12 mV at slow_hot and 2.79 mV at fast_cold, at every gain alike, against the 10 mV limit.
-Eight of the 90 sample runs are void, because ngspice stopped on an overflow of an xhigh body's expression during gmin stepping (fast_cold seeds 10, 13, 21 and 25, slow_hot seeds 8 and 18, typical seeds 18 and 23), so signoff counts the clamp error rows as not measured; they stand in signoff/pending as items clamp_error_*/schematic.
+25 of the 90 sample runs of the sign-off run of Section 10 are void, so signoff counts the clamp error rows as not measured; they stand in signoff/pending as items clamp_error_*/schematic.
+In 22 of them ngspice stopped on an overflow of an xhigh body's expression during gmin stepping, and in 3 every try of the 200 MV/A sweep settled on a false solution beyond the rails.
+The void seeds are 2, 8, 12, 14, 16, 18, 19, 24, 26 and 27 at typical, 1, 4, 12, 13, 14, 20 and 23 at slow_hot, and 4, 9, 10, 12, 13, 19, 20 and 26 at fast_cold.
+The earlier run had 8 void samples, because a retry after ``reset`` then ran at 2 MV/A whatever gain it was meant for (design review P1), so a retried 200 MV/A or 1 GV/A sweep looked valid; with the gain set again on every try those retries run at their own gain, and more of them overflow.
 Whether the void samples would have been the largest of the draw is not known.
 
 The clamp error at slow_hot and VCLAMP 2.3 V, the case of design review R6, stays at tens of microvolts without mismatch, so the load's headroom holds there.
@@ -155,15 +161,16 @@ The supplies, bias, gain_bias instance and electrode are those of the dc bench.
 
 Each ac run keeps the operating point it was linearized at, and the bench checks both points of each case.
 DRV and the divider tap must lie within 0.1 V of the rails, IN must lie within 50 mV of VCLAMP, and the electrode node must lie within 1 mV of IN.
-Every operating point starts again from zero by gmin stepping, so a point that fails is tried again with other stepping, first the fixed gmin ladder and then source stepping.
-A case that fails all three tries prints an error and ends the run.
+Every operating point starts again from zero by gmin stepping, so a point that fails is tried again with other stepping, first the fixed gmin ladder, then source stepping, and last ngspice's transient operating point alone, run for 10 ms (twenty times RS·CEL) so that CEL charges.
+A case that fails every try prints an error and ends the run.
 The electrode check rejects the points that ngspice reaches through its transient operating point, where CEL is left partly charged.
 
 6.2 Runs
 --------
 
-The figures below come from the whole sign-off run, ``signoff run signoff/clamp_sky130.toml``, which runs the bench on the schematic at each corner and leaves each log in build/signoff/clamp_sky130/spec/loop/CORNER/run.log.
-One corner alone is run with ``signoff sim signoff/clamp_sky130.toml loop --corner CORNER``, in under a minute on one core.
+The sign-off run holds the bench at the twelve supply and temperature extremes (Section 10).
+The tables below give each corner at its own supply and temperature, so slow_hot and fast_cold come from that run (commit 4ab93fc), and typical from ``signoff sim signoff/clamp_sky130.toml loop ac noise --corner typical --samples 0 --at temp=27 --at vdd=3.3`` on the same tree.
+Sections 7 and 8 take their figures from the same runs.
 A try that strays prints its line in the log, so the number of tries each case took can be read there.
 
 6.3 Phase margin
@@ -174,24 +181,24 @@ The phase margin of each case is given below, in degrees, as the bench prints it
 ==============================  =======  ========  =========
 Figure (deg)                    typical  slow_hot  fast_cold
 ==============================  =======  ========  =========
-``pm_2m_v1p0_5pf_deg``          58.0215  63.0338   53.3033
-``pm_2m_v1p0_unloaded_deg``     95.6875  101.777   86.2433
-``pm_2m_v1p65_5pf_deg``         58.4569  63.0796   53.9484
-``pm_2m_v1p65_unloaded_deg``    86.5337  94.2736   72.1607
-``pm_2m_v2p3_5pf_deg``          58.2717  63.1624   53.8887
-``pm_2m_v2p3_unloaded_deg``     83.0285  93.2411   68.395
-``pm_200m_v1p0_5pf_deg``        76.3432  79.4479   73.8556
-``pm_200m_v1p0_unloaded_deg``   98.248   99.7911   97.7417
-``pm_200m_v1p65_5pf_deg``       74.5579  77.6737   70.8996
-``pm_200m_v1p65_unloaded_deg``  98.4893  99.5371   97.6104
-``pm_200m_v2p3_5pf_deg``        74.6615  78.213    70.9621
-``pm_200m_v2p3_unloaded_deg``   98.7271  99.1084   97.9572
-``pm_1g_v1p0_5pf_deg``          78.3572  80.9177   76.2148
-``pm_1g_v1p0_unloaded_deg``     96.5271  97.731    96.0074
-``pm_1g_v1p65_5pf_deg``         77.8902  80.7116   74.6843
-``pm_1g_v1p65_unloaded_deg``    96.9975  98.0873   96.2242
-``pm_1g_v2p3_5pf_deg``          78.007   81.3176   74.7245
-``pm_1g_v2p3_unloaded_deg``     97.1539  97.8855   96.4348
+``pm_2m_v1p0_5pf_deg``          70.2573  75.293    65.5107
+``pm_2m_v1p0_unloaded_deg``     115.106  118.556   111.582
+``pm_2m_v1p65_5pf_deg``         70.7439  75.5199   65.9816
+``pm_2m_v1p65_unloaded_deg``    116.04   119.583   109.561
+``pm_2m_v2p3_5pf_deg``          70.7001  75.7098   66.0745
+``pm_2m_v2p3_unloaded_deg``     115.312  119.263   107.23
+``pm_200m_v1p0_5pf_deg``        83.5756  85.9196   82.6483
+``pm_200m_v1p0_unloaded_deg``   95.8179  97.2013   96.0762
+``pm_200m_v1p65_5pf_deg``       82.8873  85.2308   80.2962
+``pm_200m_v1p65_unloaded_deg``  96.5403  97.5773   95.8176
+``pm_200m_v2p3_5pf_deg``        83.0282  85.4312   80.4242
+``pm_200m_v2p3_unloaded_deg``   96.7641  97.2056   96.1299
+``pm_1g_v1p0_5pf_deg``          86.2484  88.0615   84.8984
+``pm_1g_v1p0_unloaded_deg``     96.336   97.3715   95.8861
+``pm_1g_v1p65_5pf_deg``         86.0222  87.9862   83.8643
+``pm_1g_v1p65_unloaded_deg``    96.694   97.6691   96.0084
+``pm_1g_v2p3_5pf_deg``          86.1222  88.3026   83.9183
+``pm_1g_v2p3_unloaded_deg``     96.8529  97.5257   96.1981
 ==============================  =======  ========  =========
 
 The crossover frequency of each case, at the crossing that sets its margin, is given below in kHz.
@@ -199,24 +206,24 @@ The crossover frequency of each case, at the crossing that sets its margin, is g
 ==============================  =======  ========  =========
 Figure (kHz)                    typical  slow_hot  fast_cold
 ==============================  =======  ========  =========
-``fc_2m_v1p0_5pf_khz``          1718.97  1410.9    2212.58
-``fc_2m_v1p0_unloaded_khz``     5704.13  4644.54   7713.5
-``fc_2m_v1p65_5pf_khz``         1823.43  1484.65   2392.32
-``fc_2m_v1p65_unloaded_khz``    7200.15  5584.09   10346.3
-``fc_2m_v2p3_5pf_khz``          1862.64  1484.13   2451.03
-``fc_2m_v2p3_unloaded_khz``     7492.11  5522.32   10802
-``fc_200m_v1p0_5pf_khz``        485.208  402.681   619.66
-``fc_200m_v1p0_unloaded_khz``   533.527  437.428   696.367
-``fc_200m_v1p65_5pf_khz``       541.744  441.463   704.668
-``fc_200m_v1p65_unloaded_khz``  605.875  485.003   809.457
-``fc_200m_v2p3_5pf_khz``        549.32   423.793   718.409
-``fc_200m_v2p3_unloaded_khz``   615.735  464.981   828.03
-``fc_1g_v1p0_5pf_khz``          416.509  344.32    525.385
-``fc_1g_v1p0_unloaded_khz``     444.961  364.459   568.721
-``fc_1g_v1p65_5pf_khz``         444.247  360.469   581.629
-``fc_1g_v1p65_unloaded_khz``    477.927  383.116   638.051
-``fc_1g_v2p3_5pf_khz``          448.82   345.665   591.349
-``fc_1g_v2p3_unloaded_khz``     483.418  367.807   649.838
+``fc_2m_v1p0_5pf_khz``          1215.39  981.224   1593.66
+``fc_2m_v1p0_unloaded_khz``     2271.96  1718.58   3361.09
+``fc_2m_v1p65_5pf_khz``         1298.81  1039.49   1737.39
+``fc_2m_v1p65_unloaded_khz``    2783.97  2019.34   4663.73
+``fc_2m_v2p3_5pf_khz``          1330.06  1041.52   1785.41
+``fc_2m_v2p3_unloaded_khz``     3011.66  2053.4    5168.27
+``fc_200m_v1p0_5pf_khz``        281.835  231.931   358.067
+``fc_200m_v1p0_unloaded_khz``   290.57   238.117   371.746
+``fc_200m_v1p65_5pf_khz``       319.175  257.639   421.325
+``fc_200m_v1p65_unloaded_khz``  331.415  265.85    441.986
+``fc_200m_v2p3_5pf_khz``        323.832  247.083   430.041
+``fc_200m_v2p3_unloaded_khz``   336.584  255.25    451.737
+``fc_1g_v1p0_5pf_khz``          240.91   198.468   303.909
+``fc_1g_v1p0_unloaded_khz``     246.228  202.248   311.853
+``fc_1g_v1p65_5pf_khz``         258.195  209.037   340.892
+``fc_1g_v1p65_unloaded_khz``    264.611  213.395   351.702
+``fc_1g_v2p3_5pf_khz``          261.891  200.495   347.832
+``fc_1g_v2p3_unloaded_khz``     268.605  205.054   359.186
 ==============================  =======  ========  =========
 
 The specification's figures are the least margin of each gain over its six cases, given below in degrees against the limit of 45°.
@@ -224,40 +231,40 @@ The specification's figures are the least margin of each gain over its six cases
 ===============  =======  ========  =========
 Figure (deg)     typical  slow_hot  fast_cold
 ===============  =======  ========  =========
-``pm_2m_deg``    58.0215  63.0338   53.3033
-``pm_200m_deg``  74.5579  77.6737   70.8996
-``pm_1g_deg``    77.8902  80.7116   74.6843
+``pm_2m_deg``    70.2573  75.293    65.5107
+``pm_200m_deg``  82.8873  85.2308   80.2962
+``pm_1g_deg``    86.0222  87.9862   83.8643
 ===============  =======  ========  =========
 
-Every case holds 45° at every corner.
-The least margin is 53.3° at fast_cold, 2 MV/A, VCLAMP 1.0 V and 5 pF on OUT.
-At 2 MV/A the 5 pF load sets the margin at every corner, and the unloaded margin falls as VCLAMP rises, to 68.9° at fast_cold and VCLAMP 2.3 V.
+Every case holds 45° at every corner, with Cps at 4.50 pF and Rps at 40.1 kΩ.
+The least margin at these three points is 65.5° at fast_cold, 2 MV/A, VCLAMP 1.0 V and 5 pF on OUT.
+At 2 MV/A the 5 pF load sets the margin at every corner.
+The earlier compensation (Cps 2.50 pF, Rps 45.8 kΩ) read 53.3° here but fell to 33.5° and 43.9° at two extremes, which Section 10 gives.
 
 6.4 Second opinion
 ------------------
 
 The bench is compared with the loop model of the sizing code (``cluster_clamp.sizing.opamp.margin``) at 2 MV/A with 5 pF on OUT, the case that sets Cps in the model.
 The model has no VCLAMP, so the bench's case at VCLAMP 1.65 V stands against it.
-The model's figures below are for the sizes that ``cluster_clamp.sizing.opamp.size`` computes from the committed fit, and the bench's are those of Section 3.
+The model's figures below are for the sizes that ``cluster_clamp.sizing.opamp.size`` computes from the committed fit, and the bench's are those of Section 6.3.
 
 ==========  ==================  ==================  ======================  ======================
 Corner      Model margin        Bench margin        Model crossover         Bench crossover
 ==========  ==================  ==================  ======================  ======================
-typical     61.30°              58.46°              1829 kHz                1823 kHz
-slow_hot    55.81°              63.09°              1508 kHz                1485 kHz
-fast_cold   69.36°              53.96°              2479 kHz                2392 kHz
+typical     71.77°              70.74°              1302 kHz                1299 kHz
+slow_hot    65.56°              75.52°              1059 kHz                1039 kHz
+fast_cold   80.71°              65.98°              1826 kHz                1737 kHz
 ==========  ==================  ==================  ======================  ======================
 
-The crossovers agree within 4 % at every corner, while the margins agree only at typical.
-The model has its least margin at slow_hot and the bench at fast_cold, and the model is 15.4° above the bench at fast_cold.
-The cause has not been looked into.
-The model keeps Rps and Rph at one value over the corners, while the bench's xhigh poly follows the kit's resistor corners, so those two values are one place to look.
+The crossovers agree within 5 % at every corner, while the margins agree only at typical.
+The model has its least margin at slow_hot and the bench at fast_cold, and the model is 14.7° above the bench at fast_cold and 10.0° below it at slow_hot.
+The model keeps Rps and Rph at one value over the corners, while the bench's xhigh poly follows the kit's resistor corners (design review P4), which is why the model alone missed the extremes of Section 10.
 
 tests/test_loop_bench.py holds the comparison at typical, where the bench runs the one case through its ``only_gain``, ``only_vclamp`` and ``only_load`` switches.
-The phantom zero flattens the phase near the crossover, so a factor of 2 in the model's loop gain changes its margin by less than 3° (64.20° at half, 62.70° at twice).
-The same factor moves the crossover to 1124 kHz and 2996 kHz, 0.61 and 1.64 times its value.
+The phantom zero flattens the phase near the crossover, so a factor of 2 in the model's loop gain changes its margin by less than 4° (75.56° at half, 71.73° at twice, against 71.77°).
+The same factor moves the crossover to 746 kHz and 2239 kHz, 0.57 and 1.72 times its value.
 The test therefore holds the crossover within 25 %, which a factor of 2 either way fails, and the margin within 6°.
-A quarter of Cps takes 15° or more off the model's margin, so the 6° bound still catches a fault in the compensation.
+A quarter of Cps takes 34.6° off the model's margin at typical, so the 6° bound still catches a fault in the compensation.
 The test also checks that both factors of 2 fall outside the 25 % band.
 
 The same file tests the bench's arithmetic on a linear stand-in for the pixel, with no kit.
@@ -276,7 +283,7 @@ The transimpedance is \|v(out)/i\| at 1 Hz, where every gain is flat.
 The bandwidth is the first frequency at which \|Z\| falls 3 dB below its 1 Hz value, and the peaking is the highest \|Z\| of the sweep over the 1 Hz value.
 Each op is held within the rails at DRV and at the divider tap and within 50 mV of VCLAMP at IN, and the ac run's own 1 Hz value within a factor of two of its gain; no op strayed in the runs below.
 clamp_pixel and gain_bias have no layout yet, so every figure is from their schematics.
-The figures come from the whole sign-off run, ``signoff run signoff/clamp_sky130.toml``, whose logs are build/signoff/clamp_sky130/spec/ac/CORNER/run.log; ``signoff sim signoff/clamp_sky130.toml ac --corner CORNER`` runs one corner.
+The figures come from the runs of Section 6.2, each corner at its own supply and temperature.
 
 The transimpedance of each gain and VCLAMP is given below, in MΩ.
 
@@ -286,31 +293,31 @@ Figure                  typical    slow_hot   fast_cold
 ``zt_2m_v1p0_mohm``     2.00071    2.30099    1.70026
 ``zt_2m_v1p65_mohm``    2.00121    2.30434    1.70009
 ``zt_2m_v2p3_mohm``     2.00392    2.3037     1.70181
-``zt_200m_v1p0_mohm``   205.053    235.351    181.125
+``zt_200m_v1p0_mohm``   205.019    235.351    181.125
 ``zt_200m_v1p65_mohm``  202.672    233.922    171.518
 ``zt_200m_v2p3_mohm``   202.506    234.241    171.168
-``zt_1g_v1p0_mohm``     1027.93    1178.01    925.062
-``zt_1g_v1p65_mohm``    1019.25    1177.37    864.875
-``zt_1g_v2p3_mohm``     1022.49    1175.98    866.349
+``zt_1g_v1p0_mohm``     1025.99    1174.84    923.766
+``zt_1g_v1p65_mohm``    1015.93    1169.33    863.186
+``zt_1g_v2p3_mohm``     1015.27    1167.65    861.918
 ======================  =========  =========  =========
 
 The −3 dB bandwidth of each gain and VCLAMP is given below, in kHz.
-``bw_2m_khz`` and ``bw_200m_khz``, the figures of the bw_2m and bw_200m rows, are printed once for each VCLAMP, at 1.0, 1.65 and 2.3 V in that order, and signoff holds each value to 10 kHz.
+``bw_2m_khz`` and ``bw_253.6494, 53.6448, 53.659641.5342, 41.5375, 41.562571.4464, 71.416, 71.4308
 
 ======================  ===========================  ===========================  ===========================
 Figure                  typical                      slow_hot                     fast_cold
 ======================  ===========================  ===========================  ===========================
-``bw_2m_v1p0_khz``      53.5511                      41.4742                      71.284
-``bw_2m_v1p65_khz``     53.5538                      41.4808                      71.2731
-``bw_2m_v2p3_khz``      53.5696                      41.5013                      71.2911
-``bw_2m_khz``           53.5511, 53.5538, 53.5696    41.4742, 41.4808, 41.5013    71.284, 71.2731, 71.2911
-``bw_200m_v1p0_khz``    14.885                       11.135                       20.3203
-``bw_200m_v1p65_khz``   13.9759                      10.4516                      19.34
-``bw_200m_v2p3_khz``    13.9859                      10.4491                      19.3668
-``bw_200m_khz``         14.885, 13.9759, 13.9859     11.135, 10.4516, 10.4491     20.3203, 19.34, 19.3668
-``bw_1g_v1p0_khz``      3.28703                      2.46411                      4.32107
-``bw_1g_v1p65_khz``     3.28714                      2.45393                      4.54676
-``bw_1g_v2p3_khz``      3.29032                      2.45004                      4.55512
+``bw_2m_v1p0_khz``      53.6494                      41.5342                      71.4464
+``bw_2m_v1p65_khz``     53.6448                      41.5375                      71.416
+``bw_2m_v2p3_khz``      53.6596                      41.5625                      71.4308
+``bw_2m_khz``           53.6494, 53.6448, 53.6596    41.5342, 41.5375, 41.5625    71.4464, 71.416, 71.4308
+``bw_200m_v1p0_khz``    15.0521                      11.2238                      20.6199
+``bw_200m_v1p65_khz``   14.1003                      10.517                       19.557
+``bw_200m_v2p3_khz``    14.1103                      10.5229                      19.5819
+``bw_200m_khz``         15.0521, 14.1003, 14.1103    11.2238, 10.517, 10.5229     20.6199, 19.557, 19.5819
+``bw_1g_v1p0_khz``      3.25768                      2.43882                      4.29186
+``bw_1g_v1p65_khz``     3.25996                      2.43056                      4.51848
+``bw_1g_v2p3_khz``      3.26403                      2.42766                      4.52781
 ======================  ===========================  ===========================  ===========================
 
 No gain peaks: the highest \|Z\| of every sweep is its 1 Hz value, as the table below shows.
@@ -321,7 +328,7 @@ Figure               typical  slow_hot  fast_cold
 ``peak_2m_v1p0``     1        1         1
 ``peak_2m_v1p65``    1        1         1
 ``peak_2m_v2p3``     1        1         1
-``peak_200m_v1p0``   1        1         1
+``peak_200m_v1p0``   1.00002  1.00001   1.00001
 ``peak_200m_v1p65``  1        1         1
 ``peak_200m_v2p3``   1        1         1
 ``peak_1g_v1p0``     1        1         1
@@ -329,41 +336,41 @@ Figure               typical  slow_hot  fast_cold
 ``peak_1g_v2p3``     1        1         1
 ===================  =======  ========  =========
 
-The least 200 MV/A bandwidth is 10.45 kHz, at slow_hot and VCLAMP 1.65 V, 4.5 % above the limit.
+The least 200 MV/A bandwidth at these three points is 10.52 kHz, at slow_hot and VCLAMP 1.65 V, 5.2 % above the limit; at slow_hot and −40 °C it misses (Section 10).
 At 200 MV/A the bandwidth at VCLAMP 1.0 V reads about 7 % above that at 1.65 V and 2.3 V at every corner.
 The chain's devices sit a few microvolts from Vds = 0, and the kit's charge model changes with the sign of their Vds, which differs between these ops.
 In a run of an earlier build of the same circuit, the typical point at VCLAMP 1.0 V read 13.62 kHz when the looser tolerances of the dc bench gave the other sign, so the 200 MV/A bandwidth carries about 7 % of model uncertainty.
-The transimpedance at 200 MV/A and 1 GV/A follows the chain's bias from the gain bias generator on the bench: 233.9 MΩ and 1.177 GΩ at slow_hot, 171.5 MΩ and 864.9 MΩ at fast_cold, at VCLAMP 1.65 V, mostly the xhigh corner of dV (Section 3).
+The transimpedance at 200 MV/A and 1 GV/A follows the chain's bias from the gain bias generator on the bench: 233.9 MΩ and 1.169 GΩ at slow_hot, 171.5 MΩ and 863.2 MΩ at fast_cold, at VCLAMP 1.65 V, mostly the xhigh corner of dV (Section 3).
 
 8 Output noise
 ==============
 
 
 The noise bench, benches/noise.sp, holds the same pixel, electrode and load at 200 MV/A and runs ngspice .noise at OUT with the test current source on IN as the input, from 1 Hz to 10 kHz at 20 points a decade.
-``vn_200m_mv``, the figure of the noise_200m row, is ngspice's integrated output noise at VCLAMP 1.65 V.
+``vn_200m_mv``, the f0.280955 0.3342    0.219423
 The bench also integrates the spectrum itself and stops unless the two agree within 2 %, unless every point of the spectrum is a positive number, and unless the noise run's own transimpedance at 1 Hz lies within a factor of two of 200 MV/A.
 A fully-on nfet_g5v0d10v5 has negative thermal noise in the kit, so these checks also stop the bench when such a device leaves a nan.
 ``vn_rs_200m_*`` is the part of RS, and ``vn_pixel_200m_*`` the square root of the total less the squares of the RS and REL parts, which holds the pixel and the gain bias generator.
-The figures come from the same sign-off run (build/signoff/clamp_sky130/spec/noise/CORNER/run.log).
+The figures come from the runs of Section 6.2.
 
 The integrated output noise and its parts are given below, in mV rms from 1 Hz to 10 kHz.
 
 ==========================  ========  ========  =========
 Figure                      typical   slow_hot  fast_cold
 ==========================  ========  ========  =========
-``vn_200m_mv``              0.280608  0.333767  0.219217
-``vn_200m_v1p0_mv``         0.285533  0.339274  0.230186
-``vn_200m_v1p65_mv``        0.280608  0.333767  0.219217
-``vn_200m_v2p3_mv``         0.280438  0.333969  0.218865
-``vn_rs_200m_v1p0_mv``      0.24074   0.289728  0.192766
-``vn_rs_200m_v1p65_mv``     0.236161  0.284768  0.181939
-``vn_rs_200m_v2p3_mv``      0.235988  0.285137  0.181587
-``vn_pixel_200m_v1p0_mv``   0.153536  0.176533  0.125805
-``vn_pixel_200m_v1p65_mv``  0.151555  0.174088  0.122288
-``vn_pixel_200m_v2p3_mv``   0.151509  0.173872  0.122179
+``vn_200m_mv``              0.280955  0.3342    0.219423
+``vn_200m_v1p0_mv``         0.285899  0.339795  0.230453
+``vn_200m_v1p65_mv``        0.280955  0.3342    0.219423
+``vn_200m_v2p3_mv``         0.280782  0.334449  0.219068
+``vn_rs_200m_v1p0_mv``      0.241058  0.290181  0.192994
+``vn_rs_200m_v1p65_mv``     0.236458  0.285146  0.182114
+``vn_rs_200m_v2p3_mv``      0.236282  0.285558  0.181759
+``vn_pixel_200m_v1p0_mv``   0.153718  0.17679   0.125944
+``vn_pixel_200m_v1p65_mv``  0.151733  0.174301  0.122397
+``vn_pixel_200m_v2p3_mv``   0.151687  0.174105  0.122287
 ==========================  ========  ========  =========
 
-The noise_200m row holds with 0.23 mV to spare at its worst corner, slow_hot.
+The noise_200m row holds with 0.23 mV to spare at its worst corner, slow_hot, and at every extreme (Section 10).
 
 8.1 Against a hand sum
 ----------------------
@@ -386,11 +393,11 @@ The hand sum and the bench at typical and VCLAMP 1.65 V are compared below, in m
 ===================  ======  ======================================  ===========
 Term                 Hand    Bench                                   Bench/hand
 ===================  ======  ======================================  ===========
-Rs                   0.2341  0.2362 (``vn_rs_200m_v1p65_mv``)        1.009
+Rs                   0.2341  0.2365 (``vn_rs_200m_v1p65_mv``)        1.010
 Rf (chain)           0.1703  not printed alone
 Op-amp               0.0246  not printed alone
-Rf and op-amp        0.1721  0.1516 (``vn_pixel_200m_v1p65_mv``)     0.881
-Total                0.2905  0.2806 (``vn_200m_mv``)                 0.966
+Rf and op-amp        0.1721  0.1517 (``vn_pixel_200m_v1p65_mv``)     0.882
+Total                0.2905  0.2810 (``vn_200m_mv``)                 0.967
 ===================  ======  ======================================  ===========
 
 The Rs term reads 0.9 % high on the bench because the built chain's pole sits at 14.0 kHz against 14.5 kHz by design.
@@ -443,17 +450,117 @@ dV has no share in the split, because the plan takes dV from a pin; here its str
 
 The gain without mismatch is checked against its own parts by tests/test_gain_draw.py: at typical the step out of IN reads +1.17 %, and the divider's ratio (8.0037) times the pixel chain (125.7 MΩ) gives +0.61 %, the rest being the drop of the switch to DTOP, which carries the divider's current (design review L4).
 
-10 Rows against their limits
+10 Supply and temperature extremes
+==================================
+
+10.1 Runs
+---------
+
+The specification holds the margin, bandwidth, noise and supply current rows, and the clamp error without mismatch, at 3.0 V and 3.6 V and at −40 °C and 85 °C at each process corner.
+signoff replaces each corner's own supply and temperature by these four combinations, so every such row runs at twelve points, and the slow_hot and fast_cold corners' own points are two of them.
+The typical corner's own point (3.3 V, 27 °C) is not run by the rows.
+The figures below come from ``signoff run signoff/clamp_sky130.toml`` on the schematic at commit 4ab93fc, whose logs lie in build/signoff/clamp_sky130/spec/BENCH/CORNER_temp_T_vdd_V/run.log.
+``signoff sim signoff/clamp_sky130.toml BENCH --corner CORNER --samples 0`` runs the four points of one corner.
+That run ended SIGNOFF OPEN with drc 27/27, lvs 54/54, pex 27/27 and faults 5/5.
+
+10.2 Figures
+------------
+
+The table below gives, at each point, the least phase margin of each gain over its six cases, the least bandwidth over VCLAMP 1.0, 1.65 and 2.3 V, the output noise at VCLAMP 1.65 V, the highest supply current over the gains and the highest clamp error over the gains.
+Margins are in degrees, bandwidths in kHz, noise in mV rms, supply current in µA and clamp error in µV.
+
+=========  ===  ===  =====  =======  =====  =====  =======  =====  =====  =====
+Corner     °C   V    pm 2M  pm 200M  pm 1G  bw 2M  bw 200M  noise  idd    error
+=========  ===  ===  =====  =======  =====  =====  =======  =====  =====  =====
+typical    -40  3    76.7   85.6     87.7   53.6   14.24    0.244  12.17  20.1
+typical    -40  3.6  76.9   85.6     87.7   53.6   14.25    0.244  12.25  11.3
+typical    85   3    65.5   81.0     85.1   53.7   14.03    0.309  10.27  26.8
+typical    85   3.6  65.5   81.0     85.1   53.7   14.04    0.309  10.28  5.1
+slow_hot   -40  3    59.5   90.9     91.7   41.5   10.02    0.264  11.59  22.6
+slow_hot   -40  3.6  55.5   91.0     91.7   41.5   9.99     0.264  11.67  14.2
+slow_hot   85   3    75.3   85.2     88.0   41.5   10.52    0.334  9.97   30.8
+slow_hot   85   3.6  75.4   85.4     88.0   41.5   10.53    0.334  9.98   6.1
+fast_cold  -40  3    65.4   80.3     83.9   71.4   19.55    0.220  12.81  18.0
+fast_cold  -40  3.6  65.5   80.3     83.9   71.4   19.56    0.219  12.91  9.2
+fast_cold  85   3    55.0   76.8     82.5   71.7   19.38    0.277  10.59  23.6
+fast_cold  85   3.6  55.0   76.8     82.5   71.7   19.38    0.277  10.60  4.5
+=========  ===  ===  =====  =======  =====  =====  =======  =====  =====  =====
+
+The worst figure of each row and the point where it occurs are listed below, as signoff reports them.
+
+============================  ============  ================================  ==========
+Row                           Worst         Point                             Limit
+============================  ============  ================================  ==========
+pm_2m                         54.96°        fast_cold, 85 °C, 3.0 V           ≥ 45°
+pm_200m                       76.75°        fast_cold, 85 °C, 3.0 V           ≥ 45°
+pm_1g                         82.46°        fast_cold, 85 °C, 3.6 V           ≥ 45°
+bw_2m                         41.45 kHz     slow_hot, −40 °C, 3.6 V           ≥ 10 kHz
+bw_200m                       9.989 kHz     slow_hot, −40 °C, 3.6 V           ≥ 10 kHz
+noise_200m                    0.3342 mV     slow_hot, 85 °C, 3.0 V            ≤ 0.56 mV
+idd_2m, idd_200m              12.08 µA      fast_cold, −40 °C, 3.6 V          ≤ 16 µA
+idd_1g                        12.91 µA      fast_cold, −40 °C, 3.6 V          ≤ 16 µA
+clamp_error_2m_extremes       0.02981 mV    slow_hot, 85 °C, 3.0 V            ≤ 10 mV
+clamp_error_200m_extremes     0.02984 mV    slow_hot, 85 °C, 3.0 V            ≤ 10 mV
+clamp_error_1g_extremes       0.03078 mV    slow_hot, 85 °C, 3.0 V            ≤ 10 mV
+============================  ============  ================================  ==========
+
+The planted faults are judged at the same points.
+With Cps at a quarter, pm_2m falls to 22.3° at fast_cold, 85 °C, 3.0 V and below 45° at all twelve points.
+With the tail at twice its width, idd_2m reads 18.12 µA at fast_cold, −40 °C, 3.6 V and exceeds 16 µA at ten of the twelve points, from 15.70 µA upward.
+
+10.3 Repairs and misses
+-----------------------
+
+The first run of the extremes, with the earlier compensation (Cps 2.50 pF, Rps 45.8 kΩ), found three faults of the pixel that the three corners had hidden.
+The 2 MV/A margin fell to 33.5° to 38.0° unloaded at VCLAMP 1.65 V and 2.3 V at slow_hot and −40 °C, with the crossover near 15 MHz, because the cold input pair's gm and the high xhigh corner of Rps lift the loop gain above the Rps zero over unity (design review S2).
+It also fell to 43.9° to 44.3° with 5 pF on OUT at fast_cold and 85 °C, with the crossover near 1.6 MHz.
+A lower Rps cures the first case and costs margin in the second, which a larger Cps buys back, so Rps is now 1.75/gm4 (40.1 kΩ) and Cps 4.50 pF (Op-amp sizing on SKY130 and SG13G2, Section 5).
+The loop run at typical, −40 °C, 3.6 V was void, because every try of its 2 MV/A unloaded case at VCLAMP 1.0 V either strayed or left CEL partly charged through ngspice's 10 µs transient operating point; the loop bench's last try now runs that transient op for 10 ms, which recovered the case (70.1°) in a run of the earlier compensation, and with the new one the case converges on its first try and reads 109.8°.
+
+One row misses on the schematic and stands in signoff/pending as item bw_200m/schematic.
+The 200 MV/A bandwidth reads 9.989 kHz at slow_hot, −40 °C, 3.6 V and VCLAMP 1.0 V, and 10.02 kHz at 3.0 V, as the first run of the extremes found (9.93 kHz then).
+The 200 MV/A chain follows the xhigh sheet through dV (Section 3), so the chain and its bandwidth move with the resistor corner, which the gain_bias reference is to remove.
+
+The dc bench found a valid operating point at every extreme, including slow_hot, 85 °C, 3.6 V, where the first run of the extremes had found none.
+Three of its twelve runs retried a sweep (slow_hot, −40 °C, 3.6 V, typical, −40 °C, 3.6 V and typical, 85 °C, 3.0 V), and each retry now runs at the gain of the figure it prints (Section 5).
+
+10.4 Run time
+-------------
+
+Every ngspice run takes one thread, so its time from start to end stands for its CPU time.
+The runs of this sign-off shared eight cores with other work, so the times below, each summed over a bench's runs, are somewhat high.
+
+===========================  ======  ========
+Bench and use                Runs    Time (s)
+===========================  ======  ========
+dc, 30-sample draws          90      3342
+dc, extremes                 12      311
+loop, extremes               12      704
+ac, extremes                 12      394
+noise, extremes              12      182
+pm_2m under the Cps fault    12      1166
+idd_2m under the tail fault  12      547
+dc, 0.1 V sweep at typical   1       145
+===========================  ======  ========
+
+The spec stage took 4933 s of simulation and the two faults 1713 s, against about 2680 s for the spec stage when the rows ran at the three corners alone.
+The whole sign-off run used 97.5 CPU-minutes, pytest about 7 and the chain bench 1, so one kit needs about 106 CPU-minutes and two kits with benches of the same cost about 210, against the 120 that 60 minutes on 2 cores give (design review P11).
+One kit fits on 2 cores only if nearly every stage runs in parallel, and two kits do not fit.
+Most of the time is the dc draw, whose runs retry and overflow (Section 5), so runs that converge on their first try, as the repairs of the pixel benches are to give, are the first saving.
+The 0.1 V sweep is not run by sign-off.
+
+11 Rows against their limits
 ============================
 
-Every row that the schematic can be held to is met at typical, slow_hot and fast_cold where its runs are valid, and the binding rows stay open in signoff/pending until the pixel is laid out and extracted.
+Every row that the schematic can be held to is met at the twelve supply and temperature extremes, or in the draws at typical, slow_hot and fast_cold where their runs are valid, except the 200 MV/A bandwidth at slow_hot and −40 °C, and the binding rows stay open in signoff/pending until the pixel is laid out and extracted.
 The rows that miss or hold with little to spare are listed below.
 
 ======================  ==============================================================================
 Row or figure           State
 ======================  ==============================================================================
-clamp_error_*           8 of 90 sample runs void on an ngspice overflow; the valid ones are 3.12 mV or less
-bw_200m                 10.45 kHz at slow_hot and VCLAMP 1.65 V on the schematic, 4.5 % above the limit; extraction adds the chain's wiring to Cf
+clamp_error_*           25 of 90 sample runs void (Section 5); the valid ones are 3.12 mV or less
+bw_200m                 9.989 kHz at slow_hot, −40 °C, 3.6 V and VCLAMP 1.0 V on the schematic, under the limit (Section 10)
+pm_2m                   54.96° at fast_cold, 85 °C, 3.0 V, 10° to spare for extraction (Section 10)
 pixel_area              not laid out; the sizing code's estimate is 9403.8 um² against 9200 um²
 1 GV/A gain spread      27.4 % at typical and 36.7 % at fast_cold against 10 % (Section 9)
 1 GV/A gain at corners  +16.0 % at slow_hot and −13.7 % at fast_cold without mismatch, from dV (Section 3)
