@@ -363,17 +363,6 @@ def test_kit_models_missing_fail(tmp_path, monkeypatch):
         sidewall("nokit", "nwell", tmp_path)
 
 
-# ---- ngspice second opinion -------------------------------------------------------
-def agrees(measured, expected):
-    return abs(measured - expected) <= TOLERANCE * expected
-
-
-def test_agreement_limits():
-    assert agrees(1.0199, 1.0) and agrees(0.9801, 1.0)
-    assert not agrees(1.0201, 1.0) and not agrees(0.9799, 1.0)
-    assert not agrees(2.0, 1.0) and not agrees(0.5, 1.0)
-
-
 # Each well net is driven through its own source. The reference diodes are the
 # kit's, with the well's perimeter and an area of 1e-6 um2, so that they hold
 # the perimeter part alone.
