@@ -28,6 +28,22 @@ VAMM  in      vclamp  0     ac 0
 xdut  fb in vclamp vbc vdd 0 gsel1 gsel0 feedback_chain
 
 * ===========================================================================
+* Thermal voltage
+* ===========================================================================
+* The gate floor is 4 UT at the run's temperature, which signoff sets with
+* .temp, and a B-source is the one element that reads it.
+BUT   ut      0       V = 8.617333262e-5*(temper + 273.15)
+
+* ===========================================================================
+* Operating point
+* ===========================================================================
+* At GSEL 10 the midpoint of the S200M NOR sits between two off PFETs, and
+* with this bench's abstol the 1 GV/A op failed (NaN) or settled 4 mV astray
+* on the extracted network. 1 pS to ground gives that node a value, as gmin
+* does for every junction.
+RHOLD xdut.xsw.xs200m 0 1e12
+
+* ===========================================================================
 * Well junctions
 * ===========================================================================
 * Magic's extraction carries each well's area and no perimeter, so the
@@ -172,6 +188,9 @@ foreach vcl 1.0 1.65 2.3
   end
 
   * ---- gate nodes at each chain gain -------------------------------------
+  * The post step cluster_clamp.extract.chain_floor judges the lowest gate at
+  * rest against 4 UT, and reads the FB sweeps written here (200 MV/A) and
+  * in the steps (1 GV/A).
   foreach gain 200 1000
     set name = gate_min_1g
     if $gain = 200
@@ -197,6 +216,35 @@ foreach vcl 1.0 1.65 2.3
     echo "  gates at $gain MV/A (V): $&gates"
     let lowest = vecmin(gates)
     echo "$name$label = $&lowest"
+    if $gain = 200
+      if $vcl = 1.0
+        let thermal = 1e3*v(ut)
+        let celsius = v(ut)/8.617333262e-5 - 273.15
+        echo "ut_mv = $&thermal"
+        echo "temp_c = $&celsius"
+      end
+
+      * FB from ground to the rail at 200 MV/A for the floor. ngspice starts
+      * each analysis from the last solution, and a jump from rest failed on
+      * the extracted network, so the sweep is led out from rest and back.
+      let bottom = -$vcl
+      let top = $rail - $vcl
+      set bottom = "$&bottom"
+      set top = "$&top"
+      destroy all
+      dc vfb 0 $bottom -0.01
+      destroy all
+      dc vfb $bottom $top 0.01
+      let current = i(vamm)
+      set txt = .txt
+      set wr_singlescale
+      set wr_vecnames
+      wrdata floor_200m$label$txt current v(xdut.xch.g1) v(xdut.xch.g2) v(xdut.xch.g3) v(xdut.xch.g4) v(xdut.xch.g5) v(xdut.xch.g6) v(xdut.xch.g7) v(xdut.xch.g8)
+      unset wr_singlescale
+      unset wr_vecnames
+      destroy all
+      dc vfb $top 0 -0.01
+    end
   end
 
   * ---- 2 MOhm path ---------------------------------------------------------
@@ -307,6 +355,12 @@ foreach vcl 1.0 1.65 2.3
   let across = v(fb) - v(vclamp)
   let current = i(vamm)
   let rsmall = $rsmall
+  set txt = .txt
+  set wr_singlescale
+  set wr_vecnames
+  wrdata floor_1g$label$txt current v(xdut.xch.g1) v(xdut.xch.g2) v(xdut.xch.g3) v(xdut.xch.g4) v(xdut.xch.g5) v(xdut.xch.g6) v(xdut.xch.g7) v(xdut.xch.g8)
+  unset wr_singlescale
+  unset wr_vecnames
   * Steps are taken from the rest point, where no current reaches IN, and a
   * step that FB cannot reach within 1.2 V of VCLAMP leaves its zero.
   meas dc v_rest$label find across when current=0
@@ -343,7 +397,9 @@ foreach vcl 1.0 1.65 2.3
       echo "  step_$step$label: not reached with FB within 1.2 V of VCLAMP"
     else
       let error = 100*((reached - v_rest$label)/($amps*rsmall) - 1)
+      let nominal = 100*((reached - v_rest$label)/($amps*1e9) - 1)
       echo "step_$step$label$pct = $&error"
+      echo "gain_$step$label$pct = $&nominal"
     end
   end
 end
