@@ -113,62 +113,99 @@ The gate switch adds 1.0 kΩ to 9.1 kΩ.
 =====================
 
 At 1 GV/A FB was swept 1.2 V either side of VCLAMP.
-Steps are taken from the rest point, where no current reaches IN, and compared with the small-signal transimpedance at 1 Hz.
+Steps are taken from the rest point, where no current reaches IN.
 A step into IN moves FB below VCLAMP.
-The step errors are given below.
+The gate from FB to the divider's top (T1G) was 2/0.5 um, and its resistance, 1.3 kΩ to 6.3 kΩ at tt between FB 0.5 V and 3.0 V, sat in series with the 800 kΩ divider.
+It is now 20/0.5 um in three fingers, and reads 120 Ω to 560 Ω on the same probe (tests/test_gain_switch.py).
+The fingers are 6.67 um because with 7 um fingers the 1 GV/A rest point of the extracted network met a NaN.
 
-========================  =======  ========  ===========  ===========
-Step error (%)            typical  slow_hot  fast_cold    crossing
-========================  =======  ========  ===========  ===========
-1.0 V, 1 nA into IN       +2.79    +0.11     not reached  not reached
-1.0 V, 1 nA out of IN     −1.80    −1.64     −6.74        −37.8
-1.0 V, 100 pA into IN     +0.14    +0.09     +1.21        +9.42
-1.0 V, 100 pA out of IN   −0.32    −0.29     −1.30        −8.23
-1.65 V, 1 nA into IN      +0.75    +0.74     +1.02        +0.34
-1.65 V, 1 nA out of IN    −1.11    −2.16     −0.42        −1.42
-1.65 V, 100 pA into IN    −0.00    −0.05     −0.00        −0.33
-1.65 V, 100 pA out of IN  −0.17    −0.03     −0.19        +0.18
-2.3 V, 1 nA into IN       +0.36    +0.93     +0.55        +0.68
-2.3 V, 1 nA out of IN     −1.69    −8.18     −0.79        −1.05
-2.3 V, 100 pA into IN     +0.07    +0.12     −0.11        +0.05
-2.3 V, 100 pA out of IN   −0.31    −0.39     −0.07        −0.28
-========================  =======  ========  ===========  ===========
+The small-signal transimpedance at 1 Hz is given below, old build → new build where both ran.
 
-At VCLAMP 1.65 V, where the array's gain rows apply their steps, every step is within 2.2 % of the small-signal value, which is the nonlinearity share of the 1 GV/A budget.
-The small-signal transimpedance is 1.0042 GΩ at typical, 1.0083 GΩ at slow_hot and 1.0027 GΩ at fast_cold.
-At VCLAMP 1.0 V at fast_cold and at the crossing, a 1 nA step into IN would need FB below 0 V and is not reached within the sweep.
-The 1 nA step out of IN at VCLAMP 2.3 V at slow_hot needs FB at 3.3 V, above the 3.0 V supply, where the switch's PMOS junctions conduct, so the −8.18 % lies outside the output swing.
-At the crossing at VCLAMP 1.0 V the gates have no room below them (Section 6), and the 100 pA steps read −8.2 % to +9.4 %.
+============  ====================  ====================  ====================  ====================
+1 GV/A (GΩ)   typical               slow_hot              fast_cold             crossing
+============  ====================  ====================  ====================  ====================
+1.0 V         1.00273 → 1.00085     1.00377               1.00213               1.00260 → 1.00089
+1.65 V        1.00425 → 1.00101     1.00830               1.00271               1.01079 → 1.00167
+2.3 V         1.00855 → 1.00144     1.00879               1.00615               1.00689 → 1.00135
+============  ====================  ====================  ====================  ====================
 
-With no current into IN, FB rests 3.2 mV (1.0 V), 7.5 mV (1.65 V) and 11.8 mV (2.3 V) above VCLAMP at typical, and up to 13.9 mV at slow_hot.
-This is junction leakage of 3 pA to 14 pA through 1 GΩ, and it is an output offset, not a clamp error.
-On the schematic at typical, the sweeps at VCLAMP 1.65 V and 2.3 V settled 249 mV and 348 mV from VCLAMP with no current into IN, a DC state that went astray in a netlist with no junctions, so the schematic's step figures are not used, and the bench's own guards do not catch such a state in the sweep.
+The bench prints each step's error against the small-signal value (step_*) and against 1 GV/A (gain_*).
+The error against 1 GV/A is the systematic error of the gain, and it is given below before and after the change, with the old figures computed from the old step errors and transimpedance.
 
+========================  ===============  ===============  ===========  ===========
+Gain error (%)            typical          crossing         slow_hot     fast_cold
+                          old → new        old → new        old          old
+========================  ===============  ===============  ===========  ===========
+1.0 V, 1 nA into IN       +3.07 → +2.95    not reached      +0.49        not reached
+1.0 V, 1 nA out of IN     −1.53 → −2.12    −37.6 → −38.1    −1.27        −6.54
+1.0 V, 100 pA into IN     +0.41 → +0.23    +9.71 → +9.54    +0.47        +1.43
+1.0 V, 100 pA out of IN   −0.05 → −0.25    −7.99 → −8.17    +0.09        −1.09
+1.65 V, 1 nA into IN      +1.18 → +1.02    +1.42 → +1.28    +1.57        +1.30
+1.65 V, 1 nA out of IN    −0.69 → −1.24    −0.35 → −0.57    −1.35        −0.15
+1.65 V, 100 pA into IN    +0.42 → +0.12    +0.75 → +0.15    +0.78        +0.27
+1.65 V, 100 pA out of IN  +0.26 → −0.12    +1.26 → −0.00    +0.80        +0.09
+2.3 V, 1 nA into IN       +1.22 → +0.97    +1.38 → +1.10    +1.82        +1.16
+2.3 V, 1 nA out of IN     −0.85 → −1.24    −0.37 → −0.66    −7.37        −0.18
+2.3 V, 100 pA into IN     +0.93 → +0.17    +0.74 → +0.14    +1.00        +0.50
+2.3 V, 100 pA out of IN   +0.54 → −0.10    +0.41 → −0.08    +0.48        +0.54
+========================  ===============  ===============  ===========  ===========
+
+The old switch added +0.27 % to +1.08 % to every step, growing with VCLAMP, and at 100 pA, where the chain is nearly linear, the error falls from up to +0.93 % to 0.25 % or less.
+What remains at 1 nA is the chain's own nonlinearity, +1.0 % into IN and −1.2 % out of IN at VCLAMP 1.65 V at typical, which the reference ratio of the gain bias generator centres.
+The 1 nA step out of IN at VCLAMP 2.3 V at slow_hot needs FB at 3.3 V, above the 3.0 V supply, where the switch's PMOS junctions conduct, so that figure lies outside the output swing.
+At the crossing at VCLAMP 1.0 V the gates have no room below them (Section 6).
+
+On the new build the runs at slow_hot and fast_cold stopped on operating points that did not converge or went astray, so their new figures are missing and their columns hold the old build's.
+
+With no current into IN, FB rests 3.2 mV (1.0 V), 7.4 mV (1.65 V) and 11.7 mV (2.3 V) above VCLAMP at typical, an offset that the design review (L2) traces to gmin across the well diodes.
 R(V) across the whole 1 GV/A path, taken from the rest point, is printed at 0.1 V steps from −1 V to +1 V in the run log of each corner.
-At typical and VCLAMP 1.65 V it stays within 0.989 to 1.007 of its small-signal value (``make chain-sky130``, which runs the bench at typical).
 
 6 Gate nodes and the Vc floor
 =============================
 
-The sink MCS needs about 4 UT across it, 103 mV at 27 °C and 80 mV at −40 °C, so every gate node must sit at least that far above ground.
-The lowest gate voltage of the eight cells at rest, with VBC at each gain's target, is given below.
+The sink MCS needs about 4 UT across it, so the lowest gate node must sit at least 4 UT above ground at rest.
+The bench reads UT at the run's temperature from a B-source on ``temper`` and prints it as ut_mv with temp_c, which read 27 °C at typical and −40 °C at the crossing.
+The post step cluster_clamp.extract.chain_floor prints the margin of the lowest gate over 4 UT for each gain and VCLAMP, the count of misses (floor_misses) and a verdict line, and a miss does not stop the run.
+The figures below come from the commands that follow, on the extracted network after ``make wells-sky130``.
 
-================  =======  ========  =========  ========
-Lowest gate (V)   typical  slow_hot  fast_cold  crossing
-================  =======  ========  =========  ========
-200 MV/A, 1.0 V   0.275    0.379     0.145      0.054
-200 MV/A, 1.65 V  0.925    1.029     0.795      0.704
-200 MV/A, 2.3 V   1.575    1.679     1.445      1.354
-1 GV/A, 1.0 V     0.253    0.353     0.128      0.037
-1 GV/A, 1.65 V    0.903    1.003     0.778      0.687
-1 GV/A, 2.3 V     1.552    1.653     1.428      1.337
-================  =======  ========  =========  ========
+.. code-block:: sh
 
-The eight gates of a chain lie within 0.25 mV of each other in every run, the end cells highest, and the run logs hold all eight.
-The floor holds at every corner and VCLAMP.
-It is missed at the crossing at VCLAMP 1.0 V, where the gates sit at 54 mV (200 MV/A) and 37 mV (1 GV/A) against 80 mV.
-The servo still sets the chain to its target there, but the cells cannot follow a signal that lowers the chain, which is why the steps of Section 5 fail at the crossing.
-Three other chain sizes were tried for this crossing, and Section 9 records them.
+   signoff sim signoff/clamp_sky130.toml chain --corner typical -j 1 --out build/chain_study/typical
+   signoff sim signoff/clamp_sky130.toml chain --corner slow_hot --at temp=-40 -j 1 --out build/chain_study/crossing
+
+The lowest gate at rest and its margin over 4 UT (103.5 mV at 27 °C, 80.4 mV at −40 °C) are given below.
+
+================  ================  ================
+Lowest gate (mV)  typical           crossing
+================  ================  ================
+200 MV/A, 1.0 V   274.7 (+171.3)    54.5 (−25.9)
+200 MV/A, 1.65 V  924.6 (+821.2)    704.3 (+623.9)
+200 MV/A, 2.3 V   1574.5 (+1471.0)  1354.1 (+1273.8)
+1 GV/A, 1.0 V     252.6 (+149.1)    37.2 (−43.1)
+1 GV/A, 1.65 V    902.5 (+799.0)    687.1 (+606.7)
+1 GV/A, 2.3 V     1552.4 (+1449.0)  1337.0 (+1256.6)
+================  ================  ================
+
+The floor holds at typical at every VCLAMP and gain.
+The stopped slow_hot run of the new build printed 379 mV and 353 mV at VCLAMP 1.0 V before it stopped, and the old build gave 145 mV and 128 mV at fast_cold, all above 4 UT there (123 mV at 85 °C, 80.4 mV at −40 °C).
+It is missed at the crossing at VCLAMP 1.0 V by 25.9 mV (200 MV/A) and 43.1 mV (1 GV/A), as before.
+
+A signal that lowers the chain lowers its gates with it.
+The bench sweeps FB from ground to the rail at 200 MV/A and 1.2 V either side of VCLAMP at 1 GV/A, and the post step gives the input current at which the lowest gate first crosses 4 UT on either side of rest.
+The currents are given below for the datasheet.
+
+====================  ===========================  ====================================================
+Input range           typical                      crossing
+====================  ===========================  ====================================================
+200 MV/A, 1.0 V       0.91 nA into IN (FB 0.81 V)  none at rest; the floor is regained above 2.71 nA out of IN (FB 1.34 V)
+200 MV/A, 1.65 V      3.48 nA into IN (FB 0.72 V)  2.76 nA into IN (FB 0.93 V)
+200 MV/A, 2.3 V       6.09 nA into IN (FB 0.63 V)  5.82 nA into IN (FB 0.85 V)
+1 GV/A, each VCLAMP   not reached within 1.2 V     not reached within 1.2 V, and missed at rest at 1.0 V
+====================  ===========================  ====================================================
+
+Out of IN the gates rise with FB, and no sweep reached 4 UT on that side except where the floor is missed at rest.
+At 1 GV/A the chain sees an eighth of FB's swing, so the floor does not bound the input range within FB 1.2 V of VCLAMP, and the output swing does.
+The runs at slow_hot and fast_cold did not finish on the new build, so their ranges are not given.
 
 7 Capacitance budget
 ====================
