@@ -216,3 +216,42 @@ Magic's extraction, as signoff runs it, puts 259 fF from T to B in mim_cap_6p be
 That is the met4-over-met3 overlap term over the whole met4 sheet, including the part above the capm pieces, where the top plate lies between the two metals.
 A bench on the extracted cell therefore reads Cps about 4 % high.
 The kit's KLayout deck also flags a capm whose edge crosses diffusion, tap, poly, li1 or met1 (capm.10), so a capacitor placed over devices must keep its piece edges off those shapes.
+
+5 Cases from the review of the landed feedback network
+======================================================
+
+A review of the landed feedback network and the chain study found the five cases below (design review, Section 5).
+Each is listed with the repair taken and the run or test that covers it.
+
+.. list-table::
+   :header-rows: 1
+   :widths: 6 30 34 30
+
+   * - Case
+     - Failing case
+     - Repair
+     - Covered by
+   * - L1
+     - feedback_chain is 124.8 by 53.4 um (6657.9 um²), 72 % of the pixel, while its parts sum to 4591 um².
+     - Not repaired here. The MIM lids, the packed lower row and the folded follower pockets belong to the packing of the network.
+     - Not covered yet. The sizing code's area estimate prints the miss (9403.8 um² against 9200 um²), and the pixel_area row stays in signoff/pending.
+   * - L2
+     - The well perimeter include wrote the kit's junction diodes, across which ngspice puts gmin, so the 1 GV/A rest offset read 7.46 mV at gmin 1 pS and 14.92 mV at 2 pS.
+     - The include writes each well's perimeter part as a behavioural capacitor that follows the kit diode's sidewall law at the node's bias, with no DC path and no gmin. The first include's diodes also kept a 5 nm strip of area whose series resistance tied each node to its junction through about 1e8 S, so ngspice lost nanoamps of KCL on the gate nodes; that was the cause of the 200 MV/A shift of case P12, and it is gone with the diodes.
+     - In part. The chain bench takes gmin as a parameter; at VCLAMP 1.65 V the rest offset reads −0.3 µV at 1 pS and −0.1 µV at 0.1 pS at typical, and +0.583 mV and +0.311 mV at slow_hot, where a part of about 0.3 mV does not scale with gmin and is absent on the schematic. At VCLAMP 1.0 V and 2.3 V it still scales with gmin (−1.308 and +1.313 mV at 1 pS, −0.132 and +0.130 mV at 0.1 pS), and the schematic gives the same figures, so it comes from the kit's own device junctions, most likely those of the open 2 MΩ path's switch, and not from the include; this is listed. The VBC for 200 MΩ now agrees with the schematic within 0.1 mV at typical (SKY130 feedback chain study, Section 12). tests/test_wells.py holds the capacitor to the kit diode in ngspice and to a calculation, and checks its zero DC current.
+   * - L3
+     - The chain RC model counted CF200M twice at 1 GV/A (2.64 kHz against the bench's 3.04 kHz), inside a 20 % tolerance.
+     - CF200M is counted once, through cf_built_1g, and the −3 dB tolerance is 5 % at both gains.
+     - The chain bench's post step at typical in CI. The model agrees within −1.2 % and −0.7 % at 200 MV/A and 1 GV/A at typical, and within 1.8 % at slow_hot, fast_cold and the crossing (SKY130 feedback chain study, Section 8). tests/test_chain_rc.py and tests/test_chain_caps.py fail the old construction (2.65 kHz) and cases just past 5 % at each gain.
+   * - L4
+     - The 2/0.5 um gate from FB to the divider top carried the divider's current and dropped 6.1 mV at FB 2.66 V, +0.66 % on the 1 GV/A gain.
+     - The divider gate of the gain switch is 20/0.5 um in three fingers of 6.67 um for both devices, still at the FB side, with its own width entries in the description. Its on-resistance is 121 Ω to 564 Ω over FB 0.5 V to 3.0 V, 0.07 % of the 800 kΩ divider or less. gain_switch grows from 443.6 um² to 759.4 um² and feedback_chain from 6657.9 um² to 6742.2 um².
+     - tests/test_gain_switch.py holds the divider gate under 800 Ω with cases just past it, and tests/test_terminals.py pins its size. The chain bench at typical reads the 1 GV/A small-signal transimpedance at 1.00085, 1.00101 and 1.00144 GΩ at VCLAMP 1.0, 1.65 and 2.3 V against 1.00273, 1.00425 and 1.00855 GΩ before, and at the crossing within 0.17 % of 1 GV/A. At VCLAMP 1.65 V the 1 nA steps now read +1.02 % into IN and −1.24 % out of IN against 1 GV/A, the chain's own nonlinearity (SKY130 feedback chain study, Section 5). On the new build the chain bench at slow_hot and fast_cold stops on operating points that do not converge or go astray (design review S15), so the new step errors at those corners are not given; this is listed.
+   * - L5
+     - The input range that the bias floor leaves was not stated.
+     - The chain bench reads UT from the run's temperature, prints the lowest gate at rest and its margin over 4·UT at each gain and VCLAMP, and sweeps FB to find the input current at which the lowest gate reaches 4·UT. The post step cluster_clamp.extract.chain_floor prints the margins, the ranges and a verdict; a floor miss is printed and does not end the run.
+     - tests/test_chain_floor.py (floor just met and just missed, the crossing on both sides, the lowest of eight gates in both orders, a recorded sweep, missing and garbled inputs, and the temperature reading in ngspice at −40, 27 and 85 °C). At typical every margin is +149 mV or more, and the 200 MV/A range into IN is 0.91, 3.48 and 6.09 nA at VCLAMP 1.0, 1.65 and 2.3 V. At the crossing the floor misses at VCLAMP 1.0 V (54.5 mV at 200 MV/A and 37.2 mV at 1 GV/A, against 80.4 mV), which the crossings row of signoff/pending carries (SKY130 feedback chain study, Sections 5 and 6).
+
+The review's smaller points were taken as follows.
+The chain mismatch script judges each void sample against the largest and least of the valid ones, where the void run printed its figures before the error (tests/test_mismatch.py); the 34-sample draw at typical voided none.
+The reported perimeter figure is read on the network's own nodes N1 to N7, and the post step fails the run when the include's capacitor on N4 differs from the kit diode's perimeter part by more than 2 % at any VCLAMP.
