@@ -216,6 +216,8 @@ Input range           typical                      crossing
 1 GV/A, each VCLAMP   not reached within 1.2 V     not reached within 1.2 V, and missed at rest at 1.0 V
 ====================  ===========================  ====================================================
 
+With the well include as capacitance (Section 12) the typical run reads 0.91, 3.58 and 6.44 nA into IN at VCLAMP 1.0, 1.65 and 2.3 V at 200 MV/A (``signoff sim signoff/clamp_sky130.toml chain --corner typical``); the other columns were not run again.
+
 Out of IN the gates rise with FB, and no sweep reached 4 UT on that side except where the floor is missed at rest.
 At 1 GV/A the chain sees an eighth of FB's swing, so the floor does not bound the input range within FB 1.2 V of VCLAMP, and the output swing does.
 The runs at slow_hot and fast_cold did not finish on the new build, so their ranges are not given.

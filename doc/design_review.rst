@@ -250,7 +250,7 @@ Each is listed with the repair taken and the run or test that covers it.
    * - L5
      - The input range that the bias floor leaves was not stated.
      - The chain bench reads UT from the run's temperature, prints the lowest gate at rest and its margin over 4·UT at each gain and VCLAMP, and sweeps FB to find the input current at which the lowest gate reaches 4·UT. The post step cluster_clamp.extract.chain_floor prints the margins, the ranges and a verdict; a floor miss is printed and does not end the run.
-     - tests/test_chain_floor.py (floor just met and just missed, the crossing on both sides, the lowest of eight gates in both orders, a recorded sweep, missing and garbled inputs, and the temperature reading in ngspice at −40, 27 and 85 °C). At typical every margin is +149 mV or more, and the 200 MV/A range into IN is 0.91, 3.48 and 6.09 nA at VCLAMP 1.0, 1.65 and 2.3 V. At the crossing the floor misses at VCLAMP 1.0 V (54.5 mV at 200 MV/A and 37.2 mV at 1 GV/A, against 80.4 mV), which the crossings row of signoff/pending carries (SKY130 feedback chain study, Sections 5 and 6).
+     - tests/test_chain_floor.py (floor just met and just missed, the crossing on both sides, the lowest of eight gates in both orders, a recorded sweep, missing and garbled inputs, and the temperature reading in ngspice at −40, 27 and 85 °C). At typical every margin is +149 mV or more, and the 200 MV/A range into IN is 0.91, 3.58 and 6.44 nA at VCLAMP 1.0, 1.65 and 2.3 V with the well include as capacitance (0.91, 3.48 and 6.09 nA with the first include). At the crossing the floor misses at VCLAMP 1.0 V (54.5 mV at 200 MV/A and 37.2 mV at 1 GV/A, against 80.4 mV), which the crossings row of signoff/pending carries (SKY130 feedback chain study, Sections 5 and 6).
 
 The review's smaller points were taken as follows.
 The chain mismatch script judges each void sample against the largest and least of the valid ones, where the void run printed its figures before the error (tests/test_mismatch.py); the 34-sample draw at typical voided none.

@@ -123,8 +123,9 @@ def test_gain_agrees_with_divider_times_chain(tmp_path):
     """Without mismatch the 1 GV/A gain of the step out of IN is the divider's ratio times the pixel chain.
 
     Both parts are read at that step. The switch to DTOP carries the divider's
-    current and adds about 0.6 % (design review L4); a factor of 2 in either
-    part, or a step taken the wrong way, is far outside.
+    current, which added about 0.6 % at 2/0.5 um and adds under 0.1 % at the
+    20/0.5 um of design review L4; a factor of 2 in either part, or a step
+    taken the wrong way, is far outside.
     """
     import bench_deck
 
@@ -134,4 +135,4 @@ def test_gain_agrees_with_divider_times_chain(tmp_path):
     assert values["bad_points"] == 0
     parts = values["div_ratio"] * values["r_pixel"] / 1e9
     assert 1 + values["gain_out_err_pct"] / 100 == pytest.approx(parts, rel=0.015)
-    assert values["gain_out_err_pct"] - 100 * (parts - 1) == pytest.approx(0.6, abs=0.5)
+    assert abs(values["gain_out_err_pct"] - 100 * (parts - 1)) < 0.1
