@@ -4,9 +4,10 @@
 import argparse
 import math
 import os
-import re
 import sys
 from pathlib import Path
+
+from .chain_caps import figures
 
 # Gain and VCLAMP labels of the chain bench, with their words.
 GAINS = {"200m": "200 MV/A", "1g": "1 GV/A"}
@@ -28,7 +29,6 @@ REST_STEP = 1e-6
 UT_RANGE = (15.0, 35.0)
 
 GATES = 8
-FIGURE = re.compile(r"^\s*([A-Za-z_][A-Za-z0-9_]*)\s*=\s*(\S+)\s*$")
 
 
 class FloorError(ValueError):
@@ -36,21 +36,6 @@ class FloorError(ValueError):
 
 
 # ---- inputs -------------------------------------------------------------------
-
-def figures(text):
-    """{name: value} of the 'name = number' lines of a run log; a name printed twice maps to None."""
-    found = {}
-    for line in text.splitlines():
-        match = FIGURE.match(line)
-        if not match:
-            continue
-        try:
-            value = float(match[2])
-        except ValueError:
-            continue
-        found[match[1]] = None if match[1] in found else value
-    return found
-
 
 def logged(found, name):
     if name not in found:
