@@ -124,8 +124,9 @@ At 1 GV/A FB was swept 1.2 V either side of VCLAMP.
 Steps are taken from the rest point, where no current reaches IN.
 A step into IN moves FB below VCLAMP.
 The gate from FB to the divider's top (T1G) was 2/0.5 um, and its resistance, 1.3 kΩ to 6.3 kΩ at tt between FB 0.5 V and 3.0 V, sat in series with the 800 kΩ divider.
-It is now 20/0.5 um in three fingers, and reads 120 Ω to 560 Ω on the same probe (tests/test_gain_switch.py).
-The fingers are 6.67 um because with 7 um fingers the 1 GV/A rest point of the extracted network met a NaN.
+It is now 21/0.5 um in three 7 um fingers (tests/test_gain_switch.py holds it under 800 Ω).
+The step figures below were run with 20.01/0.5 um in 6.67 um fingers, which read 120 Ω to 560 Ω on the same probe, because with 7 um fingers one run of the chain bench met a NaN at the 1 GV/A rest point of the extracted network.
+With 20.01 um, however, the pixel's sign-off run voided a dc run at slow_hot, −40 °C, 3.6 V and a loop run at slow_hot, 85 °C, 3.6 V on overflows, while at 21 um every run of the extremes was valid, so the description keeps 21 um and the operating points of both benches stay fragile (design review P5 and S15).
 
 The small-signal transimpedance at 1 Hz is given below, old build → new build where both ran.
 

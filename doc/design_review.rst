@@ -245,7 +245,7 @@ Each is listed with the repair taken and the run or test that covers it.
      - The chain bench's post step at typical in CI. The model agrees within −1.2 % and −0.7 % at 200 MV/A and 1 GV/A at typical, and within 1.8 % at slow_hot, fast_cold and the crossing (SKY130 feedback chain study, Section 8). tests/test_chain_rc.py and tests/test_chain_caps.py fail the old construction (2.65 kHz) and cases just past 5 % at each gain.
    * - L4
      - The 2/0.5 um gate from FB to the divider top carried the divider's current and dropped 6.1 mV at FB 2.66 V, +0.66 % on the 1 GV/A gain.
-     - The divider gate of the gain switch is 20/0.5 um in three fingers of 6.67 um for both devices, still at the FB side, with its own width entries in the description. Its on-resistance is 121 Ω to 564 Ω over FB 0.5 V to 3.0 V, 0.07 % of the 800 kΩ divider or less. gain_switch grows from 443.6 um² to 759.4 um² and feedback_chain from 6657.9 um² to 6742.2 um².
+     - The divider gate of the gain switch is 21/0.5 um in three fingers of 7 um for both devices, still at the FB side, with its own width entries in the description. At 20.01/0.5 um its on-resistance is 121 Ω to 564 Ω over FB 0.5 V to 3.0 V, 0.07 % of the 800 kΩ divider or less, and 21 um reads lower still. gain_switch grows from 443.6 um² to 780.1 um² and feedback_chain from 6657.9 um² to 6742.2 um². The 20.01 um build voided two of the pixel's runs at the extremes on overflows, so 21 um is kept.
      - tests/test_gain_switch.py holds the divider gate under 800 Ω with cases just past it, and tests/test_terminals.py pins its size. The chain bench at typical reads the 1 GV/A small-signal transimpedance at 1.00085, 1.00101 and 1.00144 GΩ at VCLAMP 1.0, 1.65 and 2.3 V against 1.00273, 1.00425 and 1.00855 GΩ before, and at the crossing within 0.17 % of 1 GV/A. At VCLAMP 1.65 V the 1 nA steps now read +1.02 % into IN and −1.24 % out of IN against 1 GV/A, the chain's own nonlinearity (SKY130 feedback chain study, Section 5). On the new build the chain bench at slow_hot and fast_cold stops on operating points that do not converge or go astray (design review S15), so the new step errors at those corners are not given; this is listed.
    * - L5
      - The input range that the bias floor leaves was not stated.

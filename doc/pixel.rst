@@ -448,7 +448,7 @@ The chain study predicted 7.61 % for the pixel chain and 3.81 % for a four-chain
 The fast_cold systematic error is the xhigh corner of dV (Section 3), and the servo's 0.94 % is an offset σ of about 1.2 mV against the 0.5 mV that the split allows.
 dV has no share in the split, because the plan takes dV from a pin; here its string of eight 25 kΩ units adds 0.78 %.
 
-The gain without mismatch is checked against its own parts by tests/test_gain_draw.py: at typical the step out of IN reads +0.62 %, and the divider's ratio (8.0037) times the pixel chain (125.7 MΩ) gives +0.61 %. The switch to DTOP, which carries the divider's current, took another +0.56 % at 2/0.5 um, and at 20/0.5 um it takes 0.01 % (design review L4). The draw above was made with the 2/0.5 um switch.
+The gain without mismatch is checked against its own parts by tests/test_gain_draw.py: at typical the step out of IN reads +0.62 %, and the divider's ratio (8.0037) times the pixel chain (125.7 MΩ) gives +0.61 %. The switch to DTOP, which carries the divider's current, took another +0.56 % at 2/0.5 um, and at 21/0.5 um under 0.1 % (design review L4). The draw above was made with the 2/0.5 um switch.
 
 10 Supply and temperature extremes
 ==================================

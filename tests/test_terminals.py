@@ -64,7 +64,7 @@ CIRCUITS = {
 SWITCH_SIZES = {
     "MNT2M":   (2.0,  0.5, 1), "MPT2M":   (2.0,  0.5, 1),
     "MNT200M": (2.0,  0.5, 1), "MPT200M": (2.0,  0.5, 1),
-    "MNT1G":   (20.01, 0.5, 3), "MPT1G":   (20.01, 0.5, 3),
+    "MNT1G":   (21.0, 0.5, 3), "MPT1G":   (21.0, 0.5, 3),
     "MNTTAP":  (2.0,  0.5, 1), "MPTTAP":  (2.0,  0.5, 1),
 }
 
@@ -257,8 +257,8 @@ def test_switch_sizes_match(netlists):
 def test_narrow_divider_gate_is_refused(netlists):
     text = netlists["gain_switch"]
     line = next(line for line in text.splitlines() if line.startswith("XMPT1G "))
-    narrow = text.replace(line, line.replace("W=20.01 ", "W=2 ").replace("nf=3", "nf=1"))
-    assert size_mismatches(narrow, "gain_switch", SWITCH_SIZES) == ["MPT1G is W=2.0 L=0.5 nf=1.0, not W=20.01 L=0.5 nf=3"]
+    narrow = text.replace(line, line.replace("W=21 ", "W=2 ").replace("nf=3", "nf=1"))
+    assert size_mismatches(narrow, "gain_switch", SWITCH_SIZES) == ["MPT1G is W=2.0 L=0.5 nf=1.0, not W=21.0 L=0.5 nf=3"]
     assert size_mismatches(text.replace(line, ""), "gain_switch", SWITCH_SIZES) == ["gain_switch lacks MPT1G"]
 
 

@@ -43,8 +43,8 @@ class GainSwitch(Primitive):
     switch_n_w: float = 2.0
     switch_p_w: float = 2.0
     switch_l: float = 0.5
-    divider_n_w: float = 20.01
-    divider_p_w: float = 20.01
+    divider_n_w: float = 21.0
+    divider_p_w: float = 21.0
     divider_fingers: int = 3
     logic_n_w: float = 1.0
     logic_p_w: float = 2.0

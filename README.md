@@ -32,7 +32,7 @@ The cells built so far are listed below.
 | poly_divider | k = 8 divider of equal 100 kOhm units, the lone unit at the centroid of the seven in series, a dummy at each end | signoff drc, lvs and pex; ratio and total in ngspice |
 | mim_cap_6p, mim_cap_40f, mim_cap_55f, mim_cap_1p5 | 6 pF pole-splitting capacitor and the 40 fF, 55 fF and 1.5 pF feedback capacitors, equal cap_mim_m3_1 pieces on one met3 plate under one met4 sheet, nothing below met3 | signoff drc, lvs and pex; 6 pF value in ngspice |
 | pseudo_resistor_chain | eight pseudo-resistor cells in series from A to B as one block: neighbouring cells share the n-well of their node (nine n-wells), the sinks sit between the wells, the followers in pockets of one deep n-well on VDD | signoff drc, lvs and pex; ring check; terminal test; ngspice against eight lone cells |
-| gain_switch | transmission gates on the FB side of each feedback path and their decode from GSEL1 and GSEL0, 5 V devices at 2/0.5 um except the gate to the divider, 20/0.5 um in three fingers because it carries the divider's current | signoff drc, lvs and pex; ring check; terminal test with the gates' sizes; switches in ngspice at each GSEL setting, the divider's gate under 800 Ohm |
+| gain_switch | transmission gates on the FB side of each feedback path and their decode from GSEL1 and GSEL0, 5 V devices at 2/0.5 um except the gate to the divider, 21/0.5 um in three fingers because it carries the divider's current | signoff drc, lvs and pex; ring check; terminal test with the gates' sizes; switches in ngspice at each GSEL setting, the divider's gate under 800 Ohm |
 | feedback_chain | the feedback network from FB to IN: the 2 MOhm path with 1.5 pF, the chain with 55 fF, the chain behind the divider with 40 fF from FB, and the gain switch, placed round one routing channel | signoff drc, lvs and pex; ring check; devices and paths at each GSEL setting in ngspice |
 | diff_pair | the op-amp's input pair, two nfet_g5v0d10v5 of 60/2 um in four fingers each, ABBA over BAAB with a dummy at both ends of each row, in an isolated p-well tied to the common source | signoff drc, lvs and pex; ring check; finger order read back from the GDS; terminal test; balance and steering in ngspice |
 | diff_pair_min | the same generator with 1.4/0.5 um fingers, the narrowest that hold its three tracks, in one row on the substrate, so that DRC judges its tightest spacing | signoff drc, lvs and pex; ring check; finger order read back from the GDS; terminal test |
