@@ -220,7 +220,7 @@ The kit's KLayout deck also flags a capm whose edge crosses diffusion, tap, poly
 5 Cases from the review of the landed feedback network
 ======================================================
 
-A review of the landed feedback network and the chain study found the five cases below (design review, Section 5).
+A review of the landed feedback network and the chain study found the cases L1 to L5 below (design review, Section 5), and a review of the pixel's datasheet case L6.
 Each is listed with the repair taken and the run or test that covers it.
 
 .. list-table::
@@ -251,6 +251,10 @@ Each is listed with the repair taken and the run or test that covers it.
      - The input range that the bias floor leaves was not stated.
      - The chain bench reads UT from the run's temperature, prints the lowest gate at rest and its margin over 4·UT at each gain and VCLAMP, and sweeps FB to find the input current at which the lowest gate reaches 4·UT. The post step cluster_clamp.extract.chain_floor prints the margins, the ranges and a verdict; a floor miss is printed and does not end the run.
      - tests/test_chain_floor.py (floor just met and just missed, the crossing on both sides, the lowest of eight gates in both orders, a recorded sweep, missing and garbled inputs, and the temperature reading in ngspice at −40, 27 and 85 °C). At typical every margin is +149 mV or more, and the 200 MV/A range into IN is 0.91, 3.58 and 6.44 nA at VCLAMP 1.0, 1.65 and 2.3 V with the well include as capacitance (0.91, 3.48 and 6.09 nA with the first include). At the crossing the floor misses at VCLAMP 1.0 V (54.5 mV at 200 MV/A and 37.2 mV at 1 GV/A, against 80.4 mV), which the crossings row of signoff/pending carries (SKY130 feedback chain study, Sections 5 and 6).
+   * - L6
+     - The datasheet put the gain's corner error on dV at every VCLAMP and gave no input range.
+     - Names VCLAMP 1.65 V, the failing crossings and the 200 MV/A input range.
+     - SKY130 pixel schematic, Sections 1, 3 and 11; no run.
 
 The review's smaller points were taken as follows.
 The chain mismatch script judges each void sample against the largest and least of the valid ones, where the void run printed its figures before the error (tests/test_mismatch.py); the 34-sample draw at typical voided none.

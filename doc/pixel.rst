@@ -31,6 +31,7 @@ VDD, VSS       supply      3.0 V to 3.6 V, ground
 
 The row switch is a transmission gate of a 2/0.5 um nfet and a 4/0.5 um pfet.
 DRV and FB are separate pins, so that the loop bench can open the loop between them; every other bench joins them, as the tile will.
+At 200 MV/A the input range is narrow: at VCLAMP 1.65 V a current of 5 nA into IN already drives OUT to ground and lets IN leave VCLAMP (Section 11).
 
 2 Op-amp
 ========
@@ -84,8 +85,9 @@ VDD, VSS   supply      its own supply in the benches, so that idd is the pixel's
 
 IREF_PR and IDV are ideal sources in every bench until the bias reference of the next release exists.
 With no mismatch the servo holds the replica's drop within 0.9 mV of its tap, a systematic offset of the OTA's output mirrors whose drains sit away from their diodes'.
-dV is IDV times the xhigh sheet resistance, so with an ideal IDV the 200 MV/A and 1 GV/A targets follow the kit's resistor corner: the gain_draw bench without mismatch reads dV 124.9 mV at typical, 143.5 mV at slow_hot and 106.2 mV at fast_cold, and the 1 GV/A gain +1.2 %, +16.0 % and −13.7 % (step out of IN).
+dV is IDV times the xhigh sheet resistance, so with an ideal IDV the 200 MV/A and 1 GV/A targets follow the kit's resistor corner: the gain_draw bench without mismatch, which holds VCLAMP at 1.65 V, reads dV 124.9 mV at typical, 143.5 mV at slow_hot and 106.2 mV at fast_cold, and the 1 GV/A gain +1.2 %, +16.0 % and −13.7 % (step out of IN).
 The reference must therefore supply IDV in inverse proportion to an xhigh resistor, as a reference voltage across one does, so that dV becomes a resistor ratio times that voltage; this is listed in signoff/pending under gain_bias.
+At ss, −40 °C and VCLAMP 1.0 V the 1 GV/A and 200 MV/A gains fail by far more than that and depend on the signal's size, because the chain's gates sit under 4 UT there (SKY130 feedback chain study, Section 6), and a reference for dV does not remove that floor.
 A first version copied VBN's current into the string through mirrors, and its draw gave 7 % of dV spread and a 2.7 % drift over VCLAMP, which the IDV pin removes.
 
 4 Benches
@@ -302,7 +304,7 @@ Figure                  typical    slow_hot   fast_cold
 ======================  =========  =========  =========
 
 The −3 dB bandwidth of each gain and VCLAMP is given below, in kHz.
-``bw_2m_khz`` and ``bw_253.6494, 53.6448, 53.659641.5342, 41.5375, 41.562571.4464, 71.416, 71.4308
+``bw_2m_khz`` and ``bw_200m_khz``, the figures of the bw_2m and bw_200m rows, are printed once for each VCLAMP, at 1.0, 1.65 and 2.3 V in that order, and signoff holds each value to 10 kHz.
 
 ======================  ===========================  ===========================  ===========================
 Figure                  typical                      slow_hot                     fast_cold
@@ -519,7 +521,8 @@ The loop run at typical, −40 °C, 3.6 V was void, because every try of its 2 M
 
 One row misses on the schematic and stands in signoff/pending as item bw_200m/schematic.
 The 200 MV/A bandwidth reads 9.989 kHz at slow_hot, −40 °C, 3.6 V and VCLAMP 1.0 V, and 10.02 kHz at 3.0 V, as the first run of the extremes found (9.93 kHz then).
-The 200 MV/A chain follows the xhigh sheet through dV (Section 3), so the chain and its bandwidth move with the resistor corner, which the gain_bias reference is to remove.
+This point is the slow and cold crossing at VCLAMP 1.0 V, where the chain's gates sit under 4 UT and the 200 MV/A gain fails far above its target (Section 3), so the bandwidth falls with the gain.
+A reference for dV is meant to take out the part of the chain's corner that follows the xhigh sheet, and does not remove that floor.
 
 The dc bench found a valid operating point at every extreme, including slow_hot, 85 °C, 3.6 V, where the first run of the extremes had found none.
 Three of its twelve runs retried a sweep (slow_hot, −40 °C, 3.6 V, typical, −40 °C, 3.6 V and typical, 85 °C, 3.0 V), and each retry now runs at the gain of the figure it prints (Section 5).
@@ -563,6 +566,8 @@ bw_200m                 9.989 kHz at slow_hot, −40 °C, 3.6 V and VCLAMP 1.0 V
 pm_2m                   54.96° at fast_cold, 85 °C, 3.0 V, 10° to spare for extraction (Section 10)
 pixel_area              not laid out; the sizing code's estimate is 9403.8 um² against 9200 um²
 1 GV/A gain spread      27.4 % at typical and 36.7 % at fast_cold against 10 % (Section 9)
-1 GV/A gain at corners  +16.0 % at slow_hot and −13.7 % at fast_cold without mismatch, from dV (Section 3)
+1 GV/A gain at corners  +16.0 % at slow_hot and −13.7 % at fast_cold at VCLAMP 1.65 V without mismatch, from dV (Section 3)
+crossings               failing: at ss, −40 °C and VCLAMP 1.0 V the 1 GV/A and 200 MV/A gains are far above target and depend on the signal's size, from the chain's floor; with the extracted feedback network the 2 MV/A margin is under 45° at ff with res and cap high, −40 °C, 3.0 V, VCLAMP 2.3 V and OUT unloaded
+200 MV/A input range    at VCLAMP 1.65 V a current of 5 nA into IN fails: OUT saturates at ground and IN leaves VCLAMP; 1 nA either way holds; the chain's lowest gate reaches 4 UT at 3.58 nA into IN at typical (SKY130 feedback chain study, Section 6)
 loop model              its margins agree with the loop bench at typical only (Section 6.4)
 ======================  ==============================================================================
