@@ -522,6 +522,7 @@ The loop run at typical, −40 °C, 3.6 V was void, because every try of its 2 M
 One row misses on the schematic and stands in signoff/pending as item bw_200m/schematic.
 The 200 MV/A bandwidth reads 9.989 kHz at slow_hot, −40 °C, 3.6 V and VCLAMP 1.0 V, and 10.02 kHz at 3.0 V, as the first run of the extremes found (9.93 kHz then).
 This point is the slow and cold crossing at VCLAMP 1.0 V, where the chain's gates sit under 4 UT and the 200 MV/A gain fails far above its target (Section 3), so the bandwidth falls with the gain.
+There the ac bench reads 296.6 MΩ at 200 MV/A and 1.664 GΩ at 1 GV/A, against 230.4 MΩ at 200 MV/A at VCLAMP 1.65 V, in ``signoff run signoff/clamp_sky130.toml`` at commit 55b3111, whose netlists are those of 4ab93fc (``build/signoff/clamp_sky130/spec/ac/slow_hot_temp_-40_vdd_3.6/run.log``).
 A reference for dV is meant to take out the part of the chain's corner that follows the xhigh sheet, and does not remove that floor.
 
 The dc bench found a valid operating point at every extreme, including slow_hot, 85 °C, 3.6 V, where the first run of the extremes had found none.
